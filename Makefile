@@ -1,0 +1,55 @@
+# inscram: one target per step. Run outputs go under build/ (never committed).
+#   make                       sign-off of the default block (the unit cell), one summary table
+#   make test                  every test, then the one list of unmet items
+#   make signoff BLOCK=unitcell
+#   make lvs BLOCK=unitcell [SCH=netlist]     make drc BLOCK=unitcell [GDS=file]
+#   make netlist BLOCK=unitcell               the generator's netlist (Hdl21 venv)
+#   make unmet                 the one list of unmet items
+SHELL   := /bin/bash
+PYTHON  ?= python3
+BLOCK   ?= unitcell
+BUILD   ?= build
+JOBS    ?= $(shell nproc)
+VENV    := $(BUILD)/venv-hdl21
+HPY     := $(VENV)/bin/python
+RUN     := $(BUILD)/$(BLOCK)
+
+.PHONY: all signoff lvs drc netlist unmet test deps venv clean
+
+all: signoff
+
+deps:
+	$(PYTHON) -m pip install -q -r requirements.txt
+
+venv: $(VENV)/.installed
+$(VENV)/.installed: requirements-hdl21.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements-hdl21.txt
+	touch $@
+
+netlist: venv
+	mkdir -p $(RUN)/netlist
+	$(HPY) cells/$(BLOCK)/gen.py --out $(RUN)/netlist/$(BLOCK).spice
+	@echo "netlist: $(RUN)/netlist/$(BLOCK).spice"
+
+signoff: deps netlist
+	$(PYTHON) -m flow.signoff --block $(BLOCK) --run $(RUN) --jobs $(JOBS) \
+	  --sch $(RUN)/netlist/$(BLOCK).spice
+
+lvs:
+	$(PYTHON) -m flow.signoff --block $(BLOCK) --run $(RUN)/lvs-only --only lvs \
+	  $(if $(SCH),--sch $(SCH))
+
+drc:
+	$(PYTHON) -m flow.signoff --block $(BLOCK) --run $(RUN)/drc-only --only drc \
+	  $(if $(GDS),--gds $(GDS))
+
+unmet:
+	@$(PYTHON) -m flow.unmet
+
+test: deps venv
+	$(PYTHON) -m pytest -q -n $(JOBS) tests
+	@$(MAKE) --no-print-directory unmet
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,49 @@
+"""Prints the one list of unmet items: every id of the brief's item list with what exists for it.
+
+A binding row leaves the list when the specification marks it met (from then on its miss fails CI); a
+stretch row leaves it once measured and printed. Not-applicable ids are printed after the list with
+their reason and are not unmet. An id of the item list that the specification does not carry is an
+error: the list is never printed short.
+"""
+import sys
+
+from flow.spec import SpecError, item_ids, load_items, load_spec
+
+
+def unmet_lines(spec: dict, items: dict) -> tuple[list[str], list[str]]:
+    status = spec["status"]
+    unmet, na = [], []
+    missing = [i for i in item_ids(items) if i not in status]
+    if missing:
+        raise SpecError("the specification carries no status for: " + ", ".join(missing))
+    for iid in item_ids(items):
+        if iid in spec["binding"] and spec["binding"][iid].get("met") is True:
+            continue
+        if iid in spec["stretch"] and spec["stretch"][iid].get("measured") is True:
+            continue
+        unmet.append(f"{iid}  {status[iid]}")
+    for entry in items["not_applicable"]:
+        iid = entry["id"]
+        if iid not in spec["not_applicable"]:
+            raise SpecError(f"the specification carries no reason for not-applicable id {iid}")
+        na.append(f"{iid}  not applicable: {spec['not_applicable'][iid]}")
+    return unmet, na
+
+
+def main() -> int:
+    try:
+        unmet, na = unmet_lines(load_spec(), load_items())
+    except SpecError as e:
+        print(f"unmet list: ERROR: {e}", file=sys.stderr)
+        return 2
+    print(f"=== unmet items: {len(unmet)} ===")
+    for line in unmet:
+        print(line)
+    print(f"=== not applicable: {len(na)} ===")
+    for line in na:
+        print(line)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,147 @@
+# inscram specification: the one file every verdict of the project reads.
+# Its rows, supplies, corners and clock are the specification table's (the brief's "Binding rows" and
+# "Stretch rows"); tests/test_spec.py holds every value below against the brief's item list in
+# ../shared/spec/items.yaml and fails on any difference. No limit here is ever eased.
+#
+# Definitions (ISI scrambling paper of the dissertation on ISI in DEM DACs, Section III): the LSB is the
+# differential step, Idiff = Ip - In moves 2.4 uA per code, made of two 1.2 uA halves (the weight-1 cell's
+# 1.2 uA leaves one output and joins the other). A weight-k cell carries k x 1.2 uA. Full scale is the
+# differential span Idiff(63) - Idiff(0) = 63 x 2.4 = 151.2 uA; the encoder's cells carry 75.6 uA in all.
+# Static figures (DNL, INL, full scale) and the 31 to 32 step are taken with DEM off.
+
+definitions:
+  lsb_ua: 2.4
+  lsb_half_ua: 1.2
+  full_scale_ua: 151.2
+  array_current_ua: 75.6
+  static_figures_dem: "off"
+
+supplies: {vdda_v: 1.2, vddd_v: 1.8, vref_v: 0.6, clock_msps: 50}
+array: {unary_count: 15, unary_weight: 4, binary_weights: [1, 2]}
+inputs: {code_bits: 6, lfsr_seed_bits: 16, trim_bits: 5}
+error_model: {msb_mismatch_sigma_pct: 0.3, tau_sigma_pct: 5}
+mc_samples_ci: 40
+timing: {clock_period_ns: 20}
+
+corners:
+  mos_all: [tt, ss, ff, sf, fs]
+  resistor_all: [low, nominal, high]
+  temp_c_nominal: 27
+  row.dnl: {mos: [tt, ss, ff], resistor: [nominal]}
+  row.inl: {mos: [tt, ss, ff], resistor: [nominal]}
+  row.full_scale_error: {mos: [tt, ss, ff], resistor: [low, nominal, high]}
+  row.settling: {mos: [tt, ss, ff, sf, fs], resistor: [low, nominal, high]}
+  row.supply_current: {mos: [tt, ss, ff, sf, fs], resistor: [low, nominal, high]}
+  extraction_rc: {each_mos_corner: nominal}
+
+# The specification table. `met: false` rows wait on the unmet list (printed, not failing); a row turns
+# `met: true` once measured inside its limit, and from then on a miss fails CI.
+binding:
+  row.dnl: {limit: {max_abs_lsb: 0.5, samples: 40, corners: [tt, ss, ff]}, met: false}
+  row.inl: {limit: {max_abs_lsb: 0.5, method: endpoint, dem: off, samples: 40, corners: [tt, ss, ff]}, met: false}
+  row.full_scale_error: {limit: {max_pct: 1.5, of_ua: 151.2, temp_c: 27}, met: false}
+  row.settling: {limit: {from_code: 31, to_code: 32, band_lsb: 0.5, max_ns: 10, view: extracted}, met: false}
+  row.supply_current: {limit: {max_ua: 260}, met: false}
+  row.area: {limit: {max_mm2: 0.025}, met: false}
+stretch:
+  stretch.hd2_isi: {fft_points: 256, measured: false}
+  stretch.sfdr: {measured: false}
+  stretch.opamp_loop: {measured: false}
+  stretch.fs_drift: {temp_c: [-40, 125], measured: false}
+
+# Blocks that exist, with their own figures. A block's figure limit is derived from the table above in
+# writing (docs/unitcell.md, "Limits of the cell's figures"); every block figure is gating.
+blocks:
+  unitcell:
+    top: unitcell_tile
+    corners: [tt, ss, ff]
+    resistor: nominal
+    temp_c: 27
+    views: [schematic, extracted]
+    figures:
+      cell.ion_error:
+        what: "on current of the weight-1 cell against the ideal 1.2 uA bench reference, (I/1.2 uA - 1), the larger in size of outputs held at 0.6 V and 1.2 V"
+        unit: "%"
+        min: -3.0
+        max: 3.0
+      cell.steer_leak:
+        what: "worst current on an output that should carry none, over the 12 legal switch and swap states, as a share of the cell current"
+        unit: "%"
+        min: 0.0
+        max: 1.0
+      cell.settle:
+        what: "worst time after a switch edge for an output current to stay within 1 % of the cell current of its final value, 7.9 kohm bench load"
+        unit: "ns"
+        min: 0.0
+        max: 5.0
+    signoff: [layout_check, magic_drc, klayout_drc, lvs, pex, resim]
+    klayout_groups: [feol, beol, offgrid]
+
+# What exists for each id of the brief's item list. Every id here is printed by `make unmet`; the
+# not_applicable ids are printed with their reason and are not unmet.
+status:
+  row.dnl: "unmet: no array yet; the unit cell exists (schematic, layout, extracted)"
+  row.inl: "unmet: no array yet"
+  row.full_scale_error: "unmet: no reference loop or trim yet"
+  row.settling: "unmet: no array yet; the unit cell's own 1 % settling is measured extracted (cell.settle)"
+  row.supply_current: "unmet: no top yet"
+  row.area: "unmet: no top yet; the unit cell tile's area is printed by the sign-off"
+  stretch.hd2_isi: "not measured: no array, encoder or scrambler yet"
+  stretch.sfdr: "not measured: no array yet"
+  stretch.opamp_loop: "not measured: no op-amp yet"
+  stretch.fs_drift: "not measured: no reference loop yet"
+  inv.weights_sum: "not built: no encoder RTL or co-simulation yet"
+  inv.model_bits: "not built: no reference model or encoder RTL yet"
+  inv.dem_off_memoryless: "not built: no encoder RTL yet"
+  inv.swap_as_reference: "not built: no scrambler RTL yet"
+  model.segmented_array: "not built"
+  model.tree_dem: "not built"
+  model.isi_scrambling: "not built"
+  model.error_model: "not built"
+  rtl.encoder: "not built"
+  rtl.lfsr: "not built"
+  rtl.scrambler: "not built"
+  rtl.trim_register: "not built"
+  rtl.icarus_vs_model: "not built"
+  rtl.dcosim: "not built"
+  gen.unit_cell: "partly built: Hdl21 generator of the weight-k cell and its ringed tile (cells/unitcell/gen.py); signed off at weight 1 only; weights 2 and 4 not laid out"
+  gen.array: "not built"
+  gen.opamp_bias_loop: "not built"
+  gen.trim_string: "not built"
+  gen.gmid_sizing: "not built: the cell's sizes are fixed parameters"
+  gen.plain_spice_fallback: "partly built: the unit cell's plain-SPICE view is committed and held equal to the generator's output; no other block yet"
+  layout.common_centroid: "not built: no unary array yet"
+  layout.dummy_ring: "partly built: the unit cell tile has a ring of 8 dummy cells; no array yet"
+  layout.guard_ring: "partly built: the unit cell tile has a p-tap guard ring; no array yet"
+  layout.check: "partly built: checks both rings on the unit cell tile; no array yet"
+  signoff.magic_drc: "partly built: runs on the unit cell tile; no array or top yet"
+  signoff.klayout_drc: "partly built: runs on the unit cell tile; no array or top yet"
+  signoff.lvs: "partly built: runs on the unit cell tile; no array or top yet"
+  signoff.pex: "partly built: runs on the unit cell tile; no array or top yet"
+  signoff.resim: "partly built: the cell's three figures re-simulated extracted; no DAC row yet"
+  view.symbol: "not built"
+  view.lef: "not built"
+  view.veriloga: "not built"
+  view.datasheet: "not built"
+  ci.mc_full: "not built"
+  api.python_drive: "not built"
+  api.encoder_swap: "not built"
+  fault.unary_w_plus20: "not built: needs the array and its DNL bench"
+  fault.unit_drain_open: "partly built: a drain opened in the unit cell layout fails LVS; DNL half needs the array"
+  fault.trim_bits_swapped: "not built: needs the trim RTL and the full-scale bench"
+  fault.encoder_frozen: "not built: needs the encoder RTL"
+  fault.guard_ring_deleted: "partly built: caught by the layout check on the unit cell tile; no array yet"
+  fault.key_device_missized: "not built: needs a DAC row to fail"
+  fault.layout_net_short: "partly built: caught by LVS on the unit cell tile; no array yet"
+  fault.layout_net_open: "partly built: caught by LVS on the unit cell tile; no array yet"
+  fault.spacing_cut: "partly built: caught by Magic and KLayout DRC on the unit cell tile; no array yet"
+  damage.lvs_wl_tolerance: "partly built: caught by LVS on the unit cell tile; no array yet"
+  damage.lvs_ports_swapped: "partly built: caught by LVS on the unit cell tile; no array yet"
+  p2.folded_cascode_tia: "not built (phase 2)"
+  p2.min_switching_selection: "not built (phase 2)"
+  p2.calibration_hd2: "not built (phase 2)"
+  p2.gate_level_controller: "not built (phase 2)"
+not_applicable:
+  na.memory_pattern_test: "inscram holds no memory array"
+  na.liberty: "the brief's views hold no Liberty file; if one is added, each entry type is compared with simulation"
+  na.sdc_derates_until_gate_level: "no static timing until the gate-level controller of phase 2; it then takes the 20 ns clock of timing.clock_period_ns"
