@@ -1,0 +1,42 @@
+# inscram
+
+A 6-bit current-steering DAC on SKY130 (sky130A) at 1.2 V with tree-structured DEM, ISI scrambling and a
+trimmed bias loop, for studying how DEM encoders and ISI turn 1-bit DAC errors into distortion. This
+first stage holds one block: the DAC's current-steering unit cell, from its Hdl21 generator through
+layout, DRC, LVS, RC extraction and re-simulation.
+
+## Two commands
+On a fresh machine of this project's kind (Debian 13 with Magic, Netgen, KLayout, ngspice and the sky130A
+kit under `$PDK_ROOT`), from the repository root, with `../shared` beside it:
+
+    make         # installs the Python packages and the Hdl21 venv, then signs off the unit cell and prints its table
+    make test    # the same set-up, every test, then the one list of unmet items
+
+`bash .ci/run` is what CI runs: it installs the Debian packages the flow calls if they are missing, checks
+for the tools, then runs `make test`. HOME must name an existing folder (Magic crashes otherwise).
+
+## Other targets
+| target | what it does |
+|---|---|
+| `make signoff BLOCK=unitcell` | every sign-off step, one summary table, non-zero exit on any miss |
+| `make lvs BLOCK=unitcell [SCH=netlist]` | Magic extraction and Netgen LVS of the built layout against the given (default: generated) netlist |
+| `make drc BLOCK=unitcell [GDS=file]` | Magic (full style) and KLayout DRC of the built layout or of the given GDS |
+| `make netlist BLOCK=unitcell` | the Hdl21 generator's netlist |
+| `make unmet` | the one list of unmet items, one id a line |
+
+Run outputs go under `build/` and are never committed.
+
+## Tree (the signal path)
+- `spec/inscram.yaml`: the specification; every verdict reads it, and a test holds it against the brief's
+  item list (`../shared/spec/items.yaml`).
+- `cells/unitcell/`: the unit cell: `gen.py` (Hdl21 generator), `unitcell.spice` (its plain-SPICE view),
+  `layout.py` (writes the Magic Tcl of the ringed tile), `bench/` (ngspice benches).
+- `signoff/`: one small script per sign-off step (Magic and KLayout DRC, extraction, LVS, RC extraction).
+- `flow/`: Python glue: one parser per tool, the layout check, the benches' driver, the verdict, the
+  unmet list, the sign-off sequence.
+- `tests/`: pytest; `tests/cases/` holds inputs the project wrote (planted-fault patches, report
+  snippets), `tests/fixtures/` files taken from elsewhere.
+- `docs/unitcell.md`: the cell, its design choices, and how each figure's limit is derived.
+
+## Packages
+Hdl21 and sky130-hdl21 7.0.0 are served and used as named, in their own venv (`build/venv-hdl21`).
