@@ -48,8 +48,9 @@ unmet:
 	@$(PYTHON) -m flow.unmet
 
 test: deps venv
-	$(PYTHON) -m pytest -q -n $(JOBS) tests
-	@$(MAKE) --no-print-directory unmet
+	@rc=0; $(PYTHON) -m pytest -q -n $(JOBS) tests || rc=$$?; \
+	  $(MAKE) --no-print-directory unmet || rc=1; \
+	  [ $$rc -eq 0 ] || rc=1; exit $$rc
 
 clean:
 	rm -rf $(BUILD)

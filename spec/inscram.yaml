@@ -75,7 +75,7 @@ blocks:
         min: 0.0
         max: 5.0
     signoff: [layout_check, magic_drc, klayout_drc, lvs, pex, resim]
-    klayout_groups: [feol, beol, offgrid]
+    klayout_groups: [feol, beol, offgrid, floating_met, sram_included]   # see signoff/klayout_drc.sh
 
 # What exists for each id of the brief's item list. Every id here is printed by `make unmet`; the
 # not_applicable ids are printed with their reason and are not unmet.

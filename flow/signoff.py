@@ -1,0 +1,204 @@
+"""The sign-off sequence of a block: layout, layout check, Magic and KLayout DRC, LVS, RC extraction,
+the benches on the schematic and on the extracted tile, and one verdict table.
+
+Every step runs even when an earlier one failed, where its inputs exist; a step that cannot run
+(missing tool, missing input, crash, time-out, unparsed report) is a failure. Exit 0 only when every
+step passed and every figure is inside its limit at every corner and view.
+"""
+import argparse
+import json
+import os
+import subprocess
+import sys
+import traceback
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from flow import verdict
+from flow.spec import ROOT, block as spec_block, load_spec
+
+SIGNOFF = ROOT / "signoff"
+HANG_GUARD_S = 1800      # guards against a hang only; reaching it is a failure
+
+
+class StepError(Exception):
+    pass
+
+
+def sh(cmd, log: Path, cwd: Path | None = None, timeout: int = HANG_GUARD_S):
+    """Runs a command, its output to `log`; a non-zero exit or a time-out raises StepError."""
+    log.parent.mkdir(parents=True, exist_ok=True)
+    with open(log, "w") as f:
+        try:
+            r = subprocess.run([str(c) for c in cmd], stdout=f, stderr=subprocess.STDOUT,
+                               cwd=cwd or ROOT, timeout=timeout)
+        except subprocess.TimeoutExpired:
+            raise StepError(f"time-out after {timeout} s: {' '.join(map(str, cmd))}") from None
+        except OSError as e:
+            raise StepError(f"cannot run {cmd[0]}: {e}") from None
+    if r.returncode != 0:
+        tail = log.read_text(errors="replace").splitlines()[-15:]
+        raise StepError(f"exit {r.returncode}: {' '.join(map(str, cmd))}\n  " + "\n  ".join(tail))
+
+
+def step_layout(run: Path, top: str, gds: str | None):
+    if gds:
+        g = Path(gds).resolve()
+        if not g.is_file():
+            raise StepError(f"no GDS {g}")
+        return g, f"given {g}"
+    out = run / "layout"
+    sh([SIGNOFF / "build_layout.sh", out], run / "logs" / "layout.log")
+    g = out / f"{top}.gds"
+    if not g.is_file():
+        raise StepError(f"layout build wrote no {g}")
+    return g, str(g)
+
+
+def step_layout_check(run: Path, gds: Path, top: str):
+    from flow import layoutcheck
+    res = layoutcheck.check_tile(gds, top)
+    return "; ".join(res.values())
+
+
+def step_magic_drc(run: Path, gds: Path, top: str):
+    from flow import parse_magic
+    rpt = run / "drc" / "magic_drc.rpt"
+    sh([SIGNOFF / "magic_drc.sh", gds, top, rpt], run / "logs" / "magic_drc.log")
+    r = parse_magic.parse_magic(rpt, top)
+    if r["total"] != 0:
+        raise StepError(f"Magic DRC: {r['total']} errors: {r.get('rules')}")
+    return "0 errors (full style, flattened)"
+
+
+def step_klayout_drc(run: Path, gds: Path, top: str, groups):
+    from flow import parse_klayout
+    rdb, log = run / "drc" / "klayout.lyrdb", run / "drc" / "klayout_drc.log"
+    sh([SIGNOFF / "klayout_drc.sh", gds, top, rdb, log], run / "logs" / "klayout_drc.sh.log")
+    r = parse_klayout.parse_klayout(rdb, log, groups, top)
+    if r["total"] != 0:
+        raise StepError(f"KLayout DRC: {r['total']} errors: {r.get('rules')}")
+    return f"0 errors, groups {','.join(groups)} ran"
+
+
+def step_lvs(run: Path, layout_src: Path, sch: Path, top: str):
+    from flow import parse_netgen
+    lay = run / "lvs" / f"{top}.lvs.spice"
+    rpt = run / "lvs" / "lvs.rpt"
+    sh([SIGNOFF / "extract_lvs.sh", layout_src, top, lay], run / "logs" / "extract_lvs.log")
+    sh([SIGNOFF / "lvs.sh", lay, sch, top, rpt], run / "logs" / "lvs.log")
+    r = parse_netgen.judge(rpt, lay, sch, top)
+    if not r["pass"]:
+        raise StepError(f"LVS: {r['reasons']}")
+    return "match, pins and pin order, no property errors"
+
+
+def step_pex(run: Path, gds: Path, top: str):
+    out = run / "pex" / f"{top}.pex.spice"
+    sh([SIGNOFF / "extract_rc.sh", gds, top, out], run / "logs" / "extract_rc.log")
+    if not out.is_file():
+        raise StepError(f"no extracted netlist {out}")
+    return out
+
+
+def bench(run: Path, dut: Path, view: str, corner: str) -> Path:
+    out = run / "bench" / view / corner
+    sh([sys.executable, "-m", "flow.bench", "--dut", dut, "--view", view, "--corner", corner,
+        "--out", out], run / "logs" / f"bench_{view}_{corner}.log")
+    f = out / "figures.json"
+    if not f.is_file():
+        raise StepError(f"bench wrote no {f}")
+    return f
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description="sign-off of one block")
+    ap.add_argument("--block", default="unitcell")
+    ap.add_argument("--run", required=True, help="run folder (one per worker)")
+    ap.add_argument("--sch", help="schematic netlist (default: the committed plain-SPICE view)")
+    ap.add_argument("--gds", help="judge this GDS instead of building the layout")
+    ap.add_argument("--only", choices=["drc", "lvs"], help="one step only")
+    ap.add_argument("--jobs", type=int, default=2)
+    a = ap.parse_args(argv)
+
+    spec = load_spec()
+    blk = spec_block(spec, a.block)
+    top = blk["top"]
+    run = Path(a.run).resolve()
+    run.mkdir(parents=True, exist_ok=True)
+    sch = Path(a.sch).resolve() if a.sch else ROOT / "cells" / a.block / f"{a.block}.spice"
+    steps: dict[str, dict] = {}
+
+    def do(name, fn, *args):
+        try:
+            detail = fn(*args)
+            steps[name] = {"pass": True, "detail": detail if isinstance(detail, str) else ""}
+            return detail
+        except Exception as e:  # a step that cannot run is a failure, with its reason
+            msg = str(e) if isinstance(e, StepError) else "".join(traceback.format_exception_only(e)).strip()
+            steps[name] = {"pass": False, "detail": msg}
+            return None
+
+    laid = do("layout", step_layout, run, top, a.gds)
+    gds = laid[0] if laid else None
+    if laid:
+        steps["layout"]["detail"] = laid[1]
+    only = a.only
+    if gds and only in (None, "drc"):
+        if only is None:
+            do("layout_check", step_layout_check, run, gds, top)
+        do("magic_drc", step_magic_drc, run, gds, top)
+        do("klayout_drc", step_klayout_drc, run, gds, top, blk["klayout_groups"])
+    if gds and only in (None, "lvs"):
+        src = run / "layout" if not a.gds else gds
+        do("lvs", step_lvs, run, src, sch, top)
+    if only:
+        names = ["layout"] + (["magic_drc", "klayout_drc"] if only == "drc" else ["lvs"])
+        ok = all(steps.get(n, {}).get("pass") for n in names)
+        for n in names:
+            s = steps.get(n, {"pass": False, "detail": "did not run"})
+            print(f"step {n:<12} {'PASS' if s['pass'] else 'FAIL'} {s['detail']}")
+        print("VERDICT: " + ("PASS" if ok else "FAIL"))
+        return 0 if ok else 1
+
+    pex = do("pex", step_pex, run, gds, top) if gds else None
+    if pex:
+        steps["pex"]["detail"] = str(pex)
+    jobs = [("schematic", sch, c) for c in blk["corners"]]
+    if pex:
+        jobs += [("extracted", pex, c) for c in blk["corners"]]
+    files, errors = [], []
+    with ThreadPoolExecutor(max_workers=max(1, a.jobs)) as ex:
+        futs = {ex.submit(bench, run, dut, view, c): (view, c) for view, dut, c in jobs}
+        for fut, (view, c) in futs.items():
+            try:
+                files.append(fut.result())
+            except Exception as e:
+                errors.append(f"{view}/{c}: {e}")
+    if pex:
+        ext_ok = not [e for e in errors if e.startswith("extracted/")]
+        steps["resim"] = {"pass": ext_ok, "detail": "extracted tile at " + ",".join(blk["corners"])
+                          if ext_ok else "; ".join(errors)}
+    try:
+        results = verdict.load_results(files)
+    except verdict.VerdictError as e:
+        results = {}
+        errors.append(str(e))
+    ok, lines = verdict.judge_block(blk, results, steps)
+    if "layout" in steps and not steps["layout"]["pass"]:
+        ok = False
+        lines.insert(-1, f"step layout       FAIL {steps['layout']['detail']}")
+    for e in errors:
+        lines.insert(-1, f"bench error: {e}")
+    if errors:
+        ok = False
+        lines[-1] = "VERDICT: FAIL"
+    (run / "verdict.txt").write_text("\n".join(lines) + "\n")
+    (run / "steps.json").write_text(json.dumps(steps, indent=1))
+    print(f"=== sign-off of {a.block} ({top}) ===")
+    print("\n".join(lines))
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
