@@ -39,9 +39,9 @@ class UnitCellParams:
     l_src: float = 4.0
     w_cas: float = 2.0      # M2, per unit of weight
     l_cas: float = 0.5
-    w_sw: float = 1.0       # M3-M5, the same at every weight
+    w_sw: float = 0.5       # M3-M5, the same at every weight
     l_sw: float = 0.15
-    w_swap: float = 1.0     # M6-M9, the same at every weight
+    w_swap: float = 0.5     # M6-M9, the same at every weight
     l_swap: float = 0.15
 
     def __post_init__(self):

@@ -17,11 +17,11 @@ cells/unitcell/unitcell.spice). Every device is nfet_01v8_lvt.
 |---|---|---|---|
 | M1 | source, gate vbn | 2 / 4 | W x k |
 | M2 | cascode, gate vcas | 2 / 0.5 | W x k |
-| M3A, M3B | switches to node x (gates ga1, gb1) | 1 / 0.15 | same |
-| M4A, M4B | switches to node y (gates ga2, gb2) | 1 / 0.15 | same |
-| M5A, M5B | switches offline, to vdda (gates gao, gbo) | 1 / 0.15 | same |
-| M6, M9 | swap level, straight: x to outp, y to outn (gate nswp) | 1 / 0.15 | same |
-| M7, M8 | swap level, crossed: x to outn, y to outp (gate swp) | 1 / 0.15 | same |
+| M3A, M3B | switches to node x (gates ga1, gb1) | 0.5 / 0.15 | same |
+| M4A, M4B | switches to node y (gates ga2, gb2) | 0.5 / 0.15 | same |
+| M5A, M5B | switches offline, to vdda (gates gao, gbo) | 0.5 / 0.15 | same |
+| M6, M9 | swap level, straight: x to outp, y to outn (gate nswp) | 0.5 / 0.15 | same |
+| M7, M8 | swap level, crossed: x to outn, y to outp (gate swp) | 0.5 / 0.15 | same |
 
 - Quad switching: phase a switches conduct in the first half of the 20 ns clock, phase b switches in the
   second half, so at each edge exactly one switch turns on and one turns off, whatever the data.
@@ -42,6 +42,33 @@ cells/unitcell/unitcell.spice). Every device is nfet_01v8_lvt.
 - Tile: the cell at the centre of a 3x3 grid of the same cell; the 8 dummies have every port at vss but
   vdda, and a p-tap guard ring at vss surrounds the grid, as the array will have them. LVS and
   extraction run on this tile; its schematic holds the dummies.
+
+## Switch and swap device width
+When a cell's current leaves an internal node (x or y), that node floats and charges up through the
+swap device, whose current falls off in weak inversion as roughly n Vt Cx / t. The output current
+therefore reaches the 1 % band (12 nA) after about n Vt Cx / 12 nA, some 3 ns per fF of Cx: this tail,
+not a pole, sets `cell.settle`, and it scales with the capacitance of x and y rather than with any
+device's drive. The switches and swap devices are therefore made narrow. Schematic runs of the settling
+bench (`python3 -m flow.bench --view schematic --corner tt ss ff`, run folders build/b2 and build/w05 of
+the first issue's session; not committed) gave:
+
+| switch / swap W (um) | settle tt | settle ss | settle ff |
+|---|---|---|---|
+| 1 / 1 | 2.88 ns | 4.72 ns | 1.03 ns |
+| 1 / 0.5 | 3.17 ns | 4.08 ns | 1.16 ns |
+| 0.5 / 0.5 | 2.22 ns | 3.21 ns | 0.81 ns |
+
+W = 0.5 um for both (the kit's minimum is 0.42 um) leaves margin at ss; the on current and steering
+did not move (ion error within 0.05 %, leak 0.0006 %).
+
+## Bias lines
+The bench's vbn is a high-impedance node: the ideal 1.2 uA into the replica holds it through about
+1/gm = 40 kohm, with only the live cell's gate on it. A first layout ran vbn beside the switch-gate
+lines (0.99 fF from gbo in the RC extraction); each 1.2 V gate edge then kicked vbn by about 13 mV
+and the extracted settling figure was 8.6 ns at every corner while the schematic met 5 ns. In the
+array every cell's coupling adds on the shared vbn bus, so the layout keeps vbn and vcas away from
+the switch and swap gate nets, and the settling bench keeps the undecoupled replica so that such
+coupling shows in the figure.
 
 ## Limits of the cell's figures (spec/inscram.yaml, `blocks.unitcell`)
 1. `cell.ion_error`, |I_on / 1.2 uA - 1| <= 3 %. The full-scale row (1.5 % of 151.2 uA after the trim

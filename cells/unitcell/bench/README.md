@@ -1,0 +1,151 @@
+# Unit cell test benches
+
+Three ngspice decks measure the weight-1 cell's figures (`cell.ion_error`, `cell.steer_leak`,
+`cell.settle`) on subckt `unitcell_tile` (ports `outp outn vdda vss vbn vcas ga1 gb1 ga2 gb2 gao gbo swp
+nswp`), from the schematic netlist or from an extracted netlist with the same subckt name and port
+order. The decks are templates (`ion.cir`, `steer.cir`, `settle.cir`): `flow.bench` fills their fields
+(kit library and corner, DUT copy, bias values, and for the settling deck the gate waveforms and
+per-edge measurements generated from its switching sequence) and runs each in its own folder.
+
+    python3 -m flow.bench --dut cells/unitcell/unitcell.spice --view schematic --corner tt ss ff \
+        --out build/bench/schematic --jobs 3
+
+One corner writes `OUT/figures.json`; several write `OUT/<corner>/figures.json`. Each ngspice run has
+its own folder `.../<bench>/` holding the deck, the DUT copy, `.spiceinit` (the kit's ngspice
+initialisation plus `set num_threads=1`), `ngspice.log`, `meas.txt` and, for the settling bench,
+`wave.txt`. HOME is set to the run folder and `OMP_NUM_THREADS=1`.
+
+## Common set-up
+
+- Kit: the combined library's `tt`, `ss` or `ff` section, 27 C. Resistors are not part of these benches.
+- Supplies and gates from ideal sources: vdda 1.2 V, vss 0 V; switch gates high 1.2 V, low 0 V;
+  swap gates high 1.8 V, low 0 V. Ideal sources live only in the benches.
+- Bias: an ideal 1.2 uA bench reference flows into the drain of a replica cascode
+  (nfet_01v8_lvt w=2 l=0.5) stacked on a replica source of M1's size (w=2 l=4). The replica source's
+  gate is tied to that drain; this node is vbn. The replica source therefore sees the cell's M1 Vds
+  (the same vcas and current set the same cascode source voltage). vcas comes from an ideal source.
+
+### Cascode bias: vcas = 0.85 V
+
+vcas must keep M1 (source) and M2 (cascode) saturated at tt, ss and ff with the outputs down to 0.6 V.
+The cell's common node `cm` is set by the conducting switch (gate 1.2 V), not by the output, so the
+output level barely moves it (0.47 to 0.62 V over corners and output levels). Raising vcas gives M1
+more Vds and takes it from M2. A sweep of vcas from 0.6 to 1.0 V (ion bench, outputs at 0.6 V) read
+Vds - Vdsat of M1 and M2 from the BSIM4 operating point. M1 reaches saturation at about 0.72 V (ss) and
+M2 leaves it at about 1.0 V (ss); the two margins are equal at about 0.87 V at every corner. 0.85 V
+sits near that middle. The margins at 0.85 V (outputs at 0.6 V / 1.2 V):
+
+| corner | vbn (V) | cs (V) | cm (V) | M1 Vds-Vdsat (V) | M2 Vds-Vdsat (V) |
+|---|---|---|---|---|---|
+| tt | 0.576 | 0.277 | 0.515 / 0.549 | 0.143 / 0.144 | 0.171 / 0.204 |
+| ss | 0.599 | 0.252 | 0.466 / 0.489 | 0.117 / 0.117 | 0.145 / 0.168 |
+| ff | 0.553 | 0.302 | 0.559 / 0.615 | 0.170 / 0.171 | 0.190 / 0.246 |
+
+The replica cascode keeps at least 0.185 V of margin at 0.85 V. Below about 0.6 V the replica cannot
+carry the reference, and vbn runs away (to 3.4 V at vcas 0.45 V in the sweep).
+
+## Benches
+
+**ion** (`cell.ion_error`): phase a, node 1, not swapped (ga1 high, nswp high), so the current leaves
+through outp. Both outputs are held by ideal sources, first at 0.6 V, then at 1.2 V. The current into
+outp is read as the current of its holding source. Error = (I / 1.2 uA - 1) x 100, signed. The figure
+is the one of the two with the larger magnitude; both are in the detail.
+
+**steer** (`cell.steer_leak`): one operating point for each output level (0.6 V and 1.2 V, both outputs
+held), each swap state (sw0: swp 0, nswp 1.8 V; sw1: swp 1.8 V, nswp 0), each phase and each target,
+with only that one switch gate high: 24 points, 12 states. The destination is node 1 -> outp
+unswapped or outn swapped, node 2 the opposite, and offline -> vdda. For each state:
+- `destination_ok`: the destination carries the cell current within the specification's limits of
+  `cell.ion_error` (read from the specification, block unitcell), at both levels;
+- leak: |current| of each output that should carry nothing (the other output; both outputs when
+  offline), in percent of the 1.2 uA bench reference.
+The figure is the largest leak over states, levels and outputs. A state whose destination check fails
+counts 100 %, so a wrong destination fails the figure.
+
+**settle** (`cell.settle`): each output is loaded by an ideal 7.9 kohm resistor to 1.2 V through a 0 V
+sense source. The quad-switching pattern runs with a 20 ns clock (phase a in the first 10 ns, phase b
+in the second) and ideal 100 ps gate edges. At each half-period boundary one switch gate falls while
+the next one rises; both ramps start at the boundary. The swap gates change at the boundary between the
+two blocks of the sequence. Sequence (target per half period, 200 ns):
+
+    swap 0: 1 2 1 1 o 2 2 o o 1     transitions 1->2 2->1 1->1 1->o o->2 2->2 2->o o->o o->1
+    swap 1: 2 1 2 2 o 1 1 o o 2     transitions 2->1 1->2 2->2 2->o o->1 1->1 1->o o->o o->2
+
+The edge between the blocks (1 in phase b, swap 0 -> 2 in phase a, swap 1) keeps outp as the
+destination through the other path. The transient uses `tran 10p 200n 0 10p` (fixed 10 ps maximum
+step). For each of the 19 edges and each output, the final value is the current at the end of that
+half period (`meas ... find ... at=`). The settling time runs from the start of the edge ramp to the
+first sample after the last sample in [edge, end of half] whose current differs from the final value by
+more than 12 nA (1 % of 1.2 uA). It is 0 if no sample differs. The figure is the largest over edges
+and both outputs. A half period that does not settle shows as a time up to 10 ns. At ss a 5 ps maximum
+step moved the figure by 2.5 ps.
+
+## Output format and failure
+
+Each deck writes `meas.txt`: `BEGIN inscram-bench <bench>`, then one `name = value` line per
+measurement (ngspice `print` with `numdgt=12`), then `END inscram-bench <bench>`. `flow.parse_ngspice`
+is the one parser. It raises on a missing file, a missing marker, any unrecognised line, an unexpected,
+duplicated or missing name, a non-finite value, and on any log line that reports an error, failure,
+warning, singular matrix or "timestep too small" (ngspice -b exits 0 after such failures). Any of
+these causes, or a non-zero exit, a missing ngspice, or the hang guard expiring (`--timeout`, 1800 s by
+default per run), writes that bench's figure as null with the message under `detail.errors`, and the
+command exits 1.
+
+## DUT units
+
+The kit sets `.option scale=1.0u`, so W/L/PS/PD are read in microns and AS/AD in square microns.
+Magic's ext2spice for sky130A (default extract style, `ext2spice scale off`) writes exactly those
+units with no `.option scale`. These were checked on a generated nfet_01v8_lvt w=2 l=4:
+`ad=0.58 pd=4.58 w=2 l=4`. The `ngspice(si)` extract style writes SI values (`w=2u`, `ad=0.58p`).
+`ext2spice scale on` writes `.option scale=5m` with W/L in lambda but AS/AD/PS/PD in SPICE units.
+`flow.bench` copies the DUT into each run folder and reads each group in the one unit that puts all
+its values in a plausible range. It converts the group to the kit's units and removes a DUT
+`.option scale`. If no reading fits, or more than one does, the DUT is refused. Relative include
+paths are made absolute. The subckt's port names and order are checked.
+
+## Tests
+
+`tests/test_bench.py` runs the three benches at tt on the schematic netlist and compares each figure
+with an independent computation:
+- the on current, from a separate operating point deck that reads the voltage across a 1 kohm sense
+  resistor in series with each held output;
+- the steering, from a separate transient deck that steps through the 12 states with 7.9 kohm loads
+  and reads the currents from the load drops;
+- a planted 100 Mohm leak from outn to vss. The expected figure is 1.0 % at the 1.2 V level, where the
+  0.6 V level gives 0.5 %;
+- a planted exchange of outp and outn, which must give 100 %;
+- the settling times, recomputed with numpy from the bench's own `wave.txt` (load voltages, linear
+  interpolation). Each of the 38 values must agree to within one 10 ps step.
+The tests also check that each of these fails the step: a missing ngspice, an ngspice error (with a
+non-zero exit and with exit 0), a garbled measurement line, a hang-guard expiry, a missing DUT, wrong
+ports and units that cannot be read. The parser cases are in `tests/cases/bench/`. The whole file
+takes about 1 minute on 2 cores.
+
+## First results (schematic netlist)
+
+Command: `python3 -m flow.bench --dut cells/unitcell/unitcell.spice --view schematic --corner tt ss ff
+--out build/bench/schematic --jobs 3`
+
+| corner | cell.ion_error (%) | at 0.6 V / 1.2 V (%) | cell.steer_leak (%) | cell.settle (ns) |
+|---|---|---|---|---|
+| tt | -0.0112 | -0.0112 / -0.0043 | 0.00060 | 2.905 |
+| ss | -0.0346 | -0.0346 / -0.0283 | 0.00060 | 4.745 |
+| ff | +0.0130 | +0.0032 / +0.0130 | 0.00060 | 1.055 |
+
+All 12 destinations were correct at every corner. The leak floor (3.6 pA at 0.6 V, 7.2 pA at 1.2 V,
+proportional to the output voltage, about 6 pS) was not traced to a device. Its size is that of a few
+of ngspice's default gmin conductances (1 pS each). The slowest edge is the one where the swap state changes (edge 10, node 1 in phase b
+unswapped -> node 2 in phase a swapped). There outn should carry nothing before and after, and it takes
+2.905 ns (tt), 4.745 ns (ss) and 1.055 ns (ff) to settle. The edges where an output stops carrying
+current (node 1 -> node 2, node -> offline) come within 0.04 ns of it. In both cases the swap switch
+(gate 1.8 V) passes the charge of an internal node (x or y) at an output near 1.19 V with only about
+0.6 V of gate drive, and the current tails off slowly. The bench's flat Magic-style test netlist, with
+about 1 to 2.5 fF added on the internal nodes, gave 4.5 ns at tt. An extracted layout may therefore
+exceed the 5 ns limit of `cell.settle` at ss.
+
+A trial on a real extraction ran the same way. The layout build's GDS of the tile was RC-extracted
+with the project's RC extraction script into the bench run folder (flat, 108 devices, 3946 R, 378 C,
+W/L in microns, no `.option scale`). All three benches ran at tt, ss and ff in 3 minutes with
+`--jobs 6`; the settling deck took the longest. Figures (that layout had not been signed off):
+ion error -0.191 / -0.207 / -0.180 %, steer leak 0.00060 %, settle 2.77 / 4.52 / 2.07 ns
+(tt / ss / ff).
