@@ -10,10 +10,16 @@
 #   SCHEMATIC.spice  optional: its `.subckt TOPCELL` port list must equal OUT's, in order
 #
 # Sequence in Magic: gds read; load TOPCELL; record its ports by index; flatten into a new cell, which
-# then takes the name TOPCELL; extract do resistance; extract all; ext2sim labels on; ext2sim;
-# extresist tolerance 10; extresist all; ext2spice lvs; ext2spice cthresh 0; ext2spice rthresh 0;
+# then takes the name TOPCELL; extract do unique; extract do resistance; extract all (which runs the
+# resistance extraction itself); ext2spice lvs; ext2spice cthresh 0; ext2spice rthresh 0;
 # ext2spice extresist on; ext2spice. `ext2spice lvs` resets the thresholds, so it comes before them.
 # The hierarchical cell is flattened because its RC extraction gave negative capacitors.
+# A separate `ext2sim; extresist all` step was used before and was dropped: on this Magic it left out
+# the substrate capacitance of every unnamed internal node that it split into a resistor network (the
+# cell's x and y nodes lost about a quarter of their capacitance). The one-pass sequence keeps each
+# node's substrate and coupling capacitance; on named nets that carry a resistor network it also adds
+# their coupling capacitance to the substrate once more, an overestimate. The check at the end holds
+# every node's capacitance in OUT against the .ext file: less than the .ext total fails.
 #
 # Fails (exit 1) on: a missing tool, input or cell; a Tcl error in Magic; the hang guard; no netlist;
 # no `.subckt TOPCELL`; a port of the layout's top cell (or of the schematic) missing from OUT or out of
@@ -79,12 +85,9 @@ if {[catch {
     if {[cellname list self] ne {$top}} { error "flattened cell is named [cellname list self], not $top" }
     select top cell
     extract path {$work}
+    extract do unique
     extract do resistance
     extract all
-    ext2sim labels on
-    ext2sim
-    extresist tolerance 10
-    extresist all
     ext2spice lvs
     ext2spice cthresh 0
     ext2spice rthresh 0
@@ -111,13 +114,13 @@ if grep -q "EXTRACT_RC_ERROR" "$log"; then
 fi
 grep -q "EXTRACT_RC_DONE" "$log" || die "Magic stopped before the end of the script; log: $log"
 [ -s "$work/$top.ext" ] || die "no $top.ext written; log: $log"
-[ -s "$work/$top.res.ext" ] || die "extresist wrote no $top.res.ext; log: $log"
+[ -s "$work/$top.res.ext" ] || die "the resistance extraction wrote no $top.res.ext; log: $log"
 [ -s "$out" ] || die "ext2spice wrote no netlist $out; log: $log"
 [ -s "$ports" ] || die "layout cell $top has no ports"
 
-python3 - "$out" "$top" "$ports" "$sch" <<'PYEOF'
-import re, sys
-out, top, ports_file, sch = sys.argv[1:5]
+python3 - "$out" "$top" "$ports" "$sch" "$work/$top.ext" <<'PYEOF'
+import collections, re, sys
+out, top, ports_file, sch, ext_file = sys.argv[1:6]
 
 def subckt_ports(text, cell, where):
     logical = []
@@ -167,6 +170,39 @@ if nr == 0:
     problems.append("no resistor in the extracted subckt (resistance extraction did nothing)")
 if nc == 0:
     problems.append("no capacitor in the extracted subckt (capacitance extraction did nothing)")
+# Capacitance kept: each node's substrate plus coupling capacitance of the .ext file (aF) against the
+# sum of the capacitors on that node and its resistor-network sub-nodes in OUT.
+ext_total = collections.defaultdict(float)
+for ln in open(ext_file):
+    f = ln.split()
+    if f and f[0] == "node":
+        ext_total[f[1].strip('"')] += float(f[3])
+    elif f and f[0] == "cap":
+        ext_total[f[1].strip('"')] += float(f[3])
+        ext_total[f[2].strip('"')] += float(f[3])
+UNIT = {"": 1e18, "f": 1e3, "a": 1.0, "p": 1e6, "n": 1e9}
+def node_of(name):
+    return name.split(".")[0].rstrip("#").lower()
+net_total = collections.defaultdict(float)
+for ln in body:
+    f = ln.split()
+    if re.match(r"^[Cc]\S*$", f[0]):
+        m = re.match(r"^([0-9.eE+-]+)([fapn]?)$", f[3])
+        if not m:
+            problems.append(f"unreadable capacitor value: {ln}")
+            continue
+        v = float(m.group(1)) * UNIT[m.group(2)]
+        for n in f[1:3]:
+            net_total[node_of(n)] += v
+short = []
+for name, c in ext_total.items():
+    if node_of(name) == "vss" or c <= 0:
+        continue          # the substrate node itself; nodes with no capacitance
+    got_c = net_total.get(node_of(name), 0.0)
+    if got_c < 0.99 * c:
+        short.append(f"{name} {got_c:.1f} aF of {c:.1f} aF")
+if short:
+    problems.append("capacitance lost between the .ext file and the netlist: " + "; ".join(short[:8]))
 for p in problems:
     print(f"extract_rc: FAIL: {p}", file=sys.stderr)
 if problems:

@@ -614,3 +614,15 @@ def test_rc_netlist_simulates(built, tmp_path):
     assert 1.1 < xp < 1.3, xp
     assert abs(xp - sp) / sp < 0.01, (xp, sp)
     assert abs(xn) < 0.01 and abs(sn) < 0.01, (xn, sn)
+
+
+def test_rc_extraction_that_loses_node_capacitance_fails(built, tmp_path):
+    """tests/cases/pex/rc_separate_extresist.patch puts back the separate extresist step, which on this
+    Magic drops the substrate capacitance of unnamed internal nodes: the capacitance check must fail."""
+    c = get(built, "clean")
+    patch = ROOT / "tests" / "cases" / "pex" / "rc_separate_extresist.patch"
+    assert patch.read_text().startswith("Deliberate test bug")
+    tree = repo_copy(tmp_path / "repo")
+    apply_patch(patch, tree)
+    r = run([tree / "signoff" / "extract_rc.sh", c["gds"], TOP, tmp_path / "pex" / "out.spice", SCH])
+    assert r.returncode == 1 and "capacitance lost" in r.stderr, r.stderr
