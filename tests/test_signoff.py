@@ -5,6 +5,7 @@ The full run is made once for the module: layout, layout check, Magic and KLayou
 extraction, the three benches at tt, ss and ff on the schematic and on the extracted tile, one table.
 """
 import json
+import os
 import shutil
 import subprocess
 import sys
@@ -27,7 +28,7 @@ def signoff(run, *args):
 @pytest.fixture(scope="module")
 def full(tmp_path_factory):
     run = tmp_path_factory.mktemp("signoff")
-    r = signoff(run, "--jobs", "2")
+    r = signoff(run, "--jobs", str(os.cpu_count() or 2))
     return run, r
 
 
