@@ -15,7 +15,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from flow import verdict
-from flow.spec import ROOT, block as spec_block, load_spec
+from flow.spec import ROOT, SpecError, block as spec_block, load_spec
 
 SIGNOFF = ROOT / "signoff"
 HANG_GUARD_S = 1800      # guards against a hang only; reaching it is a failure
@@ -121,8 +121,13 @@ def main(argv=None) -> int:
     ap.add_argument("--jobs", type=int, default=2)
     a = ap.parse_args(argv)
 
-    spec = load_spec()
-    blk = spec_block(spec, a.block)
+    try:
+        spec = load_spec()
+        blk = spec_block(spec, a.block)
+    except SpecError as e:
+        print(f"sign-off: ERROR: {e}", file=sys.stderr)
+        print("VERDICT: FAIL")
+        return 2
     top = blk["top"]
     run = Path(a.run).resolve()
     run.mkdir(parents=True, exist_ok=True)

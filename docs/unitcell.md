@@ -93,3 +93,30 @@ coupling shows in the figure.
 
 Each figure is taken at tt, ss and ff (resistors nominal, 27 C) on the schematic and on the extracted
 tile; the bench set-up is in cells/unitcell/bench/README.md.
+
+## Sign-off of the weight-1 tile
+`make signoff BLOCK=unitcell` at commit 712363b (run folder build/unitcell of the first issue's session;
+outputs are not committed). Figures in %, % and ns; limits as above; every entry passed.
+
+| figure | view | tt | ss | ff |
+|---|---|---|---|---|
+| cell.ion_error (%) | schematic | -0.018 | -0.048 | +0.007 |
+| cell.ion_error (%) | extracted | -0.092 | -0.117 | -0.077 |
+| cell.steer_leak (%) | schematic | 0.0006 | 0.0006 | 0.0006 |
+| cell.steer_leak (%) | extracted | 0.0006 | 0.0006 | 0.0006 |
+| cell.settle (ns) | schematic | 2.215 | 3.205 | 0.805 |
+| cell.settle (ns) | extracted | 2.055 | 2.955 | 0.935 |
+
+- Layout check: a closed p-tap guard ring (22.43 x 28.76 um) around all 108 gates; the live cell at the
+  centre of a 3x3 grid of the same cell (pitch 6.600 x 8.710 um). Tile 22.6 x 28.93 um = 654 um2.
+- Magic DRC, drc(full), flattened: 0. KLayout DRC with the kit's sky130A_mr.drc: 0, with the groups
+  feol, beol, offgrid and floating_met on and sram_exclude off, each proven from the run's log. Seal is
+  left out (a finished die's seal ring); the deck holds no density rules, which belong to a finished
+  tile with its boundary and fill.
+- Netgen LVS of the tile against the Hdl21 netlist: circuits match uniquely, no property errors, pins
+  matched, pin order of the top subcircuit equal to the schematic's.
+- RC extraction: flattened tile, 108 devices, 3800 R, 365 C; every node keeps at least its .ext
+  capacitance.
+
+What is not measured here: sf and fs corners, temperature other than 27 C, mismatch (Monte Carlo), and
+weights 2 and 4 in layout; the switch drivers are ideal bench sources with 100 ps edges.
