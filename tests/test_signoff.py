@@ -114,3 +114,9 @@ def test_missing_tool_fails_the_signoff(tmp_path):
                         str(tmp_path / "run"), "--jobs", "2"], cwd=ROOT, capture_output=True,
                        text=True, env=env, timeout=HANG_GUARD)
     assert r.returncode == 1 and "VERDICT: FAIL" in r.stdout
+
+
+def test_unknown_block_fails(tmp_path):
+    r = subprocess.run([sys.executable, "-m", "flow.signoff", "--block", "nokit", "--run",
+                        str(tmp_path / "run2")], cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert r.returncode == 2 and "no block 'nokit'" in r.stderr
