@@ -14,37 +14,14 @@ repo="$(dirname "$here")"
 outdir="$1"
 mkdir -p "$outdir"
 outdir="$(cd "$outdir" && pwd)"
-: "${PDK_ROOT:?PDK_ROOT is not set}"
-rcfile="$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc"
-[ -f "$rcfile" ] || { echo "error: missing $rcfile" >&2; exit 1; }
-command -v magic >/dev/null || { echo "error: magic not found on PATH" >&2; exit 1; }
-# Magic needs an existing HOME folder.
-if [ -z "${HOME:-}" ] || [ ! -d "$HOME" ]; then
-    HOME="$(mktemp -d)"
-    export HOME
-fi
+die() { echo "error: $*" >&2; exit 1; }
+source "$repo/signoff/magic_env.sh"
+magic_setup
 
 rm -f "$outdir"/unitcell.mag "$outdir"/unitcell_tile.mag "$outdir"/unitcell_tile.gds
 python3 "$repo/cells/unitcell/layout.py" --outdir "$outdir" >/dev/null
 log="$outdir/build_layout.log"
-# Hang guard only: a time-out is a failure.
-set +e
-(cd "$outdir" && timeout 300 magic -dnull -noconsole -rcfile "$rcfile" \
-    "$outdir/unitcell_layout.tcl" </dev/null >"$log" 2>&1)
-rc=$?
-set -e
-if [ $rc -ne 0 ]; then
-    echo "error: magic exited with $rc (see $log)" >&2
-    exit 1
-fi
-if grep -q 'UNITCELL-LAYOUT-ERROR' "$log"; then
-    grep 'UNITCELL-LAYOUT-ERROR' "$log" >&2
-    exit 1
-fi
-if ! grep -q '^UNITCELL-LAYOUT-DONE$' "$log"; then
-    echo "error: magic did not finish the layout script (see $log)" >&2
-    exit 1
-fi
+magic_run "$outdir" "$outdir/unitcell_layout.tcl" "$log" 300 UNITCELL-LAYOUT-DONE UNITCELL-LAYOUT-ERROR
 # Magic reports bad commands as messages, not as Tcl errors: between the begin and done markers
 # only GDS writing messages are expected.
 unexpected="$(awk '/^UNITCELL-LAYOUT-BEGIN$/ {on = 1; next} /^UNITCELL-LAYOUT-DONE$/ {on = 0}

@@ -17,18 +17,14 @@
 set -euo pipefail
 
 die() { echo "extract_lvs: FAIL: $*" >&2; exit 1; }
+source "$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)/magic_env.sh"
 
 [ $# -eq 3 ] || die "usage: $0 DIR_OR_GDS TOPCELL OUT.spice"
 src=$1
 top=$2
 out=$3
 
-command -v magic >/dev/null 2>&1 || die "magic not found on PATH"
-command -v timeout >/dev/null 2>&1 || die "timeout not found on PATH"
-[ -n "${PDK_ROOT:-}" ] || die "PDK_ROOT is not set"
-rc="$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc"
-[ -f "$rc" ] || die "kit magicrc missing: $rc"
-[ -n "${HOME:-}" ] && [ -d "$HOME" ] || die "HOME must name an existing folder (Magic crashes without it)"
+magic_setup
 [[ "$top" =~ ^[A-Za-z_][A-Za-z0-9_]*$ ]] || die "top cell name not a plain identifier: $top"
 
 if [ -d "$src" ]; then
@@ -84,18 +80,7 @@ puts "EXTRACT_LVS_DONE"
 quit -noprompt
 EOF
 
-export OMP_NUM_THREADS=1
-set +e
-(cd "$work" && timeout --kill-after=10 "$guard" \
-    magic -dnull -noconsole -rcfile "$rc" "$work/extract.tcl" </dev/null >"$log" 2>&1)
-status=$?
-set -e
-[ $status -eq 124 ] || [ $status -eq 137 ] && die "Magic hit the hang guard (${guard}s); log: $log"
-[ $status -eq 0 ] || die "Magic exited with status $status; log: $log"
-if grep -q "EXTRACT_LVS_ERROR" "$log"; then
-    die "$(grep EXTRACT_LVS_ERROR "$log" | head -1); log: $log"
-fi
-grep -q "EXTRACT_LVS_DONE" "$log" || die "Magic stopped before the end of the script; log: $log"
+magic_run "$work" "$work/extract.tcl" "$log" "$guard" EXTRACT_LVS_DONE EXTRACT_LVS_ERROR
 [ -s "$work/$top.ext" ] || die "no $top.ext written; log: $log"
 [ -s "$out" ] || die "ext2spice wrote no netlist $out; log: $log"
 grep -qiE "^\.subckt[[:space:]]+$top([[:space:]]|$)" "$out" || die "$out has no .subckt $top"

@@ -27,6 +27,7 @@
 set -euo pipefail
 
 die() { echo "extract_rc: FAIL: $*" >&2; exit 1; }
+source "$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)/magic_env.sh"
 
 [ $# -eq 3 ] || [ $# -eq 4 ] || die "usage: $0 GDS TOPCELL OUT.spice [SCHEMATIC.spice]"
 gds=$1
@@ -34,13 +35,8 @@ top=$2
 out=$3
 sch=${4:-}
 
-command -v magic >/dev/null 2>&1 || die "magic not found on PATH"
 command -v python3 >/dev/null 2>&1 || die "python3 not found on PATH"
-command -v timeout >/dev/null 2>&1 || die "timeout not found on PATH"
-[ -n "${PDK_ROOT:-}" ] || die "PDK_ROOT is not set"
-rc="$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc"
-[ -f "$rc" ] || die "kit magicrc missing: $rc"
-[ -n "${HOME:-}" ] && [ -d "$HOME" ] || die "HOME must name an existing folder (Magic crashes without it)"
+magic_setup
 [[ "$top" =~ ^[A-Za-z_][A-Za-z0-9_]*$ ]] || die "top cell name not a plain identifier: $top"
 [ -f "$gds" ] || die "no GDS file: $gds"
 [ -s "$gds" ] || die "empty GDS file: $gds"
@@ -101,18 +97,7 @@ puts "EXTRACT_RC_DONE"
 quit -noprompt
 EOF
 
-export OMP_NUM_THREADS=1
-set +e
-(cd "$work" && timeout --kill-after=10 "$guard" \
-    magic -dnull -noconsole -rcfile "$rc" "$work/extract_rc.tcl" </dev/null >"$log" 2>&1)
-status=$?
-set -e
-[ $status -eq 124 ] || [ $status -eq 137 ] && die "Magic hit the hang guard (${guard}s); log: $log"
-[ $status -eq 0 ] || die "Magic exited with status $status; log: $log"
-if grep -q "EXTRACT_RC_ERROR" "$log"; then
-    die "$(grep EXTRACT_RC_ERROR "$log" | head -1); log: $log"
-fi
-grep -q "EXTRACT_RC_DONE" "$log" || die "Magic stopped before the end of the script; log: $log"
+magic_run "$work" "$work/extract_rc.tcl" "$log" "$guard" EXTRACT_RC_DONE EXTRACT_RC_ERROR
 [ -s "$work/$top.ext" ] || die "no $top.ext written; log: $log"
 [ -s "$work/$top.res.ext" ] || die "the resistance extraction wrote no $top.res.ext; log: $log"
 [ -s "$out" ] || die "ext2spice wrote no netlist $out; log: $log"
