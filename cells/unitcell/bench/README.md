@@ -33,13 +33,15 @@ output level barely moves it (0.47 to 0.62 V over corners and output levels). Ra
 more Vds and takes it from M2. A sweep of vcas from 0.6 to 1.0 V (ion bench, outputs at 0.6 V) read
 Vds - Vdsat of M1 and M2 from the BSIM4 operating point. M1 reaches saturation at about 0.72 V (ss) and
 M2 leaves it at about 1.0 V (ss); the two margins are equal at about 0.87 V at every corner. 0.85 V
-sits near that middle. The margins at 0.85 V (outputs at 0.6 V / 1.2 V):
+sits near that middle. That sweep was taken with the first switch size (W = 1 um). With the switches
+and swap devices at W = 0.5 um, an operating point of the same set-up (outputs held at 0.6 V, one-off
+deck run in the first issue's session and not kept) gives:
 
 | corner | vbn (V) | cs (V) | cm (V) | M1 Vds-Vdsat (V) | M2 Vds-Vdsat (V) |
 |---|---|---|---|---|---|
-| tt | 0.576 | 0.277 | 0.515 / 0.549 | 0.143 / 0.144 | 0.171 / 0.204 |
-| ss | 0.599 | 0.252 | 0.466 / 0.489 | 0.117 / 0.117 | 0.145 / 0.168 |
-| ff | 0.553 | 0.302 | 0.559 / 0.615 | 0.170 / 0.171 | 0.190 / 0.246 |
+| tt | 0.576 | 0.277 | 0.484 | 0.143 | 0.140 |
+| ss | 0.599 | 0.252 | 0.422 | 0.116 | 0.101 |
+| ff | 0.553 | 0.302 | 0.540 | 0.170 | 0.172 |
 
 The replica cascode keeps at least 0.185 V of margin at 0.85 V. Below about 0.6 V the replica cannot
 carry the reference, and vbn runs away (to 3.4 V at vcas 0.45 V in the sweep).
@@ -65,20 +67,24 @@ counts 100 %, so a wrong destination fails the figure.
 **settle** (`cell.settle`): each output is loaded by an ideal 7.9 kohm resistor to 1.2 V through a 0 V
 sense source. The quad-switching pattern runs with a 20 ns clock (phase a in the first 10 ns, phase b
 in the second) and ideal 100 ps gate edges. At each half-period boundary one switch gate falls while
-the next one rises; both ramps start at the boundary. The swap gates change at the boundary between the
-two blocks of the sequence. Sequence (target per half period, 200 ns):
+the next one rises; both ramps start at the boundary. Sequence (target per half period, 220 ns;
+`flow/bench.py`, `SEQUENCE`):
 
-    swap 0: 1 2 1 1 o 2 2 o o 1     transitions 1->2 2->1 1->1 1->o o->2 2->2 2->o o->o o->1
-    swap 1: 2 1 2 2 o 1 1 o o 2     transitions 2->1 1->2 2->2 2->o o->1 1->1 1->o o->o o->2
+    swap 0: 1 2 1 1 o 2 2 o o 1 o    transitions 1->2 2->1 1->1 1->o o->2 2->2 2->o o->o o->1 1->o
+    swap 1: o 2 1 2 2 o 1 1 o o 2    transitions o->2 2->1 1->2 2->2 2->o o->1 1->1 1->o o->o o->2
 
-The edge between the blocks (1 in phase b, swap 0 -> 2 in phase a, swap 1) keeps outp as the
-destination through the other path. The transient uses `tran 10p 200n 0 10p` (fixed 10 ps maximum
-step). For each of the 19 edges and each output, the final value is the current at the end of that
-half period (`meas ... find ... at=`). The settling time runs from the start of the edge ramp to the
-first sample after the last sample in [edge, end of half] whose current differs from the final value by
-more than 12 nA (1 % of 1.2 uA). It is 0 if no sample differs. The figure is the largest over edges
-and both outputs. A half period that does not settle shows as a time up to 10 ns. At ss a 5 ps maximum
-step moved the figure by 2.5 ps.
+The swap state changes only at the edge between the two blocks, offline to offline: the ISI scrambling
+protocol toggles a cell's swap only while it is offline. The transient uses `tran 10p 220n 0 10p` (fixed
+10 ps maximum step). For each of the 21 edges and each output, the final value is the current at the
+end of that half period. The settling time runs from the start of the edge ramp to the first sample
+after the last sample in [edge, end of half] whose current differs from the final value by more than
+12 nA (1 % of 1.2 uA). It is 0 if no sample differs. The figure is the largest over edges and both
+outputs. A half period that does not settle shows as a time up to 10 ns. At ss a 5 ps maximum step
+moved the figure by 2.5 ps (first switch size).
+
+The bias node vbn is left as the replica holds it (no added capacitance), so coupling from the gate
+lines into vbn shows in the figure; docs/unitcell.md, "Bias lines", gives the case that made this
+matter.
 
 ## Output format and failure
 
@@ -115,37 +121,15 @@ with an independent computation:
   0.6 V level gives 0.5 %;
 - a planted exchange of outp and outn, which must give 100 %;
 - the settling times, recomputed with numpy from the bench's own `wave.txt` (load voltages, linear
-  interpolation). Each of the 38 values must agree to within one 10 ps step.
+  interpolation). Each of the 42 values must agree to within one 10 ps step.
 The tests also check that each of these fails the step: a missing ngspice, an ngspice error (with a
 non-zero exit and with exit 0), a garbled measurement line, a hang-guard expiry, a missing DUT, wrong
 ports and units that cannot be read. The parser cases are in `tests/cases/bench/`. The whole file
 takes about 1 minute on 2 cores.
 
-## First results (schematic netlist)
-
-Command: `python3 -m flow.bench --dut cells/unitcell/unitcell.spice --view schematic --corner tt ss ff
---out build/bench/schematic --jobs 3`
-
-| corner | cell.ion_error (%) | at 0.6 V / 1.2 V (%) | cell.steer_leak (%) | cell.settle (ns) |
-|---|---|---|---|---|
-| tt | -0.0112 | -0.0112 / -0.0043 | 0.00060 | 2.905 |
-| ss | -0.0346 | -0.0346 / -0.0283 | 0.00060 | 4.745 |
-| ff | +0.0130 | +0.0032 / +0.0130 | 0.00060 | 1.055 |
-
-All 12 destinations were correct at every corner. The leak floor (3.6 pA at 0.6 V, 7.2 pA at 1.2 V,
-proportional to the output voltage, about 6 pS) was not traced to a device. Its size is that of a few
-of ngspice's default gmin conductances (1 pS each). The slowest edge is the one where the swap state changes (edge 10, node 1 in phase b
-unswapped -> node 2 in phase a swapped). There outn should carry nothing before and after, and it takes
-2.905 ns (tt), 4.745 ns (ss) and 1.055 ns (ff) to settle. The edges where an output stops carrying
-current (node 1 -> node 2, node -> offline) come within 0.04 ns of it. In both cases the swap switch
-(gate 1.8 V) passes the charge of an internal node (x or y) at an output near 1.19 V with only about
-0.6 V of gate drive, and the current tails off slowly. The bench's flat Magic-style test netlist, with
-about 1 to 2.5 fF added on the internal nodes, gave 4.5 ns at tt. An extracted layout may therefore
-exceed the 5 ns limit of `cell.settle` at ss.
-
-A trial on a real extraction ran the same way. The layout build's GDS of the tile was RC-extracted
-with the project's RC extraction script into the bench run folder (flat, 108 devices, 3946 R, 378 C,
-W/L in microns, no `.option scale`). All three benches ran at tt, ss and ff in 3 minutes with
-`--jobs 6`; the settling deck took the longest. Figures (that layout had not been signed off):
-ion error -0.191 / -0.207 / -0.180 %, steer leak 0.00060 %, settle 2.77 / 4.52 / 2.07 ns
-(tt / ss / ff).
+## Results
+The sign-off's figures, schematic and extracted, at tt, ss and ff, with the run that made them, are in
+docs/unitcell.md, "Sign-off of the weight-1 tile". The slowest settling edges are those where an output
+stops carrying current (node 1 -> node 2, node -> offline): the internal node x or y floats and charges
+up through the swap device in weak inversion, a tail of roughly n Vt Cx / t (docs/unitcell.md,
+"Switch and swap device width").
