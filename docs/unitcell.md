@@ -33,12 +33,13 @@ cells/unitcell/unitcell.spice). Every device is nfet_01v8_lvt.
   the cascode M2 is the saturated device above the source.
 - Swap devices: the paper keeps M6-M9 in saturation as output cascodes, with gates from an on-chip LDO.
   Here the swap gates swing 0 to 1.8 V from the digital supply, so M6-M9 are switches in triode
-  (about 3 kohm on at 1.2 uA). What this does to output resistance: the cell's output resistance is that
+  while the output is low, and in saturation only near the top of the output range. What this does to output resistance: the cell's output resistance is that
   of the M1/M2 cascode stack (with the conducting switch in triode, and the swap switch's few kohm in
   series), without the extra cascode gain that saturated swap devices give; the paper reports its second
   version, with one more cascode level, as indistinguishable in measurement (Section III). It saves the
-  fourth stacked saturation voltage that 1.2 V cannot spare (output floor about 0.45 V instead of about
-  0.61 V). The paper's trickle currents that keep M6-M10 out of triode are not used.
+  fourth stacked saturation voltage that 1.2 V cannot spare: the design's measured starting points put
+  the output floor with saturated swap devices at about 0.61 V, while the benches here hold the outputs
+  at 0.6 V and the cell keeps its current there (cell.ion_error). The paper's trickle currents that keep M6-M10 out of triode are not used.
 - Tile: the cell at the centre of a 3x3 grid of the same cell; the 8 dummies have every port at vss but
   vdda, and a p-tap guard ring at vss surrounds the grid, as the array will have them. LVS and
   extraction run on this tile; its schematic holds the dummies.
