@@ -7,7 +7,6 @@ step passed and every figure is inside its limit at every corner and view.
 """
 import argparse
 import json
-import os
 import subprocess
 import sys
 import traceback

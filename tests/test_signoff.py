@@ -100,7 +100,6 @@ def test_lvs_on_given_damaged_schematic_fails(tmp_path):
 
 def test_missing_tool_fails_the_signoff(tmp_path):
     """Without ngspice on PATH the benches cannot run: the sign-off fails, it does not pass."""
-    import os
     bindir = tmp_path / "bin"
     bindir.mkdir()
     for tool in ("magic", "netgen", "klayout", "python3", "bash", "sh", "patch", "env", "timeout",
