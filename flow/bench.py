@@ -37,9 +37,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import yaml
-
 from flow.parse_ngspice import NgspiceOutputError, parse_run
+from flow.spec import SpecError, block, load_spec
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH_DIR = ROOT / "cells" / "unitcell" / "bench"
@@ -48,7 +47,7 @@ SPEC_FILE = ROOT / "spec" / "inscram.yaml"
 SUBCKT = "unitcell_tile"
 PORTS = ["outp", "outn", "vdda", "vss", "vbn", "vcas",
          "ga1", "gb1", "ga2", "gb2", "gao", "gbo", "swp", "nswp"]
-CORNERS = ("tt", "ss", "ff")
+CORNERS = tuple(load_spec()["blocks"]["unitcell"]["corners"])   # the corners the cell is judged at
 BENCHES = ("ion", "steer", "settle")
 FIGURE_OF = {"ion": "cell.ion_error", "steer": "cell.steer_leak", "settle": "cell.settle"}
 
@@ -397,10 +396,9 @@ def run_deck(bench: str, dut, corner: str, run_dir: Path, timeout: float, names)
 def ion_limits(spec_file=SPEC_FILE) -> tuple[float, float]:
     """min and max of cell.ion_error from the specification."""
     try:
-        spec = yaml.safe_load(Path(spec_file).read_text())
-        fig = spec["blocks"]["unitcell"]["figures"]["cell.ion_error"]
+        fig = block(load_spec(Path(spec_file)), "unitcell")["figures"]["cell.ion_error"]
         lo, hi = float(fig["min"]), float(fig["max"])
-    except (OSError, yaml.YAMLError, KeyError, TypeError, ValueError) as e:
+    except (SpecError, KeyError, TypeError, ValueError) as e:
         raise BenchError(f"cannot read the limits of cell.ion_error from {spec_file}: {e}") from e
     return lo, hi
 

@@ -151,26 +151,21 @@ def test_clean_lvs_matches(builds, env):
 
 
 # ---------------------------------------------------------------- planted faults
-def test_fault_guard_ring_deleted_caught_by_layoutcheck(builds):
-    _, out = builds.get("guard_ring_deleted")
+@pytest.mark.parametrize("fault,ring,other", [
+    ("guard_ring_deleted", "guard ring", "dummy ring"),
+    ("dummy_ring_deleted", "dummy ring", "guard ring"),
+])
+def test_fault_ring_deleted_caught_by_layoutcheck(builds, fault, ring, other):
+    """Each deleted ring fails its own check, and only that one."""
+    _, out = builds.get(fault)
     t = layoutcheck.Tile(str(out / f"{TOP}.gds"), TOP)
-    with pytest.raises(layoutcheck.LayoutCheckError, match="guard ring"):
-        layoutcheck.check_guard_ring(t)
-    assert layoutcheck.check_dummy_ring(t).startswith("dummy ring: ok")
+    checks = {"guard ring": layoutcheck.check_guard_ring, "dummy ring": layoutcheck.check_dummy_ring}
+    with pytest.raises(layoutcheck.LayoutCheckError, match=ring):
+        checks[ring](t)
+    assert checks[other](t).startswith(f"{other}: ok")
     p = subprocess.run([sys.executable, str(REPO / "flow/layoutcheck.py"), str(out / f"{TOP}.gds")],
                        capture_output=True, text=True, timeout=HANG_GUARD)
-    assert p.returncode == 1 and "FAIL guard ring" in p.stdout
-
-
-def test_fault_dummy_ring_deleted_caught_by_layoutcheck(builds):
-    _, out = builds.get("dummy_ring_deleted")
-    t = layoutcheck.Tile(str(out / f"{TOP}.gds"), TOP)
-    with pytest.raises(layoutcheck.LayoutCheckError, match="dummy ring"):
-        layoutcheck.check_dummy_ring(t)
-    assert layoutcheck.check_guard_ring(t).startswith("guard ring: ok")
-    p = subprocess.run([sys.executable, str(REPO / "flow/layoutcheck.py"), str(out / f"{TOP}.gds")],
-                       capture_output=True, text=True, timeout=HANG_GUARD)
-    assert p.returncode == 1 and "FAIL dummy ring" in p.stdout
+    assert p.returncode == 1 and f"FAIL {ring}" in p.stdout
 
 
 def test_fault_spacing_cut_caught_by_magic(builds, env):
