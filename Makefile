@@ -5,6 +5,7 @@
 #   make lvs BLOCK=unitcell [SCH=netlist]     make drc BLOCK=unitcell [GDS=file]
 #   make netlist BLOCK=unitcell               the generator's netlist (Hdl21 venv)
 #   make unmet                 the one list of unmet items
+#   make spectra               the behavioural model's experiment: tables and PNG spectra (gate nothing)
 SHELL   := /bin/bash
 PYTHON  ?= python3
 BLOCK   ?= unitcell
@@ -14,7 +15,7 @@ VENV    := $(BUILD)/venv-hdl21
 HPY     := $(VENV)/bin/python
 RUN     := $(BUILD)/$(BLOCK)
 
-.PHONY: all signoff lvs drc netlist unmet test deps venv clean
+.PHONY: all signoff lvs drc netlist unmet spectra test deps venv clean
 
 all: signoff
 
@@ -46,6 +47,9 @@ drc:
 
 unmet:
 	@$(PYTHON) -m flow.unmet
+
+spectra: deps
+	$(PYTHON) -m inscram.model spectra --out $(BUILD)/spectra
 
 test: deps venv
 	@rc=0; $(PYTHON) -m pytest -q -n $(JOBS) tests || rc=$$?; \

@@ -1,7 +1,8 @@
 """Prints the one list of unmet items: every id of the brief's item list with what exists for it.
 
 A binding row leaves the list when the specification marks it met (from then on its miss fails CI); a
-stretch row leaves it once measured and printed. Not-applicable ids are printed after the list with
+stretch row leaves it once measured and printed; any other id (a part, invariant, view or fault) leaves it
+when its status begins with "built:", and is then printed under the built items. Not-applicable ids are printed after the list with
 their reason and are not unmet. An id of the item list that the specification does not carry is an
 error: the list is never printed short.
 """
@@ -10,7 +11,11 @@ import sys
 from flow.spec import SpecError, item_ids, load_items, load_spec
 
 
-def unmet_lines(spec: dict, items: dict) -> tuple[list[str], list[str]]:
+BUILT = "built:"
+
+
+def unmet_lines(spec: dict, items: dict, built: list | None = None) -> tuple[list[str], list[str]]:
+    """(unmet, not applicable) lines; the built ids' lines go into `built` when a list is given."""
     status = spec["status"]
     unmet, na = [], []
     missing = [i for i in item_ids(items) if i not in status]
@@ -20,6 +25,10 @@ def unmet_lines(spec: dict, items: dict) -> tuple[list[str], list[str]]:
         if iid in spec["binding"] and spec["binding"][iid].get("met") is True:
             continue
         if iid in spec["stretch"] and spec["stretch"][iid].get("measured") is True:
+            continue
+        if iid not in spec["binding"] and iid not in spec["stretch"] and status[iid].startswith(BUILT):
+            if built is not None:
+                built.append(f"{iid}  {status[iid]}")
             continue
         unmet.append(f"{iid}  {status[iid]}")
     for entry in items["not_applicable"]:
@@ -32,12 +41,16 @@ def unmet_lines(spec: dict, items: dict) -> tuple[list[str], list[str]]:
 
 def main() -> int:
     try:
-        unmet, na = unmet_lines(load_spec(), load_items())
+        built: list[str] = []
+        unmet, na = unmet_lines(load_spec(), load_items(), built)
     except SpecError as e:
         print(f"unmet list: ERROR: {e}", file=sys.stderr)
         return 2
     print(f"=== unmet items: {len(unmet)} ===")
     for line in unmet:
+        print(line)
+    print(f"=== built (not unmet): {len(built)} ===")
+    for line in built:
         print(line)
     print(f"=== not applicable: {len(na)} ===")
     for line in na:

@@ -49,6 +49,21 @@ stretch:
   stretch.opamp_loop: {measured: false}
   stretch.fs_drift: {temp_c: [-40, 125], measured: false}
 
+# The reference model's behavioural error model and the dissertation's experiment ("The Effects of
+# Inter-Symbol Interference in Dynamic Element Matching DACs", Sections III and IV), at 6 bits. The
+# sigmas are the brief's (error_model above, for the weight-4 elements); the rest are the project's
+# choices, derived in docs/model.md. The spectra are printed and gate nothing.
+model:
+  tau_nominal_ns: 0.45          # the unit cell's extracted tt 1 % settling, 2.055 ns, over ln(100)
+  sigma_scaling: inverse_sqrt_weight   # b1 and b0 take 0.3 % x sqrt(4/2) and sqrt(4/1); tau sigma 5 % on every element
+  experiment:
+    amplitude_dbfs: -1
+    bin_fraction: 0.091         # the odd bin nearest 0.091 x points (coherent, every code exercised)
+    fft_points: 256
+    long_fft_points: 16384
+    seeds: [1, 2, 3, 4, 5, 6, 7, 8, 9, 10]
+    n_delay: [16, 256]
+
 # Blocks that exist, with their own figures. A block's figure limit is derived from the table above in
 # writing (docs/unitcell.md, "Limits of the cell's figures"); every block figure is gating.
 blocks:
@@ -86,18 +101,18 @@ status:
   row.settling: "unmet: no array yet; the unit cell's own 1 % settling is measured extracted (cell.settle)"
   row.supply_current: "unmet: no top yet"
   row.area: "unmet: no top yet; the unit cell tile's area is printed by the sign-off"
-  stretch.hd2_isi: "not measured: no array, encoder or scrambler yet"
+  stretch.hd2_isi: "not measured: taken on the transistor DAC (no array, encoder RTL or scrambler RTL yet); the reference model's behavioural HD2 with and without ISI scrambling is printed by make spectra as context only (docs/model.md)"
   stretch.sfdr: "not measured: no array yet"
   stretch.opamp_loop: "not measured: no op-amp yet"
   stretch.fs_drift: "not measured: no reference loop yet"
-  inv.weights_sum: "not built: no encoder RTL or co-simulation yet"
-  inv.model_bits: "not built: no reference model or encoder RTL yet"
-  inv.dem_off_memoryless: "not built: no encoder RTL yet"
-  inv.swap_as_reference: "not built: no scrambler RTL yet"
-  model.segmented_array: "not built"
-  model.tree_dem: "not built"
-  model.isi_scrambling: "not built"
-  model.error_model: "not built"
+  inv.weights_sum: "partly built: inscram.model.invariants.weights_sum runs on model traces and fails on planted ones; no RTL or co-simulation yet"
+  inv.model_bits: "partly built: inscram.model.invariants.model_bits compares two traces bit for bit; no encoder RTL yet"
+  inv.dem_off_memoryless: "partly built: inscram.model.invariants.dem_off_memoryless runs on model traces; no encoder RTL yet"
+  inv.swap_as_reference: "partly built: inscram.model.invariants.swap_as_reference runs on model traces; no scrambler RTL yet"
+  model.segmented_array: "built: inscram.model, 18 elements b0, b1, u1..u15, aux in one order (docs/model.md)"
+  model.tree_dem: "built: inscram.model.TreeEncoder, a 15-leaf tree of 14 switching blocks; the DEM property is a test (docs/model.md)"
+  model.isi_scrambling: "built: inscram.model.scrambler, offline/auxiliary protocol with random wait and swap inversion (docs/model.md)"
+  model.error_model: "built: inscram.model.errors and make spectra, the dissertation's experiment at 6 bits (docs/model.md)"
   rtl.encoder: "not built"
   rtl.lfsr: "not built"
   rtl.scrambler: "not built"
@@ -124,8 +139,8 @@ status:
   view.veriloga: "not built"
   view.datasheet: "not built"
   ci.mc_full: "not built"
-  api.python_drive: "not built"
-  api.encoder_swap: "not built"
+  api.python_drive: "partly built: the reference model is driven from Python (inscram.model.Dac); the transistor cells not yet (co-simulation)"
+  api.encoder_swap: "partly built: an inscram.model.Encoder subclass replaces the tree in the model; not yet through the transistor cells"
   fault.unary_w_plus20: "not built: needs the array and its DNL bench"
   fault.unit_drain_open: "partly built: a drain opened in the unit cell layout fails LVS; DNL half needs the array"
   fault.trim_bits_swapped: "not built: needs the trim RTL and the full-scale bench"

@@ -10,10 +10,15 @@ from flow.unmet import unmet_lines
 
 
 def test_every_id_is_listed_now():
+    """Every id stands on the list except the parts whose status says built (no row is met yet)."""
     spec, items = load_spec(), load_items()
-    unmet, na = unmet_lines(spec, items)
+    built = []
+    unmet, na = unmet_lines(spec, items, built)
     ids = [line.split()[0] for line in unmet]
-    assert ids == item_ids(items)          # nothing is met yet: every id stands
+    built_ids = [line.split()[0] for line in built]
+    assert ids == [i for i in item_ids(items) if i not in built_ids]
+    assert all(spec["status"][i].startswith("built:") for i in built_ids)
+    assert not any(i.startswith(("row.", "stretch.")) for i in built_ids)
     assert [line.split()[0] for line in na] == [e["id"] for e in items["not_applicable"]]
 
 
@@ -34,12 +39,27 @@ def test_met_row_and_measured_stretch_leave_the_list():
     assert "row.area" not in ids and "stretch.sfdr" not in ids and "row.dnl" in ids
 
 
+def test_built_status_leaves_the_list_only_for_parts():
+    """'built:' takes a part off the list; a binding or stretch row leaves only by met / measured."""
+    spec, items = load_spec(), load_items()
+    s = copy.deepcopy(spec)
+    s["status"]["view.lef"] = "built: a LEF view"
+    s["status"]["row.area"] = "built: the top exists"
+    s["status"]["stretch.sfdr"] = "built: measured somewhere"
+    s["status"]["rtl.lfsr"] = "partly built: not yet"
+    built = []
+    ids = [line.split()[0] for line in unmet_lines(s, items, built)[0]]
+    assert "view.lef" not in ids and [b.split()[0] for b in built].count("view.lef") == 1
+    assert {"row.area", "stretch.sfdr", "rtl.lfsr"} <= set(ids)
+
+
 def test_make_unmet_prints_the_list():
     out = subprocess.run(["make", "--no-print-directory", "unmet"], cwd=ROOT, capture_output=True,
                          text=True, check=True).stdout
     items = load_items()
-    for iid in item_ids(items):
+    for iid in item_ids(items):       # every id is printed: on the unmet list or under built
         assert any(line.startswith(iid + " ") for line in out.splitlines()), iid
+    assert "=== built (not unmet):" in out
 
 
 def test_unmet_fails_without_item_list(tmp_path):

@@ -1,9 +1,10 @@
 # inscram
 
 A 6-bit current-steering DAC on SKY130 (sky130A) at 1.2 V with tree-structured DEM, ISI scrambling and a
-trimmed bias loop, for studying how DEM encoders and ISI turn 1-bit DAC errors into distortion. This
-first stage holds one block: the DAC's current-steering unit cell, from its Hdl21 generator through
-layout, DRC, LVS, RC extraction and re-simulation.
+trimmed bias loop, for studying how DEM encoders and ISI turn 1-bit DAC errors into distortion. What
+exists now: the Python reference model of the DAC's digital part with its behavioural error model
+(`inscram.model`), and one block, the current-steering unit cell, from its Hdl21 generator through
+layout, DRC, LVS, RC extraction and re-simulation. `make unmet` lists everything else.
 
 ## Two commands
 On a fresh machine of this project's kind (Debian 13 with Magic, Netgen, KLayout, ngspice and the sky130A
@@ -22,11 +23,16 @@ for the tools, then runs `make test`. HOME must name an existing folder (Magic c
 | `make lvs BLOCK=unitcell [SCH=netlist]` | Magic extraction and Netgen LVS of the built layout against the given (default: generated) netlist |
 | `make drc BLOCK=unitcell [GDS=file]` | Magic (full style) and KLayout DRC of the built layout or of the given GDS |
 | `make netlist BLOCK=unitcell` | the Hdl21 generator's netlist |
+| `make spectra` | the reference model's experiment (DEM off / on / on with ISI scrambling, 10 dice): HD2, HD3, SFDR, SNDR table and PNG spectra in `build/spectra` |
+| `python3 -m inscram.model --help` | the model's command line: `spectra`, `bench` (cycles a second of `Dac.run`) |
 | `make unmet` | the one list of unmet items, one id a line |
 
 Run outputs go under `build/` and are never committed.
 
 ## Tree (the signal path)
+- `inscram/model/`: the reference model, a Python package (`from inscram.model import Dac, TreeEncoder`):
+  elements, LFSR, encoders (thermometer, tree, or the researcher's own), ISI scrambler, the four
+  invariants, the behavioural error model and the spectra. `docs/model.md` holds every choice.
 - `spec/inscram.yaml`: the specification; every verdict reads it, and a test holds it against the brief's
   item list (`../shared/spec/items.yaml`).
 - `cells/unitcell/`: the unit cell: `gen.py` (Hdl21 generator), `unitcell.spice` (its plain-SPICE view),
@@ -36,6 +42,7 @@ Run outputs go under `build/` and are never committed.
   unmet list, the sign-off sequence.
 - `tests/`: pytest; `tests/cases/` holds inputs the project wrote (planted-fault patches, report
   snippets), `tests/fixtures/` files taken from elsewhere.
+- `docs/model.md`: the reference model, its choices and the experiment's table.
 - `docs/unitcell.md`: the cell, its design choices, and how each figure's limit is derived.
 
 ## Packages
