@@ -101,7 +101,7 @@ status:
   row.settling: "unmet: no array yet; the unit cell's own 1 % settling is measured extracted (cell.settle)"
   row.supply_current: "unmet: no top yet"
   row.area: "unmet: no top yet; the unit cell tile's area is printed by the sign-off"
-  stretch.hd2_isi: "not measured: taken on the transistor DAC (no array, encoder RTL or scrambler RTL yet); the reference model's behavioural HD2 with and without ISI scrambling is printed by make spectra as context only (docs/model.md)"
+  stretch.hd2_isi: "not measured: taken on the transistor DAC (no array, encoder RTL or scrambler RTL yet); the reference model's behavioural HD2 with and without ISI scrambling is printed by make spectra as context only: 256 points, 10 dice, median HD2 -80.9 dBc with DEM on and -81.1 dBc with ISI scrambling at N_delay 16 (make spectra at commit 705bc24, docs/model.md)"
   stretch.sfdr: "not measured: no array yet"
   stretch.opamp_loop: "not measured: no op-amp yet"
   stretch.fs_drift: "not measured: no reference loop yet"

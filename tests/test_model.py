@@ -594,3 +594,14 @@ def test_planted_memory_across_traces():
     with pytest.raises(InvariantError, match="of trace 1") as e:
         invariants.dem_off_memoryless(_run(False, True), other)
     assert (e.value.cycle, e.value.element) == (c, "u1")
+
+
+def test_trim_decodes_to_one_hot_taps():
+    """Trim code t selects tap t alone, for all 32 codes; a bad code raises ModelError."""
+    from inscram.model import trim_taps
+    taps = np.array([trim_taps(t) for t in range(32)])
+    assert taps.shape == (32, 32) and (taps == np.eye(32, dtype=bool)).all()
+    assert (Dac(trim=5).trim_taps() == (np.arange(32) == 5)).all()
+    for bad in (32, -1, 1.0, True):
+        with pytest.raises(ModelError):
+            trim_taps(bad)
