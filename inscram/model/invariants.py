@@ -34,6 +34,14 @@ def _shape_check(tr, name):
         raise InvariantError(name, 0, None, f"aux_for has shape {tr.aux_for.shape}, expected ({n},)")
 
 
+def _pair_check(tr, reference, name):
+    _shape_check(tr, name)
+    _shape_check(reference, name)
+    if len(tr.codes) != len(reference.codes):
+        raise InvariantError(name, min(len(tr.codes), len(reference.codes)), None,
+                             f"{len(tr.codes)} cycles against the reference's {len(reference.codes)}")
+
+
 def weights_sum(tr) -> None:
     name = "weights_sum"
     _shape_check(tr, name)
@@ -58,11 +66,7 @@ def weights_sum(tr) -> None:
 
 def model_bits(tr, reference) -> None:
     name = "model_bits"
-    _shape_check(tr, name)
-    _shape_check(reference, name)
-    if len(tr.codes) != len(reference.codes):
-        raise InvariantError(name, min(len(tr.codes), len(reference.codes)), None,
-                             f"{len(tr.codes)} cycles against the reference's {len(reference.codes)}")
+    _pair_check(tr, reference, name)
     bad = np.flatnonzero(np.asarray(tr.codes) != np.asarray(reference.codes))
     if bad.size:
         c = int(bad[0])
@@ -110,11 +114,7 @@ def dem_off_memoryless(*traces) -> None:
 
 def swap_as_reference(tr, reference) -> None:
     name = "swap_as_reference"
-    _shape_check(tr, name)
-    _shape_check(reference, name)
-    if len(tr.codes) != len(reference.codes):
-        raise InvariantError(name, min(len(tr.codes), len(reference.codes)), None,
-                             f"{len(tr.codes)} cycles against the reference's {len(reference.codes)}")
+    _pair_check(tr, reference, name)
     sw, rsw = np.asarray(tr.swap, dtype=bool), np.asarray(reference.swap, dtype=bool)
     start = np.flatnonzero(sw[0] != rsw[0])
     if start.size:
