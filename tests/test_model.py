@@ -24,6 +24,7 @@ from inscram.model import (NAMES, Dac, Encoder, InvariantError, ModelError, Ther
 from inscram.model import lfsr
 from inscram.model.dem_property import DemPropertyError, check_dem_property, main as dem_main
 from inscram.model.elements import AUX, B0, B1, UNARY
+from inscram.model.encoders import EncoderError
 
 ROOT = Path(__file__).resolve().parent.parent
 PATCH = ROOT / "tests" / "cases" / "model" / "tree_favours_one_side.patch"
@@ -290,6 +291,66 @@ def test_worst_figure_is_the_largest_in_magnitude():
     with pytest.raises(DemPropertyError) as e:          # at the default bound it fails, first at q=14
         check_dem_property(enc)
     assert e.value.q == 14
+
+
+class ThermometerWhenCodeMoves(TreeEncoder):
+    """The tree while the code is held, the thermometer on a clock whose q differs from the clock before:
+    the zero-mean part (codes held) sees the tree; random codes see a strong negative correlation."""
+
+    def select_many(self, q, words, lfsr=None):
+        q = np.asarray(q)
+        out = super().select_many(q, words)
+        moved = np.r_[False, q[1:] != q[:-1]]
+        out[moved] = np.arange(15)[None, :] < q[moved, None]
+        return out
+
+
+class PullsU1UpWhenCodeMoves(TreeEncoder):
+    """The tree, except that on a clock whose q moved to 8 or more u1 is selected (one other selected
+    element, in turn, gives way): a positive correlation on u1, small negative ones spread elsewhere."""
+
+    def select_many(self, q, words, lfsr=None):
+        q = np.asarray(q)
+        out = super().select_many(q, words)
+        moved = np.r_[False, q[1:] != q[:-1]]
+        for n in np.flatnonzero(moved & (q >= 8) & ~out[:, 0]):
+            sel = np.flatnonzero(out[n, 1:]) + 1
+            out[n, sel[n % len(sel)]] = False
+            out[n, 0] = True
+        return out
+
+
+@pytest.mark.parametrize("enc,part,sign", [
+    (TreeEncoder(), "mean", +1), (SkipsU2AtQ14(), "mean", -1),
+    (PullsU1UpWhenCodeMoves(), "correlation", +1), (ThermometerWhenCodeMoves(), "correlation", -1)],
+    ids=["mean above", "mean below", "rho above", "rho below"])
+def test_dem_property_bound_just_past_each_side(enc, part, sign):
+    """With the bound 0.1 % inside the encoder's worst figure the check fails on that part and side; 0.1 %
+    outside it, it passes."""
+    r = check_dem_property(enc, sigmas=1e6)
+    worst = r.worst_deviation if part == "mean" else r.worst_rho * math.sqrt(r.cycles)
+    assert np.sign(worst) == sign
+    with pytest.raises(DemPropertyError) as e:
+        check_dem_property(enc, sigmas=abs(worst) * 0.999)
+    assert e.value.part == part and np.sign(e.value.figure) == sign
+    check_dem_property(enc, sigmas=abs(worst) * 1.001)
+
+
+class GarbledShape(TreeEncoder):
+    def select_many(self, q, words, lfsr=None):
+        return super().select_many(q, words)[:, :14]
+
+
+class GarbledValues(TreeEncoder):
+    def select_many(self, q, words, lfsr=None):
+        return super().select_many(q, words).astype(np.int64) * 2
+
+
+@pytest.mark.parametrize("enc", [GarbledShape(), GarbledValues()], ids=["14 columns", "bits of 2"])
+def test_dem_property_refuses_garbled_encoder_output(enc):
+    """An encoder output of the wrong shape or with values other than 0/1 is an error, not a pass."""
+    with pytest.raises(EncoderError):
+        check_dem_property(enc)
 
 
 @pytest.mark.parametrize("patched,rc", [(False, 0), (True, 1)], ids=["unpatched", "favours_one_side"])
