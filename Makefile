@@ -6,6 +6,8 @@
 #   make netlist BLOCK=unitcell               the generator's netlist (Hdl21 venv)
 #   make unmet                 the one list of unmet items
 #   make spectra               the behavioural model's experiment: tables and PNG spectra (gate nothing)
+#   make rtl                   the controller RTL: Verilator lint -Wall, then Icarus against the model
+#   make cosim                 256 clocks of the RTL through d_cosim driving the 18 transistor cells
 SHELL   := /bin/bash
 PYTHON  ?= python3
 BLOCK   ?= unitcell
@@ -15,7 +17,7 @@ VENV    := $(BUILD)/venv-hdl21
 HPY     := $(VENV)/bin/python
 RUN     := $(BUILD)/$(BLOCK)
 
-.PHONY: all signoff lvs drc netlist unmet spectra test deps venv clean
+.PHONY: all signoff lvs drc netlist unmet spectra rtl cosim test deps venv clean
 
 all: signoff
 
@@ -50,6 +52,13 @@ unmet:
 
 spectra: deps
 	$(PYTHON) -m inscram.model spectra --out $(BUILD)/spectra
+
+rtl: deps
+	$(PYTHON) -m inscram.cosim rtl --work $(BUILD)
+
+cosim: deps
+	mkdir -p $(BUILD)/cosim/runs
+	$(PYTHON) -m inscram.cosim run --cycles 256 --dem on --isi on
 
 test: deps venv
 	@rc=0; $(PYTHON) -m pytest -q -n $(JOBS) tests || rc=$$?; \

@@ -156,3 +156,142 @@ def read_wrdata(path, names) -> dict[str, np.ndarray]:
     if np.any(np.diff(out["scale"]) < 0):
         raise NgspiceOutputError(f"{path}: scale column is not in order")
     return out
+
+
+_VCD_VAR = re.compile(r"^\$var wire 1 (\S+) (\S+) \$end$")
+_VCD_HEAD = re.compile(r"^\$(date|version|timescale) .* \$end$")
+
+
+def read_eprvcd(path, nodes) -> dict[str, tuple[np.ndarray, np.ndarray]]:
+    """Events of digital nodes written by ngspice's `eprvcd n1 n2 ... > path` (a VCD of 1-bit wires,
+    timescale 1 fs). `nodes` are the names the file must hold, exactly. Returns node -> (times in s, values
+    0/1), the first entry being the value at time 0. A value other than 0 or 1 (x, z: an undefined or
+    unknown state), an unknown identifier, a line of any other shape, a missing node or an empty file
+    raises."""
+    lines = _read(path)
+    if not lines:
+        raise NgspiceOutputError(f"{path}: empty event file (eprvcd takes at most 93 nodes a call)")
+    ids: dict[str, str] = {}
+    stage, scale, t = "head", None, 0
+    events: dict[str, list] = {}
+    for no, raw in enumerate(lines, start=1):
+        line = raw.strip()
+        where = f"{path}:{no}"
+        if not line:
+            continue
+        if stage == "head":
+            if line == "$timescale 1 fs $end":
+                scale = 1e-15
+                continue
+            if _VCD_HEAD.match(line):
+                if line.startswith("$timescale"):
+                    raise NgspiceOutputError(f"{where}: timescale {line!r}, expected 1 fs")
+                continue
+            m = _VCD_VAR.match(line)
+            if m:
+                if m.group(1) in ids or m.group(2) in ids.values():
+                    raise NgspiceOutputError(f"{where}: identifier or node declared twice: {line!r}")
+                ids[m.group(1)] = m.group(2)
+                continue
+            if line == "$enddefinitions $end":
+                if scale is None:
+                    raise NgspiceOutputError(f"{path}: no timescale before the definitions end")
+                events = {name: [] for name in ids.values()}
+                stage = "dump"
+                continue
+            raise NgspiceOutputError(f"{where}: unrecognised header line: {line!r}")
+        if line in ("$dumpvars", "$end"):
+            continue
+        if line.startswith("#"):
+            try:
+                nt = int(line[1:])
+            except ValueError:
+                raise NgspiceOutputError(f"{where}: bad time line: {line!r}") from None
+            if nt < t:
+                raise NgspiceOutputError(f"{where}: time goes back: {line!r}")
+            t = nt
+            continue
+        v, ident = line[0], line[1:]
+        if ident not in ids:
+            raise NgspiceOutputError(f"{where}: unrecognised line or identifier: {line!r}")
+        if v not in "01":
+            raise NgspiceOutputError(f"{where}: node {ids[ident]} takes the value {v!r} at {t} fs "
+                                     "(only 0 and 1 are accepted)")
+        events[ids[ident]].append((t, int(v)))
+    if stage != "dump":
+        raise NgspiceOutputError(f"{path}: no $enddefinitions (truncated header)")
+    want = list(nodes)
+    missing = [n for n in want if n not in events]
+    extra = [n for n in events if n not in want]
+    if missing or extra:
+        raise NgspiceOutputError(f"{path}: nodes missing {missing[:5]} / unexpected {extra[:5]}")
+    out = {}
+    for name in want:
+        ev = events[name]
+        if not ev or ev[0][0] != 0:
+            raise NgspiceOutputError(f"{path}: node {name} has no value at time 0")
+        arr = np.array(ev, dtype=np.int64)
+        out[name] = (arr[:, 0] * scale, arr[:, 1])
+    return out
+
+
+def value_at(events: tuple[np.ndarray, np.ndarray], times) -> np.ndarray:
+    """Value of a node (from read_eprvcd) at each time: the last event at or before it."""
+    et, ev = events
+    idx = np.searchsorted(et, np.asarray(times, dtype=float), side="right") - 1
+    if (idx < 0).any():
+        raise NgspiceOutputError("a sample time lies before the first event")
+    return ev[idx]
+
+
+# Every line a co-simulation log may hold (inscram/cosim/deck.py decks, ngspice -b). Anything else is an
+# unparsed line and fails the run: ngspice exits 0 after a failed d_cosim load, a d_source file it could
+# not read or a measurement that failed, and says so only in its log. Node-voltage and source-current
+# lines ("name value") are accepted only inside the operating-point table, which starts after its
+# "----  -------" underline and ends at the next blank line.
+_NUM_RE = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+COSIM_LOG_LINES = [
+    r"Note: No compatibility mode selected!",
+    r"Note: Starting dynamic gmin stepping",            # the operating point's own convergence aid,
+    r"Note: Dynamic gmin stepping completed",           # accepted only when it completes
+    r"Circuit: \* inscram .*",
+    r"Reducing trtol to 1 for xspice 'A' devices",
+    rf"Doing analysis at TEMP = {_NUM_RE} and TNOM = {_NUM_RE}",
+    r"Using SPARSE 1\.3 as Direct Linear Solver",
+    r"Initial Transient Solution",
+    r"-+",
+    r"Node\s+Voltage",
+    rf"No\. of Data Rows : \d+",
+    rf"[a-z]\w*\s+=\s+{_NUM_RE}",                          # a measurement
+    rf"(?:\s*Reference value :\s+{_NUM_RE})+",            # progress
+    r"ngspice-\d+ done",
+]
+_COSIM_LOG = [re.compile(p) for p in COSIM_LOG_LINES]
+_TABLE_UNDERLINE = re.compile(r"-+\s+-+")
+_TABLE_ROW = re.compile(rf"[a-z][\w#.]*\s+{_NUM_RE}")
+
+
+def check_cosim_log(path, done_marker: str) -> None:
+    """Raises on a missing log, a missing `done_marker` line, or any line that is not one of
+    COSIM_LOG_LINES or a row of the operating-point table (carriage returns split lines)."""
+    lines = _read(path)
+    seen_done = False
+    in_table = False
+    for no, raw in enumerate(lines, start=1):
+        for part in raw.split("\r"):
+            s = part.strip()
+            if not s:
+                in_table = False
+                continue
+            if s == done_marker:
+                seen_done = True
+                continue
+            if in_table and _TABLE_ROW.fullmatch(s):
+                continue
+            if _TABLE_UNDERLINE.fullmatch(s):
+                in_table = True
+                continue
+            if not any(p.fullmatch(s) for p in _COSIM_LOG):
+                raise NgspiceOutputError(f"{path}:{no}: unparsed log line: {s[:200]!r}")
+    if not seen_done:
+        raise NgspiceOutputError(f"{path}: no {done_marker!r} line: the control block did not run to its end")

@@ -101,25 +101,25 @@ status:
   row.settling: "unmet: no array yet; the unit cell's own 1 % settling is measured extracted (cell.settle)"
   row.supply_current: "unmet: no top yet"
   row.area: "unmet: no top yet; the unit cell tile's area is printed by the sign-off"
-  stretch.hd2_isi: "not measured: taken on the transistor DAC (no array, encoder RTL or scrambler RTL yet); the reference model's behavioural HD2 with and without ISI scrambling is printed by make spectra as context only: 256 points, 10 dice, median HD2 -80.9 dBc with DEM on and -81.1 dBc with ISI scrambling at N_delay 16 (make spectra at commit 705bc24, docs/model.md)"
+  stretch.hd2_isi: "not measured: taken on the transistor DAC (no array yet; the RTL and the 18 bench cells co-simulate, docs/cosim.md); the reference model's behavioural HD2 with and without ISI scrambling is printed by make spectra as context only: 256 points, 10 dice, median HD2 -80.9 dBc with DEM on and -81.1 dBc with ISI scrambling at N_delay 16 (make spectra at commit 705bc24, docs/model.md)"
   stretch.sfdr: "not measured: no array yet"
   stretch.opamp_loop: "not measured: no op-amp yet"
   stretch.fs_drift: "not measured: no reference loop yet"
-  inv.weights_sum: "partly built: inscram.model.invariants.weights_sum runs on model traces and fails on planted ones; no RTL or co-simulation yet"
-  inv.model_bits: "partly built: inscram.model.invariants.model_bits compares two traces bit for bit; no encoder RTL yet"
-  inv.dem_off_memoryless: "partly built: inscram.model.invariants.dem_off_memoryless runs on model traces; no encoder RTL yet"
-  inv.swap_as_reference: "partly built: inscram.model.invariants.swap_as_reference runs on model traces; no scrambler RTL yet"
+  inv.weights_sum: "built: checked on every clock of every co-simulation on the probes ngspice recorded (inscram.cosim), and on the RTL's probes in Icarus; planted RTL patches fail it (docs/cosim.md)"
+  inv.model_bits: "built: the RTL's outputs equal the model's bit for bit in Icarus on every clock (tests/test_rtl.py), and the probes and the 144 gate nodes recorded in every co-simulation equal the model's (docs/cosim.md)"
+  inv.dem_off_memoryless: "built: checked on every clock of every DEM-off co-simulation on the recorded probes; a planted one-clock memory in the RTL fails it (docs/cosim.md)"
+  inv.swap_as_reference: "built: checked on every clock of every co-simulation on the recorded swap probes; a planted swap toggle while online fails it (docs/cosim.md)"
   model.segmented_array: "built: inscram.model, 18 elements b0, b1, u1..u15, aux in one order (docs/model.md)"
   model.tree_dem: "built: inscram.model.TreeEncoder, a 15-leaf tree of 14 switching blocks; the DEM property is a test (docs/model.md)"
   model.isi_scrambling: "built: inscram.model.scrambler, offline/auxiliary protocol with random wait and swap inversion (docs/model.md)"
   model.error_model: "built: inscram.model.errors and make spectra, the dissertation's experiment at 6 bits (docs/model.md)"
-  rtl.encoder: "not built"
-  rtl.lfsr: "not built"
-  rtl.scrambler: "not built"
-  rtl.trim_register: "not built"
-  rtl.icarus_vs_model: "not built"
-  rtl.dcosim: "not built"
-  gen.unit_cell: "partly built: Hdl21 generator of the weight-k cell and its ringed tile (cells/unitcell/gen.py); signed off at weight 1 only; weights 2 and 4 not laid out"
+  rtl.encoder: "built: rtl/inscram_encoder.v, the thermometer and the model's tree bit for bit (docs/rtl.md)"
+  rtl.lfsr: "built: rtl/inscram_lfsr.v, 128 steps a clock, eight words as the model uses them (docs/rtl.md)"
+  rtl.scrambler: "built: rtl/inscram_scrambler.v, offline/auxiliary protocol, N_delay a parameter (docs/rtl.md)"
+  rtl.trim_register: "built: rtl/inscram_trim.v, 5-bit register and 32 one-hot tap selects (docs/rtl.md); the string it selects is not built"
+  rtl.icarus_vs_model: "built: every output bit on every clock against the model in Icarus, DEM and scrambling off/on, three seeds, five sequences, a trim sweep (tests/test_rtl.py, make rtl)"
+  rtl.dcosim: "built: the RTL built by vlnggen in one d_cosim instance drives 18 transistor cells in ngspice, with an Icarus-vector fallback (make cosim, docs/cosim.md)"
+  gen.unit_cell: "partly built: Hdl21 generator of the weight-k cell (k unit source and cascode devices) and its ringed tile (cells/unitcell/gen.py); signed off at weight 1 only; weights 2 and 4 simulated in the co-simulation bench, not laid out"
   gen.array: "not built"
   gen.opamp_bias_loop: "not built"
   gen.trim_string: "not built"
@@ -139,12 +139,12 @@ status:
   view.veriloga: "not built"
   view.datasheet: "not built"
   ci.mc_full: "not built"
-  api.python_drive: "partly built: the reference model is driven from Python (inscram.model.Dac); the transistor cells not yet (co-simulation)"
-  api.encoder_swap: "partly built: an inscram.model.Encoder subclass replaces the tree in the model; not yet through the transistor cells"
+  api.python_drive: "partly built: inscram.cosim.run drives 18 transistor cells of the unit cell generator from Python; their bias, loads and gate drivers are bench elements (ideal 1.2 uA reference, 7.9 kohm loads, dac_bridge) until the array, its bias loop and res_high_po loads exist"
+  api.encoder_swap: "partly built: inscram.cosim.run(codes, encoder=...) drives the 18 bench cells from any inscram.model.Encoder through d_source; bench bias and loads until the array exists"
   fault.unary_w_plus20: "not built: needs the array and its DNL bench"
   fault.unit_drain_open: "partly built: a drain opened in the unit cell layout fails LVS; DNL half needs the array"
-  fault.trim_bits_swapped: "not built: needs the trim RTL and the full-scale bench"
-  fault.encoder_frozen: "not built: needs the encoder RTL"
+  fault.trim_bits_swapped: "partly built: the planted patch (tests/cases/rtl/trim_bits_swapped.patch) fails the decoder's comparison with the model in Icarus; the full-scale row that must catch it needs the bias loop and trim string (not built)"
+  fault.encoder_frozen: "built: the planted patch (tests/cases/rtl/encoder_frozen.patch) fails the Icarus comparison and the co-simulation's invariant check (weights_sum)"
   fault.guard_ring_deleted: "partly built: caught by the layout check on the unit cell tile; no array yet"
   fault.key_device_missized: "not built: needs a DAC row to fail"
   fault.layout_net_short: "partly built: caught by LVS on the unit cell tile; no array yet"

@@ -1,5 +1,5 @@
-"""The unit cell generator (Hdl21): its output is the committed plain-SPICE view, and weight scales
-the source and cascode only."""
+"""The unit cell generator (Hdl21): its output is the committed plain-SPICE views (weights 1, 2 and 4),
+and a weight-k cell has k unit source and cascode devices (m = mult = k) and the weight-1 switches."""
 import re
 import subprocess
 
@@ -22,8 +22,10 @@ def run_gen(tmp_path, *args):
 def devices(text, cell):
     body = text.split(f".SUBCKT {cell}\n", 1)[1].split(".ENDS", 1)[0]
     devs = {}
-    for m in re.finditer(r"^x(m\w+)\n\+ (.*?)\n\+ (\S+)\n\+ w='([\d.]+)' l='([\d.]+)'", body, re.M):
-        devs[m.group(1)] = (m.group(2).split(), m.group(3), float(m.group(4)), float(m.group(5)))
+    for m in re.finditer(r"^x(m\w+)\n\+ (.*?)\n\+ (\S+)\n\+ w='([\d.]+)' l='([\d.]+)'.* mult='(\d+)' m='(\d+)'",
+                         body, re.M):
+        devs[m.group(1)] = (m.group(2).split(), m.group(3), float(m.group(4)), float(m.group(5)),
+                            int(m.group(6)), int(m.group(7)))
     return devs
 
 
@@ -32,21 +34,28 @@ def test_generator_output_is_the_committed_view(tmp_path):
     assert run_gen(tmp_path) == committed
 
 
-def test_weight_widens_source_and_cascode_only(tmp_path):
+@pytest.mark.parametrize("weight", [2, 4])
+def test_committed_weight_views_are_the_generators_output(tmp_path, weight):
+    committed = (ROOT / "cells" / "unitcell" / f"unitcell_w{weight}.spice").read_text()
+    assert run_gen(tmp_path, "--weight", str(weight)) == committed
+
+
+def test_weight_multiplies_source_and_cascode_only(tmp_path):
     d1 = devices(run_gen(tmp_path), "unitcell")
     d4 = devices(run_gen(tmp_path, "--weight", "4"), "unitcell_w4")
     assert len(d1) == len(d4) == 12
     for name in d1:
-        conns1, model1, w1, l1 = d1[name]
-        conns4, model4, w4, l4 = d4[name]
+        conns1, model1, w1, l1, mult1, m1 = d1[name]
+        conns4, model4, w4, l4, mult4, m4 = d4[name]
         assert conns1 == conns4 and model1 == model4 == "sky130_fd_pr__nfet_01v8_lvt"
-        assert l1 == l4
-        assert w4 == pytest.approx(4 * w1 if name in ("m1", "m2") else w1)
+        assert (w1, l1) == (w4, l4)
+        assert mult1 == m1 == 1
+        assert mult4 == m4 == (4 if name in ("m1", "m2") else 1)
 
 
 def test_cell_sizes(tmp_path):
     d = devices(run_gen(tmp_path), "unitcell")
-    assert d["m1"][2:] == (2.0, 4.0) and d["m2"][2:] == (2.0, 0.5)
+    assert d["m1"][2:] == (2.0, 4.0, 1, 1) and d["m2"][2:] == (2.0, 0.5, 1, 1)
     assert d["m1"][0] == ["cs", "vbn", "vss", "vss"]
     assert d["m6"][0] == ["outp", "nswp", "x", "vss"] and d["m7"][0] == ["outn", "swp", "x", "vss"]
 

@@ -2,8 +2,12 @@
 
 The cell is the current-steering cell of "An ISI Scrambling Technique for Dynamic Element Matching
 Current-Steering DACs" (dissertation on ISI in DEM DACs), Section III, adapted to 1.2 V:
-- M1 source and M2 cascode (nfet_01v8_lvt); a weight-k cell widens both k times and keeps the switches,
-  as that section does for its weights 2, 4 and 8;
+- M1 source and M2 cascode (nfet_01v8_lvt); a weight-k cell has k unit source and cascode devices in
+  parallel (m = mult = k, each of the weight-1 size) and keeps the switches. That section widens them k
+  times instead; in this kit one device k times as wide does not carry k times the current (the kit's
+  model moves with width: in the 18-cell co-simulation bench at tt, a W = 8 um source at L = 4 um gave
+  4 x 1.4496 uA against 4 x 1.1998 uA of the W = 2 um one, +20.8 %), while k unit devices do (1.1996 uA
+  per unit), and k unit devices are what a common-centroid array lays out;
 - the switch quad: M3A/M3B steer to internal node x, M4A/M4B to node y, M5A/M5B take the current offline
   to vdda; phase a switches conduct in the first half of the clock, phase b in the second;
 - the swap level: M6 (x->outp) and M9 (y->outn) on gate nswp, M7 (x->outn) and M8 (y->outp) on gate swp.
@@ -35,9 +39,9 @@ HEADER = """\
 class UnitCellParams:
     """Sizes in um. Defaults are the weight-1 cell."""
     weight: int = 1
-    w_src: float = 2.0      # M1, per unit of weight
+    w_src: float = 2.0      # M1, one unit device (a weight-k cell has k of them)
     l_src: float = 4.0
-    w_cas: float = 2.0      # M2, per unit of weight
+    w_cas: float = 2.0      # M2, one unit device (a weight-k cell has k of them)
     l_cas: float = 0.5
     w_sw: float = 0.5       # M3-M5, the same at every weight
     l_sw: float = 0.15
@@ -52,8 +56,10 @@ class UnitCellParams:
                 raise ValueError(f"{name} must be positive")
 
 
-def _nmos(w: float, l: float):
-    return sky.primitives.NMOS_1p8V_LOW(sky.MosParams(w=w, l=l, m=1, mult=1))
+def _nmos(w: float, l: float, m: int = 1):
+    """nfet_01v8_lvt with m parallel devices; mult = m too, so that the kit's mismatch term is divided by
+    sqrt(m) as it is for m separate devices (the kit's `mult` only scales mismatch)."""
+    return sky.primitives.NMOS_1p8V_LOW(sky.MosParams(w=w, l=l, m=m, mult=m))
 
 
 def _fmt(x: float) -> str:
@@ -72,22 +78,22 @@ def unitcell(p: UnitCellParams) -> h.Module:
     for node in ("cs", "cm", "x", "y"):
         setattr(m, node, h.Signal())
     k = p.weight
-    dev = [  # name, d, g, s, (w, l)
-        ("m1", "cs", "vbn", "vss", (p.w_src * k, p.l_src)),
-        ("m2", "cm", "vcas", "cs", (p.w_cas * k, p.l_cas)),
-        ("m3a", "x", "ga1", "cm", (p.w_sw, p.l_sw)),
-        ("m3b", "x", "gb1", "cm", (p.w_sw, p.l_sw)),
-        ("m4a", "y", "ga2", "cm", (p.w_sw, p.l_sw)),
-        ("m4b", "y", "gb2", "cm", (p.w_sw, p.l_sw)),
-        ("m5a", "vdda", "gao", "cm", (p.w_sw, p.l_sw)),
-        ("m5b", "vdda", "gbo", "cm", (p.w_sw, p.l_sw)),
-        ("m6", "outp", "nswp", "x", (p.w_swap, p.l_swap)),
-        ("m9", "outn", "nswp", "y", (p.w_swap, p.l_swap)),
-        ("m7", "outn", "swp", "x", (p.w_swap, p.l_swap)),
-        ("m8", "outp", "swp", "y", (p.w_swap, p.l_swap)),
+    dev = [  # name, d, g, s, (w, l, m)
+        ("m1", "cs", "vbn", "vss", (p.w_src, p.l_src, k)),
+        ("m2", "cm", "vcas", "cs", (p.w_cas, p.l_cas, k)),
+        ("m3a", "x", "ga1", "cm", (p.w_sw, p.l_sw, 1)),
+        ("m3b", "x", "gb1", "cm", (p.w_sw, p.l_sw, 1)),
+        ("m4a", "y", "ga2", "cm", (p.w_sw, p.l_sw, 1)),
+        ("m4b", "y", "gb2", "cm", (p.w_sw, p.l_sw, 1)),
+        ("m5a", "vdda", "gao", "cm", (p.w_sw, p.l_sw, 1)),
+        ("m5b", "vdda", "gbo", "cm", (p.w_sw, p.l_sw, 1)),
+        ("m6", "outp", "nswp", "x", (p.w_swap, p.l_swap, 1)),
+        ("m9", "outn", "nswp", "y", (p.w_swap, p.l_swap, 1)),
+        ("m7", "outn", "swp", "x", (p.w_swap, p.l_swap, 1)),
+        ("m8", "outp", "swp", "y", (p.w_swap, p.l_swap, 1)),
     ]
-    for name, d, g, s, (w, l) in dev:
-        inst = _nmos(float(_fmt(w)), float(_fmt(l)))(
+    for name, d, g, s, (w, l, mm) in dev:
+        inst = _nmos(float(_fmt(w)), float(_fmt(l)), mm)(
             d=getattr(m, d), g=getattr(m, g), s=getattr(m, s), b=m.vss)
         m.add(inst, name=name)
     return m

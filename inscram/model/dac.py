@@ -6,6 +6,7 @@ import numpy as np
 from . import lfsr as _lfsr
 from .elements import AUX, B0, B1, CODE_MAX, N_ELEMENTS, NAMES, TRIM_TAPS, UNARY, WEIGHTS
 from .encoders import Encoder, EncoderError, ThermometerEncoder, TreeEncoder
+from .invariants import InvariantError
 from .scrambler import check_n_delay, scramble
 
 GATES = ("ga1", "gb1", "ga2", "gb2", "gao", "gbo", "swp", "nswp")
@@ -13,6 +14,14 @@ GATES = ("ga1", "gb1", "ga2", "gb2", "gao", "gbo", "swp", "nswp")
 
 class ModelError(ValueError):
     """Bad input to the model: raised before any output is made."""
+
+
+class SelectionCountError(ModelError, InvariantError):
+    """An encoder selected a number of unary elements other than q at some cycle, so the selected weights do
+    not sum to the code: the weights_sum invariant, raised by the model before any output is made."""
+
+    def __init__(self, cycle: int, message: str):
+        InvariantError.__init__(self, "weights_sum", cycle, None, message)
 
 
 def check_codes(codes) -> np.ndarray:
@@ -153,8 +162,8 @@ class Dac:
         bad = np.flatnonzero(counts != q)
         if bad.size:
             c = int(bad[0])
-            raise ModelError(f"encoder {self.encoder!r} selected {int(counts[c])} unary elements for q={int(q[c])} "
-                             f"(code {int(codes[c])}) at cycle {c}: the count must equal q")
+            raise SelectionCountError(c, f"encoder {self.encoder!r} selected {int(counts[c])} unary elements for "
+                                      f"q={int(q[c])} (code {int(codes[c])}) at cycle {c}: the count must equal q")
         offline, swap, _ = scramble(words, self.n_delay, self.isi_scrambling)
         select = np.zeros((n, N_ELEMENTS), dtype=bool)
         select[:, B0] = codes & 1

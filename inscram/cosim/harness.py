@@ -1,0 +1,506 @@
+"""Co-simulation: a code sequence through the 18 transistor cells in ngspice, with the gate signals from
+the controller RTL (d_cosim with Verilator, or Icarus-written vectors as the fallback) or from any
+`inscram.model` encoder (d_source vectors: the encoder swapped in software).
+
+    res = run(codes)                                   # the RTL through d_cosim, DEM on
+    res = run(codes, encoder=MyEncoder())              # any inscram.model.Encoder, through d_source
+    res.path, res.trace, res.probes, res.idiff, res.checks, res.run_dir
+
+Every clock of every run is checked (`checks`, each None when it holds on every clock, else the message
+naming the first failing clock): the four invariants of `inscram.model.invariants` on the probes that
+ngspice recorded (select, swap and online of every element), the 144 gate nodes that drive the cells
+against the model's `Trace.gates()` in both halves of every clock, and the differential current Ip - In
+sampled `SAMPLE_BEFORE` before the end of every clock against the model's ideal (code - 31.5) x 2.4 uA
+within `BAND_LSB` (docs/cosim.md, "Where the current is sampled and its band"). `run` raises
+`CosimCheckError` (with the result attached) when any check fails, unless `check_result=False`.
+
+Paths: "d_cosim" (the RTL built by vlnggen, one d_cosim instance); "icarus-vectors" (the RTL in Icarus,
+its outputs fed to d_source: taken when the d_cosim build or load fails, and `fallback_reason` says why);
+"model-vectors" (an encoder of the model). ngspice exits 0 when d_cosim fails to load, so its log is read:
+a load failure takes the fallback, any other unexpected log line fails the run.
+"""
+import os
+import subprocess
+import tempfile
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from flow.parse_ngspice import NgspiceOutputError, check_cosim_log, read_eprvcd, value_at
+from inscram.model import invariants
+from inscram.model.dac import GATES, Dac, Trace, check_codes, trim_taps
+from inscram.model.elements import N_ELEMENTS, TRIM_TAPS
+from inscram.model.encoders import Encoder
+from . import build, deck, icarus, vectors
+from .probes import trace_from_probes
+
+ROOT = Path(__file__).resolve().parent.parent.parent
+RUNS_DIR = ROOT / "build" / "cosim" / "runs"
+PERIOD = 20e-9            # the specification's clock period (50 MS/s)
+RESET = 2                 # reset clocks before clock 0
+DELAY = 1e-9              # d_cosim's output delay; d_source vectors are shifted by the same
+LSB = 2.4e-6              # the specification's LSB (A)
+SAMPLE_BEFORE = 0.5e-9    # Ip - In is sampled this long before the end of each clock
+BAND_LSB = 0.5            # |Ip - In - ideal| limit at the sample, in LSB
+TSTEP = 0.2e-9            # transient step (gear integration); see docs/cosim.md
+NGSPICE_TIMEOUT = 7200    # hang guard of one ngspice run (s); its expiry is a failure
+EPRVCD_MAX = 93           # eprvcd takes at most 93 nodes a call
+
+PROBE_PORTS = {"sel_probe": "sel", "swap_probe": "swap", "online_probe": "online"}
+PROBE_NODES = [f"{p}_{i}" for p in PROBE_PORTS.values() for i in range(N_ELEMENTS)]
+TAP_NODES = [f"tap_{t}" for t in range(TRIM_TAPS)]
+CHECKS = ("weights_sum", "model_bits", "dem_off_memoryless", "swap_as_reference", "gates", "trim_taps", "idiff")
+
+# Lines of a d_cosim load that failed: the fallback is taken.
+# Any message of the d_cosim instance (`Instance: actrl ...`) is one of these.
+LOAD_FAILURES = ("failed to load simulation binary", "Cannot open shared library",
+                 "mismatched XSPICE/co-simulator", "no entry function", "Instance: actrl",
+                 "bus error", "Segmentation fault")
+
+
+class CosimError(RuntimeError):
+    """The co-simulation could not be run or read."""
+
+
+class CosimCheckError(AssertionError):
+    def __init__(self, result, failed):
+        self.result = result
+        self.failed = failed
+        super().__init__("co-simulation checks failed: " + "; ".join(f"{k}: {v}" for k, v in failed.items())
+                         + f" (path {result.path}, run folder {result.run_dir})")
+
+
+@dataclass
+class CosimResult:
+    path: str
+    run_dir: Path
+    trace: Trace                       # the model's run of the same inputs (the reference)
+    probes: Trace | None               # what ngspice recorded, as a Trace
+    idiff: np.ndarray                  # Ip - In of each clock (A), SAMPLE_BEFORE before its end
+    ideal: np.ndarray                  # (code - 31.5) x LSB (A)
+    idd: np.ndarray                    # total vdda current of each clock at the same instant (A)
+    checks: dict = field(default_factory=dict)
+    fallback_reason: str | None = None
+    corner: str = "tt"
+    seconds: float = 0.0               # wall time of the ngspice run
+    points: int = 0                    # time points of the transient
+
+    @property
+    def ok(self) -> bool:
+        """Every check that applies was made and holds on every clock."""
+        need = [k for k in CHECKS if not (k == "dem_off_memoryless" and self.trace.dem)]
+        return all(k in self.checks and self.checks[k] is None for k in need)
+
+    @property
+    def error_lsb(self) -> np.ndarray:
+        return (self.idiff - self.ideal) / LSB
+
+    def summary(self) -> str:
+        lines = [f"path: {self.path}" + (f" (fallback: {self.fallback_reason})" if self.fallback_reason else ""),
+                 f"run folder: {self.run_dir}",
+                 f"clocks: {len(self.trace)}, corner {self.corner}, ngspice {self.seconds:.1f} s, "
+                 f"{self.points} time points"]
+        for k in CHECKS:
+            if k not in self.checks:
+                v = "not applicable (DEM on)" if k == "dem_off_memoryless" and self.trace.dem else "not run"
+            else:
+                v = self.checks[k] or "pass on every clock"
+            lines.append(f"  {k:20s} {v}")
+        if len(self.idiff):
+            e = self.error_lsb
+            j = int(np.argmax(np.abs(e)))
+            lines.append(f"  worst |Ip - In - ideal| = {abs(e[j]):.4f} LSB at clock {j} (code {int(self.trace.codes[j])})")
+            lines.append(f"  total vdda current {self.idd.min() * 1e6:.2f} .. {self.idd.max() * 1e6:.2f} uA")
+        return "\n".join(lines)
+
+
+def input_nodes() -> list[str]:
+    """The d_cosim input nodes in the .so's port order, most significant bit first."""
+    return [n if w == 1 else f"{n}{b}" for n, w in build.INPUTS for b in range(w - 1, -1, -1)]
+
+
+def output_nodes() -> list[str]:
+    out = []
+    for n, w in build.OUTPUTS:
+        base = PROBE_PORTS.get(n, "tap" if n == "trim_tap" else n)
+        out += [f"{base}_{b}" for b in range(w - 1, -1, -1)]
+    return out
+
+
+def write_inputs(path, codes, trims, *, seed: int, dem: bool, isi: bool, reset: int = RESET,
+                 period: float = PERIOD) -> None:
+    """The RTL's inputs as a d_source file: clk high in the first half of every clock (rising edges at
+    m T), rst high at the first `reset` rising edges, each clock's code and trim code set at the falling
+    edge before it; seed and enables held."""
+    n = len(codes)
+    total = reset + n
+    nodes = input_nodes()
+    rows, times = [], []
+    static = {"dem_en": int(dem), "isi_en": int(isi)}
+    static.update({f"seed{b}": (seed >> b) & 1 for b in range(16)})
+    for h in range(2 * total):
+        m = h // 2                              # clock of this half
+        nxt = m + 1 if h % 2 else m             # the clock whose inputs are being held
+        k = nxt - reset
+        v = dict(static)
+        v["clk"] = int(h % 2 == 0)
+        v["rst"] = int(k < 0)
+        code = int(codes[k]) if 0 <= k < n else (int(codes[-1]) if k >= n else 0)
+        trim = int(trims[k]) if 0 <= k < n else (int(trims[-1]) if k >= n else int(trims[0]))
+        v.update({f"code{b}": (code >> b) & 1 for b in range(6)})
+        v.update({f"trim_code{b}": (trim >> b) & 1 for b in range(5)})
+        rows.append([bool(v[x]) for x in nodes])
+        times.append(h * period / 2)
+    vectors.write_dsource(path, nodes, times, rows,
+                          ["inscram controller inputs for d_cosim (inscram/cosim/harness.py)",
+                           "columns: time (s), then " + " ".join(nodes[:8]) + " ..."])
+
+
+def write_probe_vectors(path, select, swap, online, taps, *, reset: int, period: float = PERIOD,
+                        delay: float = DELAY) -> None:
+    """Probe and tap levels of every clock (reset clocks included), (reset + cycles, 18) / (.., 32) bool,
+    as a d_source file; each clock's levels start `delay` after its rising edge (at 0 for clock 0)."""
+    nodes = PROBE_NODES + TAP_NODES
+    levels = np.concatenate([select, swap, online, taps], axis=1)
+    times = np.arange(len(levels)) * period
+    times[1:] += delay
+    vectors.write_dsource(path, nodes, times, levels,
+                          ["inscram probe vectors for an XSPICE d_source (inscram/cosim/harness.py)",
+                           "columns: time (s), then sel_0..17 swap_0..17 online_0..17 tap_0..31"])
+
+
+def _dsource_instance(name: str, nodes, model: str, file: str) -> str:
+    lines = [f"{name} ["]
+    for j in range(0, len(nodes), 18):
+        lines.append("+ " + " ".join(nodes[j:j + 18]))
+    lines.append(f"+ ] {model}")
+    lines.append(f'.model {model} d_source(input_file="{file}")')
+    return "\n".join(lines)
+
+
+def reset_high_nodes() -> list[str]:
+    """Gate nodes that are high in the reset state (vectors.reset_levels(), either half)."""
+    rst = vectors.reset_levels()
+    return [f"{g}_{i}" for g in GATES for i in range(N_ELEMENTS) if rst[g][:, i].any()]
+
+
+def dcosim_block(so: Path) -> str:
+    """The RTL's d_cosim instance and its inputs' d_source. d_cosim's outputs are 0 until its first
+    evaluation, one DELAY after t = 0, so the operating point at t = 0 would see every switch off and
+    every cell off, which is not a state of the circuit (in reset every primary cell steers to node 2) and
+    disturbs vbn, a node of several pF held by one 1.2 uA replica, for microseconds. A bench power-on
+    hold therefore ORs each gate that is high in reset with a d_source pulse `por` that is high from 0 to
+    DELAY: from DELAY on, every gate is the RTL's output alone."""
+    ins, outs = input_nodes(), output_nodes()
+    held = set(reset_high_nodes())
+    dout = [f"{n}_rtl" if n in held else n for n in outs]
+    lines = [_dsource_instance("ainputs", ins, "ctrl_inputs", "inputs.vec"), "actrl ["]
+    for j in range(0, len(ins), 18):
+        lines.append("+ " + " ".join(ins[j:j + 18]))
+    lines.append("+ ] [")
+    for j in range(0, len(dout), 18):
+        lines.append("+ " + " ".join(dout[j:j + 18]))
+    lines.append("+ ] null ctrl")
+    lines.append(f'.model ctrl d_cosim simulation="{Path(so).resolve()}" delay={DELAY!r}')
+    lines.append("* Power-on hold (bench): por is high from 0 to DELAY.")
+    lines.append(_dsource_instance("apor", ["por"], "por_pulse", "por.vec"))
+    lines.append(".model por_or d_or(rise_delay=1e-12 fall_delay=1e-12)")
+    for n in outs:
+        if n in held:
+            lines.append(f"aor_{n} [{n}_rtl por] {n} por_or")
+    lines.append(tick_block())
+    return "\n".join(lines)
+
+
+def write_por(path) -> None:
+    vectors.write_dsource(path, ["por"], [0.0, DELAY], [[True], [False]],
+                          ["inscram bench power-on hold (inscram/cosim/harness.py): high from 0 to the d_cosim delay"])
+
+
+def vector_block() -> str:
+    return (vectors.d_source_block("gates.vec") + "\n"
+            + _dsource_instance("aprobes", PROBE_NODES + TAP_NODES, "probe_vectors", "probes.vec") + "\n"
+            + tick_block())
+
+
+def tick_block() -> str:
+    """A bench node that toggles at every half clock to the end of the run: recorded with every chunk
+    of nodes, its last event tells a complete recording from a truncated one."""
+    return _dsource_instance("atick", ["tick"], "tick_src", "tick.vec")
+
+
+def write_tick(path, total_clocks: int, period: float = PERIOD) -> None:
+    h = np.arange(2 * total_clocks)
+    vectors.write_dsource(path, ["tick"], h * period / 2, (h % 2 == 0)[:, None],
+                          ["inscram bench tick (inscram/cosim/harness.py): toggles at every half clock"])
+
+
+def record_control(chunks) -> str:
+    return "\n".join(f"eprvcd {' '.join(c)} > rec_{j}.vcd" for j, c in enumerate(chunks))
+
+
+def record_chunks() -> list[list[str]]:
+    """Nodes of each eprvcd call (at most 93 a call); `tick` is in every one."""
+    gates = vectors.node_names()
+    half = len(gates) // 2
+    return [PROBE_NODES + TAP_NODES + ["tick"], gates[:half] + ["tick"], gates[half:] + ["tick"]]
+
+
+def _run_ngspice(run_dir: Path, timeout: int) -> tuple[int, str, float]:
+    home = run_dir / "home"
+    home.mkdir(exist_ok=True)
+    env = dict(os.environ, HOME=str(home), OMP_NUM_THREADS="1")
+    t0 = time.monotonic()
+    try:
+        with open(run_dir / "ngspice.log", "w") as log:
+            p = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=run_dir, env=env, stdout=log,
+                               stderr=subprocess.STDOUT, timeout=timeout)
+    except FileNotFoundError:
+        raise CosimError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise CosimError(f"ngspice did not finish within {timeout} s (a hang guard; a failure); "
+                         f"run folder {run_dir}") from None
+    seconds = time.monotonic() - t0
+    return p.returncode, (run_dir / "ngspice.log").read_text(errors="replace"), seconds
+
+
+def _load_failure(rc: int, log: str) -> str | None:
+    for line in log.splitlines():
+        if any(s in line for s in LOAD_FAILURES):
+            return line.strip()
+    if rc != 0:
+        return f"ngspice exited {rc} with the d_cosim instance"
+    return None
+
+
+def _read_recording(run_dir: Path, cycles: int, reset: int, period: float):
+    """(select, swap, online (cycles, 18) at half a; gates {gate: (cycles, 2, 18)}; taps (cycles, 32))."""
+    events = {}
+    last_half = (2 * (reset + cycles) - 1) * period / 2
+    for j, chunk in enumerate(record_chunks()):
+        ev = read_eprvcd(run_dir / f"rec_{j}.vcd", chunk)
+        tt, tv = ev["tick"]
+        if len(tt) != 2 * (reset + cycles) or abs(tt[-1] - last_half) > 1e-12:
+            raise CosimError(f"rec_{j}.vcd: the recording ends early (tick has {len(tt)} events, the last at "
+                             f"{tt[-1]:.4g} s; {2 * (reset + cycles)} to {last_half:.4g} s expected)")
+        events.update(ev)
+    t = {h: (reset + np.arange(cycles)) * period + DELAY + (2 * h + 1) * period / 4 for h in (0, 1)}
+    probe = {}
+    for port in PROBE_PORTS.values():
+        halves = [np.stack([value_at(events[f"{port}_{i}"], t[h]) for i in range(N_ELEMENTS)], axis=1)
+                  for h in (0, 1)]
+        changed = np.argwhere(halves[0] != halves[1])
+        if changed.size:
+            c, i = (int(v) for v in changed[0])
+            raise CosimError(f"probe {port}_{i} changes within clock {c} (registered probes hold a clock)")
+        probe[port] = halves[0].astype(bool)
+    gates = {g: np.stack([np.stack([value_at(events[f"{g}_{i}"], t[h]) for i in range(N_ELEMENTS)], axis=1)
+                          for h in (0, 1)], axis=1).astype(bool) for g in GATES}
+    taps = np.stack([value_at(events[f"tap_{k}"], t[0]) for k in range(TRIM_TAPS)], axis=1).astype(bool)
+    return probe, gates, taps
+
+
+def _first_gate_difference(got: dict, want: dict) -> str | None:
+    first = None
+    for g in GATES:
+        diff = np.argwhere(got[g] != want[g])
+        if diff.size:
+            c, h, e = (int(v) for v in diff[0])
+            if first is None or (c, h) < first[:2]:
+                first = (c, h, g, e, bool(got[g][c, h, e]))
+    if first is None:
+        return None
+    c, h, g, e, v = first
+    from inscram.model.elements import NAMES
+    return f"cycle {c}, half {'ab'[h]}: gate {g} of {NAMES[e]} is {int(v)}, the model's is {int(not v)}"
+
+
+def check(probes: Trace, reference: Trace, gates: dict, idiff: np.ndarray) -> dict:
+    """Every check on every clock; name -> None (holds) or the message."""
+    out = {}
+    for name, fn in (("weights_sum", lambda: invariants.weights_sum(probes)),
+                     ("model_bits", lambda: invariants.model_bits(probes, reference)),
+                     ("dem_off_memoryless", lambda: invariants.dem_off_memoryless(probes, reference)),
+                     ("swap_as_reference", lambda: invariants.swap_as_reference(probes, reference))):
+        if name == "dem_off_memoryless" and reference.dem:
+            continue                     # not applicable: the tree draws from the LFSR
+        try:
+            fn()
+            out[name] = None
+        except invariants.InvariantError as e:
+            out[name] = str(e)
+    out["gates"] = _first_gate_difference(gates, reference.gates())
+    err = (np.asarray(idiff) - reference.idiff_lsb() * LSB) / LSB
+    bad = np.flatnonzero(np.abs(err) > BAND_LSB)
+    out["idiff"] = None if not bad.size else (
+        f"cycle {int(bad[0])}: Ip - In is {idiff[bad[0]] * 1e6:.3f} uA, the ideal {reference.idiff_lsb()[bad[0]] * LSB * 1e6:.3f} uA "
+        f"({err[bad[0]]:+.3f} LSB; the band is +-{BAND_LSB} LSB)")
+    return out
+
+
+def new_run_dir(parent=None) -> Path:
+    parent = Path(parent) if parent else RUNS_DIR
+    parent.mkdir(parents=True, exist_ok=True)
+    return Path(tempfile.mkdtemp(prefix="run_", dir=parent))
+
+
+def run(codes, *, encoder: Encoder | None = None, source: str | None = None, dem: bool = True,
+        isi_scrambling: bool = False, seed: int = 0xACE1, n_delay: int = 16, trim: int = 16, trims=None,
+        corner: str = "tt", run_dir=None, reset: int = RESET, fallback: bool = True, rtl_dir=None,
+        so=None, tstep: float = TSTEP, check_result: bool = True,
+        timeout: int = NGSPICE_TIMEOUT) -> CosimResult:
+    """Run `codes` through the transistor cells. `source` is "rtl" (the default without an encoder) or
+    "model" (the default with one; without one the model's own tree or thermometer). `so` names a d_cosim
+    shared object to load instead of building one (a test hook for a missing or garbled build);
+    `rtl_dir` a folder holding the RTL to build (a patched copy in the fault tests)."""
+    codes = check_codes(codes)
+    n = len(codes)
+    source = source or ("model" if encoder is not None else "rtl")
+    if source not in ("rtl", "model"):
+        raise ValueError(f"source must be 'rtl' or 'model', got {source!r}")
+    if source == "rtl" and encoder is not None:
+        raise ValueError("the RTL has its own encoders (DEM off: thermometer, on: tree); "
+                         "pass source='model' to drive the cells from another encoder")
+    if not isinstance(reset, int) or reset < 2:
+        raise ValueError("reset must be at least 2 clocks (rst is high at the first two rising edges)")
+    trims = np.full(n, trim, dtype=np.int64) if trims is None else np.asarray(trims, dtype=np.int64)
+    if trims.shape != (n,) or ((trims < 0) | (trims >= TRIM_TAPS)).any():
+        raise ValueError("trims must be one trim code 0..31 a clock")
+    model_seed = 1 if (source == "rtl" and seed == 0) else seed
+    reference = Dac(encoder, dem=dem, isi_scrambling=isi_scrambling, seed=model_seed, n_delay=n_delay,
+                    trim=int(trims[0])).run(codes)          # a bad selection raises InvariantError here
+    rtl_dir = Path(rtl_dir) if rtl_dir else icarus.RTL_DIR
+    run_dir = (Path(run_dir) if run_dir else new_run_dir()).resolve()
+    run_dir.mkdir(parents=True, exist_ok=True)
+    write_tick(run_dir / "tick.vec", reset + n)
+    kw = dict(cycles=n, corner=corner, period=PERIOD, offset=reset, tstep=tstep, before=(SAMPLE_BEFORE,),
+              extra_control=record_control(record_chunks()))
+
+    path, reason = None, None
+    if source == "rtl":
+        try:
+            lib_so = Path(so) if so is not None else build.build_so(n_delay, rtl_dir).so
+            _check_elf(lib_so)
+            write_inputs(run_dir / "inputs.vec", codes, trims, seed=seed, dem=dem, isi=isi_scrambling,
+                         reset=reset)
+            write_por(run_dir / "por.vec")
+            deck.write_deck(run_dir, gate_source=dcosim_block(lib_so), **kw)
+            rc, log, seconds = _run_ngspice(run_dir, timeout)
+            reason = _load_failure(rc, log)
+            path = "d_cosim" if reason is None else None
+        except build.BuildError as e:
+            reason = f"d_cosim build failed: {e}"
+        except SharedObjectError as e:
+            reason = f"d_cosim load refused before the run: {e}"
+        if path is None:
+            if not fallback:
+                raise CosimError(f"d_cosim failed and the fallback is off: {reason}")
+            _set_aside(run_dir)
+            (run_dir / "fallback.txt").write_text(reason + "\n")
+            _icarus_vectors(run_dir, codes, trims, reference, seed, n_delay, rtl_dir, reset)
+            deck.write_deck(run_dir, gate_source=vector_block(), **kw)
+            rc, log, seconds = _run_ngspice(run_dir, timeout)
+            path = "icarus-vectors"
+    else:
+        g = reference.gates()
+        vectors.write_vectors(run_dir / "gates.vec", g, PERIOD, reset, delay=DELAY)
+        taps = np.array([trim_taps(int(t)) for t in trims])
+        rs = lambda a, fill: np.concatenate([np.broadcast_to(fill, (reset, a.shape[1])), a])
+        prim = np.ones(N_ELEMENTS, dtype=bool)
+        prim[-1] = False
+        write_probe_vectors(run_dir / "probes.vec", rs(reference.select, False), rs(reference.swap, False),
+                            rs(reference.online, prim), rs(taps, taps[0]), reset=reset)
+        deck.write_deck(run_dir, gate_source=vector_block(), **kw)
+        rc, log, seconds = _run_ngspice(run_dir, timeout)
+        path = "model-vectors"
+
+    if rc != 0:
+        raise CosimError(f"ngspice exited {rc} on the {path} path; see {run_dir / 'ngspice.log'}")
+    result = collect(run_dir, reference, path=path, trims=trims, reset=reset, corner=corner,
+                     fallback_reason=reason, seconds=seconds)
+    failed = {k: v for k, v in result.checks.items() if v is not None}
+    if failed and check_result:
+        raise CosimCheckError(result, failed)
+    return result
+
+
+def collect(run_dir, reference: Trace, *, path: str, trims=None, reset: int = RESET, corner: str = "tt",
+            fallback_reason: str | None = None, seconds: float = 0.0) -> CosimResult:
+    """Read a finished run folder (log, samples, recorded events) and make every check. Raises
+    CosimError when anything cannot be read; the checks' verdicts are in the result."""
+    run_dir = Path(run_dir)
+    n = len(reference)
+    trims = np.full(n, reference.trim, dtype=np.int64) if trims is None else np.asarray(trims)
+    try:
+        check_cosim_log(run_dir / "ngspice.log", deck.DONE)
+        samples = deck.read_samples(run_dir / "samples.txt")
+        probe, gates, taps = _read_recording(run_dir, n, reset, PERIOD)
+    except (NgspiceOutputError, deck.DeckError, OSError) as e:
+        raise CosimError(f"{path} run in {run_dir}: {e}") from e
+    if samples["cycles"] != n:
+        raise CosimError(f"samples hold {samples['cycles']} clocks, {n} were run")
+    probes = trace_from_probes(reference.codes, probe["sel"], probe["swap"], probe["online"],
+                               dem=reference.dem, isi_scrambling=reference.isi_scrambling,
+                               seed=reference.seed, n_delay=reference.n_delay, trim=int(trims[0]),
+                               encoder=path)
+    idiff = samples["id"][0]
+    result = CosimResult(path=path, run_dir=run_dir, trace=reference, probes=probes, idiff=idiff,
+                         ideal=reference.idiff_lsb() * LSB, idd=samples["idd"][0],
+                         fallback_reason=fallback_reason, corner=corner, seconds=seconds,
+                         points=samples["npts"])
+    result.checks = check(probes, reference, gates, idiff)
+    want_taps = np.array([trim_taps(int(t)) for t in trims])
+    bad = np.argwhere(taps != want_taps)
+    result.checks["trim_taps"] = None if not bad.size else (
+        f"cycle {int(bad[0][0])}: tap {int(bad[0][1])} is {int(taps[tuple(bad[0])])}, the model's is "
+        f"{int(want_taps[tuple(bad[0])])}")
+    return result
+
+
+class SharedObjectError(RuntimeError):
+    pass
+
+
+def _check_elf(so: Path) -> None:
+    """A .so that is missing or not an ELF file would only fail inside ngspice after a whole transient:
+    refuse it before. Any other load failure is read from the log."""
+    try:
+        with open(so, "rb") as f:
+            magic = f.read(4)
+    except OSError as e:
+        raise SharedObjectError(f"cannot open {so}: {e.strerror}") from None
+    if magic != b"\x7fELF":
+        raise SharedObjectError(f"{so} is not an ELF shared object")
+
+
+def _set_aside(run_dir: Path) -> None:
+    """Move what a failed d_cosim attempt wrote into dcosim_attempt/, so that nothing of it is read as the
+    fallback's output."""
+    names = ["deck.cir", "ngspice.log", "samples.txt", "inputs.vec", "por.vec"] + [
+        f"rec_{j}.vcd" for j in range(len(record_chunks()))]
+    present = [n for n in names if (run_dir / n).exists()]
+    if not present:
+        return
+    aside = run_dir / "dcosim_attempt"
+    aside.mkdir(exist_ok=True)
+    for n in present:
+        (run_dir / n).replace(aside / n)
+
+
+def _icarus_vectors(run_dir, codes, trims, reference, seed, n_delay, rtl_dir, reset) -> None:
+    """The RTL in Icarus on the same inputs; its outputs of every half clock written as the gate and probe
+    vector files. The Icarus comparison with the model is not judged here: the checks on what ngspice
+    recorded judge the run."""
+    ic_dir = run_dir / "icarus"
+    vvp = icarus.compile_tb(ic_dir, n_delay, rtl_dir)
+    res = icarus.run_tb(vvp, ic_dir, codes, reference, trims=trims, hw_seed=seed, reset=reset,
+                        trim0=int(trims[0]))
+    out = res.outputs
+    gates = {g: out[g][reset:] for g in GATES}
+    vectors.write_vectors(run_dir / "gates.vec", gates, PERIOD, reset, delay=DELAY)
+    # The reset clocks' gate levels come from vectors.reset_levels(), which is what the RTL gives in reset
+    # (checked by the RTL tests); the probes of every clock come from Icarus.
+    write_probe_vectors(run_dir / "probes.vec", out["sel_probe"][:, 0], out["swap_probe"][:, 0],
+                        out["online_probe"][:, 0], out["trim_tap"][:, 0], reset=reset)

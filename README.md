@@ -3,12 +3,15 @@
 A 6-bit current-steering DAC on SKY130 (sky130A) at 1.2 V with tree-structured DEM, ISI scrambling and a
 trimmed bias loop, for studying how DEM encoders and ISI turn 1-bit DAC errors into distortion. What
 exists now: the Python reference model of the DAC's digital part with its behavioural error model
-(`inscram.model`), and one block, the current-steering unit cell, from its Hdl21 generator through
-layout, DRC, LVS, RC extraction and re-simulation. `make unmet` lists everything else.
+(`inscram.model`); the controller RTL (LFSR, encoder, ISI scrambler, trim register), bit for bit with the
+model in Icarus; the co-simulation (`inscram.cosim`), where the RTL runs inside ngspice through d_cosim
+(or any model encoder through d_source) and drives 18 transistor cells; and one block, the
+current-steering unit cell, from its Hdl21 generator through layout, DRC, LVS, RC extraction and
+re-simulation. `make unmet` lists everything else.
 
 ## Two commands
-On a fresh machine of this project's kind (Debian 13 with Magic, Netgen, KLayout, ngspice and the sky130A
-kit under `$PDK_ROOT`), from the repository root, with `../shared` beside it:
+On a fresh machine of this project's kind (Debian 13 with Magic, Netgen, KLayout, ngspice, Verilator,
+Icarus and the sky130A kit under `$PDK_ROOT`), from the repository root, with `../shared` beside it:
 
     make         # installs the Python packages and the Hdl21 venv, then signs off the unit cell and prints its table
     make test    # the same set-up, every test, then the one list of unmet items
@@ -25,6 +28,9 @@ for the tools, then runs `make test`. HOME must name an existing folder (Magic c
 | `make netlist BLOCK=unitcell` | the Hdl21 generator's netlist |
 | `make spectra` | the reference model's experiment (DEM off / on / on with ISI scrambling, 10 dice): HD2, HD3, SFDR, SNDR table and PNG spectra in `build/spectra` |
 | `python3 -m inscram.model --help` | the model's command line: `spectra`, `bench` (cycles a second of `Dac.run`) |
+| `make rtl` | the controller RTL: Verilator lint `-Wall`, then Icarus against the model bit for bit (60 runs of 2048 clocks) |
+| `make cosim` | 256 clocks (a -1 dBFS sine) of the RTL through d_cosim driving the 18 transistor cells, DEM and scrambling on; prints the path taken, the run folder and every check; non-zero exit on any violation |
+| `python3 -m inscram.cosim run --help` | the same with other corners, seeds, enables, lengths, or `--source model` |
 | `make unmet` | the one list of unmet items, one id a line |
 
 Run outputs go under `build/` and are never committed.
@@ -33,9 +39,14 @@ Run outputs go under `build/` and are never committed.
 - `inscram/model/`: the reference model, a Python package (`from inscram.model import Dac, TreeEncoder`):
   elements, LFSR, encoders (thermometer, tree, or the researcher's own), ISI scrambler, the four
   invariants, the behavioural error model and the spectra. `docs/model.md` holds every choice.
+- `rtl/`: the controller's Verilog (one file a block) and its Icarus testbench (`rtl/tb/`); docs/rtl.md.
+- `inscram/cosim/`: the co-simulation, `inscram.cosim.run(codes, encoder=...)`: the Verilator build for
+  d_cosim, the Icarus harness, the 18-cell ngspice bench, the d_source vectors and every check;
+  docs/cosim.md.
 - `spec/inscram.yaml`: the specification; every verdict reads it, and a test holds it against the brief's
   item list (`../shared/spec/items.yaml`).
-- `cells/unitcell/`: the unit cell: `gen.py` (Hdl21 generator), `unitcell.spice` (its plain-SPICE view),
+- `cells/unitcell/`: the unit cell: `gen.py` (Hdl21 generator), `unitcell.spice`, `unitcell_w2.spice`,
+  `unitcell_w4.spice` (its plain-SPICE views at weights 1, 2 and 4),
   `layout.py` (writes the Magic Tcl of the ringed tile), `bench/` (ngspice benches).
 - `signoff/`: one small script per sign-off step (Magic and KLayout DRC, extraction, LVS, RC extraction).
 - `flow/`: Python glue: one parser per tool, the layout check, the benches' driver, the verdict, the
@@ -43,6 +54,8 @@ Run outputs go under `build/` and are never committed.
 - `tests/`: pytest; `tests/cases/` holds inputs the project wrote (planted-fault patches, report
   snippets), `tests/fixtures/` files taken from elsewhere.
 - `docs/model.md`: the reference model, its choices and the experiment's table.
+- `docs/rtl.md`, `docs/cosim.md`: the RTL, and the co-simulation: what runs where, the checks and their
+  band, the measured figures.
 - `docs/unitcell.md`: the cell, its design choices, and how each figure's limit is derived.
 
 ## Packages
