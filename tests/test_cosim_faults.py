@@ -324,7 +324,7 @@ DAMAGE = {
     "vcd_value_x": (_value_x, r"rec_1\.vcd:\d+: node \w+ takes the value 'x'"),
     "log_unparsed_line": (_log_line, r"ngspice\.log:\d+: unparsed log line: 'Warning: an unexpected"),
     "log_done_removed": (_no_done, r"no 'INSCRAM-COSIM DONE' line"),
-    "samples_truncated": (_samples_cut, r"samples\.txt: the last line, and only it, must be"),
+    "samples_truncated": (_samples_cut, r"samples\.txt: no END marker"),
     "samples_missing": (_samples_missing, r"samples\.txt"),
 }
 

@@ -2,7 +2,7 @@
 
     write_deck(run_dir, cycles=256, gate_source=vectors.d_source_block("gates.vec"), offset=2)
     # run `ngspice -b deck.cir` in run_dir (HOME set, one thread), then
-    s = read_samples(run_dir / "samples.txt")     # s["id"][j, n]: Ip - In of clock n at before[j]
+    s = read_samples(run_dir / "samples.txt", cycles=256)   # s["id"][j, n]: Ip - In of clock n at before[j]
 
 The bench: the kit's combined library at one corner, 27 C, gear integration (see deck_text); the three bare cell views (`unitcell`,
 `unitcell_w2`, `unitcell_w4`, copied into the run folder); the bias of the cell benches (an ideal
@@ -22,18 +22,17 @@ t = (offset + n + 1) T - before[j] the currents ip = i(vsp), in = i(vsn), id = i
 supply current idd = -i(vdda) (cells, loads and offline current; the ideal reference and the replica are
 not on vdda). `samples.txt`:
 
-    BEGIN inscram-cosim samples
+    BEGIN inscram-bench cosim
     cycles = 256
     nbefore = 2
     before_0 = 5e-10                (s, one line per entry)
     npts = 12345                    (time points of the transient)
     ip_0_0 = ...                    (<quantity>_<j>_<n>, A; quantities ip in id idd)
     ...
-    END inscram-cosim samples
+    END inscram-bench cosim
 
 The log ends with the line `INSCRAM-COSIM DONE` when the control block ran to its end.
 """
-import math
 import os
 import re
 import shutil
@@ -41,6 +40,7 @@ from pathlib import Path
 
 import numpy as np
 
+from flow.parse_ngspice import NgspiceOutputError, parse_measurements
 from inscram.model.dac import GATES
 from inscram.model.elements import NAMES, N_ELEMENTS, WEIGHTS
 
@@ -57,8 +57,9 @@ VSWAP_HIGH = 1.8
 RLOAD = 7.9e3
 EDGE = 100e-12
 QUANTITIES = ("ip", "in", "id", "idd")
-BEGIN = "BEGIN inscram-cosim samples"
-END = "END inscram-cosim samples"
+BENCH = "cosim"
+BEGIN = f"BEGIN inscram-bench {BENCH}"
+END = f"END inscram-bench {BENCH}"
 DONE = "INSCRAM-COSIM DONE"
 SWAP_GATES = ("swp", "nswp")
 
@@ -184,43 +185,19 @@ def write_deck(run_dir, *, deck_name: str = "deck.cir", cell_dir=CELL_DIR, **kw)
     return path
 
 
-_LINE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
-
-
-def read_samples(path) -> dict:
-    """Parses samples.txt: {"cycles", "before" (tuple), "npts", and per quantity ip in id idd an array
-    (nbefore, cycles) in A}. Raises DeckError on a missing marker, any unrecognised or repeated line,
-    a missing or unexpected name, or a value that is not a finite number."""
-    lines = Path(path).read_text().splitlines()
-    if not lines or lines[0] != BEGIN:
-        raise DeckError(f"{path}: first line is not {BEGIN!r}")
-    if lines[-1] != END or lines.count(END) != 1:
-        raise DeckError(f"{path}: the last line, and only it, must be {END!r}")
-    vals: dict[str, float] = {}
-    for no, line in enumerate(lines[1:-1], start=2):
-        m = _LINE.match(line)
-        if not m:
-            raise DeckError(f"{path}:{no}: unrecognised line {line!r}")
-        if m.group(1) in vals:
-            raise DeckError(f"{path}:{no}: {m.group(1)} written twice")
-        try:
-            v = float(m.group(2))
-        except ValueError:
-            raise DeckError(f"{path}:{no}: not a number: {m.group(2)!r}") from None
-        if not math.isfinite(v):
-            raise DeckError(f"{path}:{no}: not finite: {m.group(2)!r}")
-        vals[m.group(1)] = v
-    try:
-        cycles, nb = int(vals["cycles"]), int(vals["nbefore"])
-    except KeyError as e:
-        raise DeckError(f"{path}: missing {e}") from None
-    expected = {"cycles", "nbefore", "npts"} | {f"before_{j}" for j in range(nb)}
-    expected |= {f"{q}_{j}_{n}" for q in QUANTITIES for j in range(nb) for n in range(cycles)}
-    if set(vals) != expected:
-        extra, missing = sorted(set(vals) - expected), sorted(expected - set(vals))
-        raise DeckError(f"{path}: unexpected {extra[:4]}, missing {missing[:4]}")
-    out = {"cycles": cycles, "before": tuple(vals[f"before_{j}"] for j in range(nb)),
+def read_samples(path, cycles: int, nbefore: int = 1) -> dict:
+    """Parses samples.txt with the project's one parser of bench measurements
+    (`flow.parse_ngspice.parse_measurements`: markers, every line, every name exactly, finite numbers):
+    {"cycles", "before" (tuple), "npts", and per quantity ip in id idd an array (nbefore, cycles) in A}.
+    `cycles` and `nbefore` are those the deck was written with; the file must say the same."""
+    names = {"cycles", "nbefore", "npts"} | {f"before_{j}" for j in range(nbefore)}
+    names |= {f"{q}_{j}_{n}" for q in QUANTITIES for j in range(nbefore) for n in range(cycles)}
+    vals = parse_measurements(path, BENCH, names)
+    if int(vals["cycles"]) != cycles or int(vals["nbefore"]) != nbefore:
+        raise NgspiceOutputError(f"{path}: {int(vals['cycles'])} clocks and {int(vals['nbefore'])} sample points, "
+                                 f"{cycles} and {nbefore} expected")
+    out = {"cycles": cycles, "before": tuple(vals[f"before_{j}"] for j in range(nbefore)),
            "npts": int(vals["npts"])}
     for q in QUANTITIES:
-        out[q] = np.array([[vals[f"{q}_{j}_{n}"] for n in range(cycles)] for j in range(nb)])
+        out[q] = np.array([[vals[f"{q}_{j}_{n}"] for n in range(cycles)] for j in range(nbefore)])
     return out

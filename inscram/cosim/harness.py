@@ -171,15 +171,6 @@ def write_probe_vectors(path, select, swap, online, taps, *, reset: int, period:
                            "columns: time (s), then sel_0..17 swap_0..17 online_0..17 tap_0..31"])
 
 
-def _dsource_instance(name: str, nodes, model: str, file: str) -> str:
-    lines = [f"{name} ["]
-    for j in range(0, len(nodes), 18):
-        lines.append("+ " + " ".join(nodes[j:j + 18]))
-    lines.append(f"+ ] {model}")
-    lines.append(f'.model {model} d_source(input_file="{file}")')
-    return "\n".join(lines)
-
-
 def reset_high_nodes() -> list[str]:
     """Gate nodes that are high in the reset state (vectors.reset_levels(), either half)."""
     rst = vectors.reset_levels()
@@ -196,7 +187,7 @@ def dcosim_block(so: Path) -> str:
     ins, outs = input_nodes(), output_nodes()
     held = set(reset_high_nodes())
     dout = [f"{n}_rtl" if n in held else n for n in outs]
-    lines = [_dsource_instance("ainputs", ins, "ctrl_inputs", "inputs.vec"), "actrl ["]
+    lines = [vectors.dsource_instance("ainputs", ins, "ctrl_inputs", "inputs.vec"), "actrl ["]
     for j in range(0, len(ins), 18):
         lines.append("+ " + " ".join(ins[j:j + 18]))
     lines.append("+ ] [")
@@ -205,7 +196,7 @@ def dcosim_block(so: Path) -> str:
     lines.append("+ ] null ctrl")
     lines.append(f'.model ctrl d_cosim simulation="{Path(so).resolve()}" delay={DELAY!r}')
     lines.append("* Power-on hold (bench): por is high from 0 to DELAY.")
-    lines.append(_dsource_instance("apor", ["por"], "por_pulse", "por.vec"))
+    lines.append(vectors.dsource_instance("apor", ["por"], "por_pulse", "por.vec"))
     lines.append(".model por_or d_or(rise_delay=1e-12 fall_delay=1e-12)")
     for n in outs:
         if n in held:
@@ -221,14 +212,14 @@ def write_por(path) -> None:
 
 def vector_block() -> str:
     return (vectors.d_source_block("gates.vec") + "\n"
-            + _dsource_instance("aprobes", PROBE_NODES + TAP_NODES, "probe_vectors", "probes.vec") + "\n"
+            + vectors.dsource_instance("aprobes", PROBE_NODES + TAP_NODES, "probe_vectors", "probes.vec") + "\n"
             + tick_block())
 
 
 def tick_block() -> str:
     """A bench node that toggles at every half clock to the end of the run: recorded with every chunk
     of nodes, its last event tells a complete recording from a truncated one."""
-    return _dsource_instance("atick", ["tick"], "tick_src", "tick.vec")
+    return vectors.dsource_instance("atick", ["tick"], "tick_src", "tick.vec")
 
 
 def write_tick(path, total_clocks: int, period: float = PERIOD) -> None:
@@ -435,12 +426,10 @@ def collect(run_dir, reference: Trace, *, path: str, trims=None, reset: int = RE
     trims = np.full(n, reference.trim, dtype=np.int64) if trims is None else np.asarray(trims)
     try:
         check_cosim_log(run_dir / "ngspice.log", deck.DONE)
-        samples = deck.read_samples(run_dir / "samples.txt")
+        samples = deck.read_samples(run_dir / "samples.txt", n)
         probe, gates, taps = _read_recording(run_dir, n, reset, PERIOD)
     except (NgspiceOutputError, deck.DeckError, OSError) as e:
         raise CosimError(f"{path} run in {run_dir}: {e}") from e
-    if samples["cycles"] != n:
-        raise CosimError(f"samples hold {samples['cycles']} clocks, {n} were run")
     probes = trace_from_probes(reference.codes, probe["sel"], probe["swap"], probe["online"],
                                dem=reference.dem, isi_scrambling=reference.isi_scrambling,
                                seed=reference.seed, n_delay=reference.n_delay, trim=int(trims[0]),

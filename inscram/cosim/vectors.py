@@ -192,13 +192,18 @@ def to_gates(times, levels, period: float, offset: int, cycles: int) -> dict[str
     return {g: held[:, :, j, :].copy() for j, g in enumerate(GATES)}
 
 
-def d_source_block(vector_file: str, instance: str = "agates", model: str = "gate_vectors") -> str:
-    """The gate-source text for `deck.deck_text`: one d_source instance driving the 144 digital nodes
-    from `vector_file` (a name relative to the deck's folder)."""
-    nodes = node_names()
+def dsource_instance(instance: str, nodes, model: str, vector_file: str) -> str:
+    """One d_source instance driving `nodes` from `vector_file` (a name relative to the deck's folder),
+    18 nodes a continuation line."""
+    nodes = list(nodes)
     lines = [f"{instance} ["]
     for j in range(0, len(nodes), N_ELEMENTS):
         lines.append("+ " + " ".join(nodes[j:j + N_ELEMENTS]))
     lines.append(f"+ ] {model}")
     lines.append(f'.model {model} d_source(input_file="{vector_file}")')
     return "\n".join(lines)
+
+
+def d_source_block(vector_file: str, instance: str = "agates", model: str = "gate_vectors") -> str:
+    """The gate-source text for `deck.deck_text`: one d_source instance driving the 144 digital nodes."""
+    return dsource_instance(instance, node_names(), model, vector_file)
