@@ -26,9 +26,12 @@ cells/unitcell/unitcell.spice). Every device is nfet_01v8_lvt.
 - Quad switching: phase a switches conduct in the first half of the 20 ns clock, phase b switches in the
   second half, so at each edge exactly one switch turns on and one turns off, whatever the data.
 - Offline: M5A/M5B carry the current to vdda, away from both outputs; the ISI-scrambling swap toggles only
-  while the cell is offline (the paper's Section II protocol, to come with the reference model).
-- Weight k: as the paper did for its weights 2, 4 and 8, the source and cascode widen k times and the
-  switches stay. One unary source at W +20 % then moves that element by 0.8 LSB.
+  while the cell is offline (the paper's Section II protocol, in the reference model and the RTL).
+- Weight k: k unit source and cascode devices in parallel (m = mult = k), each of the weight-1 size, and
+  the weight-1 switches. The paper widens the source and cascode k times for its weights 2, 4 and 8;
+  in this kit a device k times as wide does not carry k times the current (+20.8 % per unit at weight 4,
+  tt, docs/cosim.md "Weights"), while k unit devices do. One unary source at W +20 % moves that element
+  by 0.8 LSB.
 - Switch gates swing 0 to 1.2 V (VDDA). With the output at 0.6 V the conducting switch is in triode and
   the cascode M2 is the saturated device above the source.
 - Swap devices: the paper keeps M6-M9 in saturation as output cascodes, with gates from an on-chip LDO.
