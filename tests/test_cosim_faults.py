@@ -30,6 +30,7 @@ from inscram.cosim import CHECKS, CosimCheckError, CosimError, build, harness, i
 from inscram.model import Encoder, InvariantError
 from inscram.model.dac import Dac
 from inscram.model.elements import N_UNARY
+from conftest import patched_rtl
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL_CASES = ROOT / "tests" / "cases" / "rtl"
@@ -67,18 +68,6 @@ def _lock(tmp_path_factory, name):
             yield
         finally:
             fcntl.flock(f, fcntl.LOCK_UN)
-
-
-def patched_rtl(tmp_path, patch: Path) -> Path:
-    """A copy of rtl/ with one planted patch applied; returns the copy's rtl folder."""
-    copy = tmp_path / "copy"
-    shutil.copytree(ROOT / "rtl", copy / "rtl")
-    assert patch.read_text().startswith("DELIBERATE TEST BUG"), f"{patch.name} is not marked as a planted bug"
-    with open(patch) as f:
-        p = subprocess.run(["patch", "-p1", "--batch", "--forward", "--no-backup-if-mismatch"],
-                           cwd=copy, stdin=f, capture_output=True, text=True)
-    assert p.returncode == 0, f"patch {patch.name} did not apply: {p.stdout}{p.stderr}"
-    return copy / "rtl"
 
 
 def _reference(codes, dem, isi_scrambling):

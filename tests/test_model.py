@@ -18,6 +18,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from conftest import apply_planted_patch
+
 from flow.bench import destination, gate_levels
 from inscram.model import (NAMES, Dac, Encoder, InvariantError, ModelError, ThermometerEncoder,
                            TreeEncoder, invariants)
@@ -358,10 +360,7 @@ def test_dem_property_cli_on_a_copy(tmp_path, patched, rc):
     """The CLI passes the tree (exit 0) and fails it with the root block favouring side A (exit 1)."""
     shutil.copytree(ROOT / "inscram", tmp_path / "inscram", ignore=shutil.ignore_patterns("__pycache__"))
     if patched:
-        with open(PATCH) as f:
-            p = subprocess.run(["patch", "-p1", "--batch", "--forward", "--no-backup-if-mismatch"],
-                               stdin=f, cwd=tmp_path, capture_output=True, text=True)
-        assert p.returncode == 0, f"patch did not apply: {p.stdout}{p.stderr}"
+        apply_planted_patch(tmp_path, PATCH)
     env = dict(os.environ, PYTHONPATH=f"{tmp_path}{os.pathsep}{ROOT}", PYTHONDONTWRITEBYTECODE="1")
     r = subprocess.run([sys.executable, "-m", "inscram.model.dem_property"], cwd=tmp_path, env=env,
                        capture_output=True, text=True, timeout=120)

@@ -17,22 +17,12 @@ from inscram.cosim import build, icarus, sequences
 from inscram.cosim.probes import pack
 from inscram.model import invariants
 from inscram.model.dac import Dac
+from conftest import patched_rtl
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "rtl"
 CYCLES = 2048
 SEEDS = (0xACE1, 0xFFFF, 0x0001)
-
-
-def patched_rtl(tmp_path, patch_name) -> Path:
-    """A copy of rtl/ with one planted patch applied; returns the copy's rtl folder."""
-    copy = tmp_path / "copy"
-    shutil.copytree(ROOT / "rtl", copy / "rtl")
-    with open(CASES / patch_name) as f:
-        p = subprocess.run(["patch", "-p1", "--batch", "--forward", "--no-backup-if-mismatch"],
-                           cwd=copy, stdin=f, capture_output=True, text=True)
-    assert p.returncode == 0, f"patch {patch_name} did not apply: {p.stdout}{p.stderr}"
-    return copy / "rtl"
 
 
 @pytest.fixture(scope="module")
@@ -174,14 +164,14 @@ def test_committed_case_through_icarus(tmp_path, vvp16):
 
 @pytest.mark.parametrize("dem", [False, True], ids=["dem_off", "dem_on"])
 def test_fault_encoder_frozen_fails_the_comparison(tmp_path, dem):
-    rtl = patched_rtl(tmp_path, "encoder_frozen.patch")
+    rtl = patched_rtl(tmp_path, CASES / "encoder_frozen.patch")
     codes = sequences.full_scale_sine(256)
     with pytest.raises(icarus.RtlMismatch, match="sel_probe|ga1|ga2"):
         icarus.check_against_model(codes, tmp_path / "run", dem=dem, isi_scrambling=True, rtl_dir=rtl)
 
 
 def test_fault_trim_bits_swapped_fails_the_comparison(tmp_path):
-    rtl = patched_rtl(tmp_path, "trim_bits_swapped.patch")
+    rtl = patched_rtl(tmp_path, CASES / "trim_bits_swapped.patch")
     trims = np.arange(64) % 32
     with pytest.raises(icarus.RtlMismatch, match="trim_tap"):
         icarus.check_against_model(sequences.ramp(64), tmp_path / "run", trims=trims, rtl_dir=rtl)
@@ -189,7 +179,7 @@ def test_fault_trim_bits_swapped_fails_the_comparison(tmp_path):
 
 def test_trim_bits_swapped_is_invisible_at_codes_equal_in_both_bits(tmp_path):
     """The swap only shows on codes whose bits 0 and 1 differ; 0, 3, 4, 7, ... pass (so the sweep matters)."""
-    rtl = patched_rtl(tmp_path, "trim_bits_swapped.patch")
+    rtl = patched_rtl(tmp_path, CASES / "trim_bits_swapped.patch")
     trims = np.array([t for t in range(32) if (t & 1) == ((t >> 1) & 1)])
     icarus.check_against_model(sequences.ramp(len(trims)), tmp_path / "run", trims=trims, rtl_dir=rtl)
 

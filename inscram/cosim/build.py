@@ -20,7 +20,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from inscram.model.scrambler import check_n_delay
-from .icarus import RTL_DIR, RTL_SOURCES
+from .icarus import RTL_DIR, RTL_SOURCES, need
 
 TOP = "inscram_ctrl"
 LINT_TIMEOUT = 300        # hang guard (s); its expiry is a failure
@@ -41,10 +41,7 @@ class BuildError(RuntimeError):
 
 
 def _need(tool: str) -> str:
-    path = shutil.which(tool)
-    if not path:
-        raise BuildError(f"{tool} is not on PATH")
-    return path
+    return need(tool, BuildError)
 
 
 def sources(rtl_dir=RTL_DIR) -> list[Path]:

@@ -40,6 +40,8 @@ from pathlib import Path
 
 import numpy as np
 
+# The cell benches' bias, supply, gate levels, load and edge, used here unchanged.
+from flow.bench import EDGE, IREF, RLOAD, VCAS, VDDA, VSW_HIGH, VSWAP_HIGH
 from flow.parse_ngspice import NgspiceOutputError, parse_measurements
 from inscram.model.dac import GATES
 from inscram.model.elements import NAMES, N_ELEMENTS, WEIGHTS
@@ -49,13 +51,6 @@ CELL_DIR = ROOT / "cells" / "unitcell"
 CELL_OF_WEIGHT = {1: "unitcell", 2: "unitcell_w2", 4: "unitcell_w4"}
 PORTS = ["outp", "outn", "vdda", "vss", "vbn", "vcas"] + list(GATES)
 
-IREF = 1.2e-6
-VDDA = 1.2
-VCAS = 0.85
-VSW_HIGH = 1.2
-VSWAP_HIGH = 1.8
-RLOAD = 7.9e3
-EDGE = 100e-12
 QUANTITIES = ("ip", "in", "id", "idd")
 BENCH = "cosim"
 BEGIN = f"BEGIN inscram-bench {BENCH}"

@@ -65,10 +65,11 @@ class IcarusResult:
                                  n_delay=reference.n_delay, trim=reference.trim)
 
 
-def _need(tool: str) -> str:
+def need(tool: str, error=None) -> str:
+    """The tool's path; raises `error` (IcarusError by default) when it is not on PATH."""
     path = shutil.which(tool)
     if not path:
-        raise IcarusError(f"{tool} is not on PATH")
+        raise (error or IcarusError)(f"{tool} is not on PATH")
     return path
 
 
@@ -82,7 +83,7 @@ def compile_tb(run_dir, n_delay: int = 16, rtl_dir=RTL_DIR, timeout: int = DEFAU
         if not s.is_file():
             raise IcarusError(f"RTL source {s} is missing")
     vvp = run_dir / f"tb_ctrl_nd{n_delay}.vvp"
-    cmd = [_need("iverilog"), "-g2005", "-Wall", "-o", str(vvp), f"-Ptb_ctrl.N_DELAY={int(n_delay)}",
+    cmd = [need("iverilog"), "-g2005", "-Wall", "-o", str(vvp), f"-Ptb_ctrl.N_DELAY={int(n_delay)}",
            *map(str, sources)]
     try:
         p = subprocess.run(cmd, capture_output=True, text=True, timeout=timeout)
@@ -191,7 +192,7 @@ def run_tb(vvp, run_dir, codes, reference: Trace, *, trims=None, hw_seed=None, r
     write_stimulus(stim, codes, trims)
     exp.write_text("\n".join(expected_rows(reference, trims)) + "\n")
     seed = reference.seed if hw_seed is None else hw_seed
-    cmd = [_need("vvp"), "-n", str(Path(vvp).resolve()), f"+stim={stim}", f"+expect={exp}", f"+out={out}", f"+cycles={n}",
+    cmd = [need("vvp"), "-n", str(Path(vvp).resolve()), f"+stim={stim}", f"+expect={exp}", f"+out={out}", f"+cycles={n}",
            f"+reset={reset}", f"+seed={seed:x}", f"+dem={int(reference.dem)}",
            f"+isi={int(reference.isi_scrambling)}", f"+trim0={trim0:x}"]
     try:
