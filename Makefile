@@ -8,6 +8,9 @@
 #   make spectra               the behavioural model's experiment: tables and PNG spectra (gate nothing)
 #   make rtl                   the controller RTL: Verilator lint -Wall, then Icarus against the model
 #   make cosim                 256 clocks of the RTL through d_cosim driving the 18 transistor cells
+#   make mc                    the array's Monte Carlo: 40 seeds at tt, ss, ff; row.dnl, row.inl table and PNG
+#   make mc-full N=<samples>   the same with N seeds, across all cores (JOBS)
+#   make mc-bench              seconds a sample: a seed loop in one ngspice against one process a sample
 SHELL   := /bin/bash
 PYTHON  ?= python3
 BLOCK   ?= unitcell
@@ -17,7 +20,9 @@ VENV    := $(BUILD)/venv-hdl21
 HPY     := $(VENV)/bin/python
 RUN     := $(BUILD)/$(BLOCK)
 
-.PHONY: all signoff lvs drc netlist unmet spectra rtl cosim test deps venv clean
+N       ?= 200
+
+.PHONY: all signoff lvs drc netlist unmet spectra rtl cosim mc mc-full mc-bench test deps venv clean
 
 all: signoff
 
@@ -59,6 +64,15 @@ rtl: deps
 cosim: deps
 	mkdir -p $(BUILD)/cosim/runs
 	$(PYTHON) -m inscram.cosim run --cycles 256 --dem on --isi on
+
+mc: deps
+	$(PYTHON) -m cells.array.mc run --jobs 3 --out $(BUILD)/mc
+
+mc-full: deps
+	$(PYTHON) -m cells.array.mc run --samples $(N) --jobs $(JOBS) --out $(BUILD)/mc-full
+
+mc-bench: deps
+	$(PYTHON) -m cells.array.mc bench --samples 4 --out $(BUILD)/mc-bench
 
 test: deps venv
 	@rc=0; $(PYTHON) -m pytest -q -n $(JOBS) tests || rc=$$?; \

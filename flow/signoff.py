@@ -1,6 +1,10 @@
 """The sign-off sequence of a block: layout, layout check, Magic and KLayout DRC, LVS, RC extraction,
 the benches on the schematic and on the extracted tile, and one verdict table.
 
+The block's bench is the module named by its `bench` entry in the specification (for the unit cell,
+`cells.unitcell.bench`), run as `python3 -m MODULE --dut --view --corner --out` once per view and
+corner; a block adds its own module and that entry, not a branch here.
+
 Every step runs even when an earlier one failed, where its inputs exist; a step that cannot run
 (missing tool, missing input, crash, time-out, unparsed report) is a failure. Exit 0 only when every
 step passed and every figure is inside its limit at every corner and view.
@@ -100,9 +104,13 @@ def step_pex(run: Path, gds: Path, top: str):
     return out
 
 
-def bench(run: Path, dut: Path, view: str, corner: str) -> Path:
+def bench(run: Path, module: str, dut: Path, view: str, corner: str) -> Path:
+    """Runs the block's bench module (its `bench` entry in the specification) on one view and corner:
+    `python3 -m MODULE --dut DUT --view VIEW --corner CORNER --out DIR`, which writes DIR/figures.json."""
+    if not isinstance(module, str) or not module:
+        raise StepError("the block names no bench module (its 'bench' entry in the specification)")
     out = run / "bench" / view / corner
-    sh([sys.executable, "-m", "flow.bench", "--dut", dut, "--view", view, "--corner", corner,
+    sh([sys.executable, "-m", module, "--dut", dut, "--view", view, "--corner", corner,
         "--out", out], run / "logs" / f"bench_{view}_{corner}.log")
     f = out / "figures.json"
     if not f.is_file():
@@ -172,8 +180,9 @@ def main(argv=None) -> int:
     if pex:
         jobs += [("extracted", pex, c) for c in blk["corners"]]
     files, errors = [], []
+    module = blk.get("bench")
     with ThreadPoolExecutor(max_workers=max(1, a.jobs)) as ex:
-        futs = {ex.submit(bench, run, dut, view, c): (view, c) for view, dut, c in jobs}
+        futs = {ex.submit(bench, run, module, dut, view, c): (view, c) for view, dut, c in jobs}
         for fut, (view, c) in futs.items():
             try:
                 files.append(fut.result())

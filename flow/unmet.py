@@ -1,6 +1,7 @@
 """Prints the one list of unmet items: every id of the brief's item list with what exists for it.
 
-A binding row leaves the list when the specification marks it met (from then on its miss fails CI); a
+A binding row leaves the list when the specification marks it met (from then on its miss fails CI; it is
+printed under the met rows); a
 stretch row leaves it once measured and printed; any other id (a part, invariant, view or fault) leaves it
 when its status begins with "built:", and is then printed under the built items. Not-applicable ids are printed after the list with
 their reason and are not unmet. An id of the item list that the specification does not carry is an
@@ -14,8 +15,10 @@ from flow.spec import SpecError, item_ids, load_items, load_spec
 BUILT = "built:"
 
 
-def unmet_lines(spec: dict, items: dict, built: list | None = None) -> tuple[list[str], list[str]]:
-    """(unmet, not applicable) lines; the built ids' lines go into `built` when a list is given."""
+def unmet_lines(spec: dict, items: dict, built: list | None = None,
+                met: list | None = None) -> tuple[list[str], list[str]]:
+    """(unmet, not applicable) lines; the built ids' lines go into `built` and the met binding rows' lines
+    (their miss fails CI) into `met` when lists are given."""
     status = spec["status"]
     unmet, na = [], []
     missing = [i for i in item_ids(items) if i not in status]
@@ -23,6 +26,8 @@ def unmet_lines(spec: dict, items: dict, built: list | None = None) -> tuple[lis
         raise SpecError("the specification carries no status for: " + ", ".join(missing))
     for iid in item_ids(items):
         if iid in spec["binding"] and spec["binding"][iid].get("met") is True:
+            if met is not None:
+                met.append(f"{iid}  {status[iid]}")
             continue
         if iid in spec["stretch"] and spec["stretch"][iid].get("measured") is True:
             continue
@@ -42,12 +47,16 @@ def unmet_lines(spec: dict, items: dict, built: list | None = None) -> tuple[lis
 def main() -> int:
     try:
         built: list[str] = []
-        unmet, na = unmet_lines(load_spec(), load_items(), built)
+        met: list[str] = []
+        unmet, na = unmet_lines(load_spec(), load_items(), built, met)
     except SpecError as e:
         print(f"unmet list: ERROR: {e}", file=sys.stderr)
         return 2
     print(f"=== unmet items: {len(unmet)} ===")
     for line in unmet:
+        print(line)
+    print(f"=== binding rows met (a miss fails CI): {len(met)} ===")
+    for line in met:
         print(line)
     print(f"=== built (not unmet): {len(built)} ===")
     for line in built:

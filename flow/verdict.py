@@ -1,6 +1,6 @@
 """Holds every figure of a block against the specification's limits at every corner and view.
 
-Input: the block's entry of spec/inscram.yaml, the figure files written by flow.bench (one per view
+Input: the block's entry of spec/inscram.yaml, the figure files written by the block's bench (one per view
 and corner) and the results of the sign-off steps. A figure missing, duplicated, not a finite number,
 or outside [min, max] fails; a step that did not report a pass fails. One table is printed.
 """

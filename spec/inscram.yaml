@@ -37,8 +37,8 @@ corners:
 # The specification table. `met: false` rows wait on the unmet list (printed, not failing); a row turns
 # `met: true` once measured inside its limit, and from then on a miss fails CI.
 binding:
-  row.dnl: {limit: {max_abs_lsb: 0.5, samples: 40, corners: [tt, ss, ff]}, met: false}
-  row.inl: {limit: {max_abs_lsb: 0.5, method: endpoint, dem: off, samples: 40, corners: [tt, ss, ff]}, met: false}
+  row.dnl: {limit: {max_abs_lsb: 0.5, samples: 40, corners: [tt, ss, ff]}, met: true}
+  row.inl: {limit: {max_abs_lsb: 0.5, method: endpoint, dem: off, samples: 40, corners: [tt, ss, ff]}, met: true}
   row.full_scale_error: {limit: {max_pct: 1.5, of_ua: 151.2, temp_c: 27}, met: false}
   row.settling: {limit: {from_code: 31, to_code: 32, band_lsb: 0.5, max_ns: 10, view: extracted}, met: false}
   row.supply_current: {limit: {max_ua: 260}, met: false}
@@ -91,17 +91,18 @@ blocks:
         max: 5.0
     signoff: [layout_check, magic_drc, klayout_drc, lvs, pex, resim]
     klayout_groups: [feol, beol, offgrid, floating_met, sram_included]   # see signoff/klayout_drc.sh
+    bench: cells.unitcell.bench   # the block's bench module, run by the sign-off once per view and corner
 
 # What exists for each id of the brief's item list. Every id here is printed by `make unmet`; the
 # not_applicable ids are printed with their reason and are not unmet.
 status:
-  row.dnl: "unmet: no array yet; the unit cell exists (schematic, layout, extracted)"
-  row.inl: "unmet: no array yet"
+  row.dnl: "met: worst |DNL| 0.2445 LSB (code 24, seed 11, ff) over the 40 seeds at tt, ss and ff, the array's schematic with the kit's mismatch (make mc, docs/array.md); gates CI from now on. Not yet re-simulated extracted: no array layout"
+  row.inl: "met: worst |INL| 0.2882 LSB endpoint, DEM off (code 46, seed 9, ff) over the same samples (make mc, docs/array.md); gates CI from now on. Not yet re-simulated extracted: no array layout"
   row.full_scale_error: "unmet: no reference loop or trim yet"
   row.settling: "unmet: no array yet; the unit cell's own 1 % settling is measured extracted (cell.settle)"
   row.supply_current: "unmet: no top yet"
   row.area: "unmet: no top yet; the unit cell tile's area is printed by the sign-off"
-  stretch.hd2_isi: "not measured: taken on the transistor DAC (no array yet; the RTL and the 18 bench cells co-simulate, docs/cosim.md); the reference model's behavioural HD2 with and without ISI scrambling is printed by make spectra as context only: 256 points, 10 dice, median HD2 -80.9 dBc with DEM on and -81.1 dBc with ISI scrambling at N_delay 16 (make spectra at commit 705bc24, docs/model.md)"
+  stretch.hd2_isi: "not measured: taken on the transistor DAC (the array exists as a schematic with ideal gate drivers, not yet co-simulated; the RTL and the 18 bench cells co-simulate, docs/cosim.md); the reference model's behavioural HD2 with and without ISI scrambling is printed by make spectra as context only: 256 points, 10 dice, median HD2 -80.9 dBc with DEM on and -81.1 dBc with ISI scrambling at N_delay 16 (make spectra at commit 705bc24, docs/model.md)"
   stretch.sfdr: "not measured: no array yet"
   stretch.opamp_loop: "not measured: no op-amp yet"
   stretch.fs_drift: "not measured: no reference loop yet"
@@ -120,12 +121,12 @@ status:
   rtl.icarus_vs_model: "built: every output bit on every clock against the model in Icarus, DEM and scrambling off/on, three seeds, five sequences, a trim sweep (tests/test_rtl.py, make rtl)"
   rtl.dcosim: "built: the RTL built by vlnggen in one d_cosim instance drives 18 transistor cells in ngspice, with an Icarus-vector fallback (make cosim, docs/cosim.md)"
   gen.unit_cell: "partly built: Hdl21 generator of the weight-k cell (k unit source and cascode devices) and its ringed tile (cells/unitcell/gen.py); signed off at weight 1 only; weights 2 and 4 simulated in the co-simulation bench, not laid out"
-  gen.array: "not built"
+  gen.array: "partly built: Hdl21 generator cells/array/gen.py (18 unit-cell elements in the model's order, a self-biased cascode reference from one current input, two res_high_po_1p41 loads) and its plain-SPICE view; no ideal element inside it. Still bench elements: the 144 switch and swap gate levels (ideal sources, until the switch drivers exist) and the 4.8 uA reference current (an ideal input, until the bias loop exists). No layout yet"
   gen.opamp_bias_loop: "not built"
   gen.trim_string: "not built"
-  gen.gmid_sizing: "not built: the cell's sizes are fixed parameters"
-  gen.plain_spice_fallback: "partly built: the unit cell's plain-SPICE view is committed and held equal to the generator's output; no other block yet"
-  layout.common_centroid: "not built: no unary array yet"
+  gen.gmid_sizing: "partly built: the unit cell's current source is sized by gm/ID from code (cells/unitcell/sizing.py: its unit sigma from the 40-sample DNL/INL yield, A_VT read from the kit, its headroom and gm/ID from ngspice tables) and the generator and layout take that size; not built: gm/ID sizing of the cascode, the switches and the swap devices (fixed parameters) and of the op-amp (not built yet)"
+  gen.plain_spice_fallback: "partly built: the unit cell's and the array's plain-SPICE views are committed and held equal to their generators' output; no op-amp or trim string yet"
+  layout.common_centroid: "not built: the array exists as a schematic (cells/array), not laid out yet"
   layout.dummy_ring: "partly built: the unit cell tile has a ring of 8 dummy cells; no array yet"
   layout.guard_ring: "partly built: the unit cell tile has a p-tap guard ring; no array yet"
   layout.check: "partly built: checks both rings on the unit cell tile; no array yet"
@@ -133,20 +134,20 @@ status:
   signoff.klayout_drc: "partly built: runs on the unit cell tile; no array or top yet"
   signoff.lvs: "partly built: runs on the unit cell tile; no array or top yet"
   signoff.pex: "partly built: runs on the unit cell tile; no array or top yet"
-  signoff.resim: "partly built: the cell's three figures re-simulated extracted; no DAC row yet"
+  signoff.resim: "partly built: the cell's three figures re-simulated extracted; the DAC rows row.dnl and row.inl are measured on the array's schematic only (no array layout yet)"
   view.symbol: "not built"
   view.lef: "not built"
   view.veriloga: "not built"
   view.datasheet: "not built"
-  ci.mc_full: "not built"
+  ci.mc_full: "built: make mc-full N=<samples> runs seeds 1..N at tt, ss and ff with the same code as make mc, each corner's seeds split over the cores; CI runs the 40 (tests/test_array.py)"
   api.python_drive: "partly built: inscram.cosim.run drives 18 transistor cells of the unit cell generator from Python; their bias, loads and gate drivers are bench elements (ideal 1.2 uA reference, 7.9 kohm loads, dac_bridge) until the array, its bias loop and res_high_po loads exist"
   api.encoder_swap: "partly built: inscram.cosim.run(codes, encoder=...) drives the 18 bench cells from any inscram.model.Encoder through d_source; bench bias and loads until the array exists"
-  fault.unary_w_plus20: "not built: needs the array and its DNL bench"
-  fault.unit_drain_open: "partly built: a drain opened in the unit cell layout fails LVS; DNL half needs the array"
+  fault.unary_w_plus20: "built: tests/cases/array/unary_w_plus20.patch widens u8's source devices by 20 % in a copy of the array generator; the 40 seeds at tt fail row.dnl at code 32 (tests/test_array.py)"
+  fault.unit_drain_open: "partly built: a drain opened in the unit cell layout fails LVS; the DNL half needs the array's layout (the array exists as a schematic with its DNL bench)"
   fault.trim_bits_swapped: "partly built: the planted patch (tests/cases/rtl/trim_bits_swapped.patch) fails the decoder's comparison with the model in Icarus; the full-scale row that must catch it needs the bias loop and trim string (not built)"
   fault.encoder_frozen: "built: the planted patch (tests/cases/rtl/encoder_frozen.patch) fails the Icarus comparison and the co-simulation's invariant check (weights_sum)"
   fault.guard_ring_deleted: "partly built: caught by the layout check on the unit cell tile; no array yet"
-  fault.key_device_missized: "not built: needs a DAC row to fail"
+  fault.key_device_missized: "not built: row.dnl and row.inl now gate CI on the array's schematic, but no key-device mis-size other than fault.unary_w_plus20 is planted yet"
   fault.layout_net_short: "partly built: caught by LVS on the unit cell tile; no array yet"
   fault.layout_net_open: "partly built: caught by LVS on the unit cell tile; no array yet"
   fault.spacing_cut: "partly built: caught by Magic and KLayout DRC on the unit cell tile; no array yet"

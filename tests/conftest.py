@@ -1,5 +1,8 @@
+import fcntl
+import json
 import os
 import sys
+import traceback
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -28,3 +31,64 @@ def patched_rtl(tmp_path, patch) -> Path:
     shutil.copytree(ROOT / "rtl", copy / "rtl")
     apply_planted_patch(copy, patch)
     return copy / "rtl"
+
+
+def shared_run(tmp_path_factory, name, make):
+    """Run one expensive job once per pytest session, however many xdist workers ask for it.
+
+    `make(folder)` is called with an empty folder (a `pathlib.Path`) to write its run into; what it returns
+    must be JSON-serialisable. `shared_run` returns `(folder, result)`: the folder the run wrote to and
+    `make`'s return value, the same for every caller in the session.
+
+    Under pytest-xdist (PYTEST_XDIST_WORKER set) the folder sits under
+    `tmp_path_factory.getbasetemp().parent`, which all workers of one session share; without xdist it sits
+    under the session's base temp. The first caller takes an exclusive `fcntl.flock` on `<name>.lock`, runs
+    `make`, and records the outcome in `<name>.done.json` (written whole, then renamed into place); the
+    other callers wait on the lock and read that record.
+
+    It fails loudly, never skips: if `make` raised, the record says so and every caller raises
+    `SharedRunError` with the first caller's traceback. A folder with no completion record (a run that
+    died half-way, e.g. a killed worker) is never taken as a result: the caller raises `SharedRunError`.
+    `name` must be unique in the session for one kind of run (it names the folder)."""
+    base = tmp_path_factory.getbasetemp()
+    root = base.parent if os.environ.get("PYTEST_XDIST_WORKER") else base
+    return shared_run_in(root, name, make)
+
+
+class SharedRunError(RuntimeError):
+    """A shared run crashed, or its folder holds no completion record."""
+
+
+def shared_run_in(root, name, make):
+    """`shared_run` with the shared folder given: the run goes to `root/name`, its lock and completion
+    record beside it. Callers in other processes that pass the same `root` and `name` share the run."""
+    root = Path(root)
+    root.mkdir(parents=True, exist_ok=True)
+    folder, lock, done = root / name, root / f"{name}.lock", root / f"{name}.done.json"
+    with open(lock, "a") as lk:
+        fcntl.flock(lk, fcntl.LOCK_EX)
+        try:
+            if not done.is_file():
+                if folder.exists():
+                    raise SharedRunError(f"shared run {name!r}: {folder} exists with no completion record "
+                                         f"({done.name}); a run died half-way and is not taken as a result")
+                folder.mkdir()
+                try:
+                    text = json.dumps({"ok": True, "result": make(folder)})
+                except BaseException as e:  # recorded for the other callers, then raised here
+                    _write_record(done, json.dumps({"ok": False,
+                                                    "error": "".join(traceback.format_exception(e))}))
+                    raise
+                _write_record(done, text)
+            record = json.loads(done.read_text())
+        finally:
+            fcntl.flock(lk, fcntl.LOCK_UN)
+    if record.get("ok") is not True:
+        raise SharedRunError(f"shared run {name!r} crashed; its first caller raised:\n{record.get('error')}")
+    return folder, record["result"]
+
+
+def _write_record(done: Path, text: str) -> None:
+    tmp = done.with_suffix(".tmp")
+    tmp.write_text(text)
+    os.replace(tmp, done)

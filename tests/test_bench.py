@@ -1,4 +1,5 @@
-"""Tests of the unit cell's test benches (flow.bench) and of the ngspice output parser (flow.parse_ngspice).
+"""Tests of the unit cell's test benches (cells.unitcell.bench, on flow.ngspice_run) and of the ngspice
+output parser (flow.parse_ngspice).
 
 Each figure of the benches is compared with an independent computation:
 - cell.ion_error: a separate operating-point deck written here, which reads the on current as the
@@ -22,7 +23,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from flow import bench
+from cells.unitcell import bench
+from conftest import shared_run
 from flow.parse_ngspice import (NgspiceOutputError, check_log, parse_measurements, parse_run,
                                 read_wrdata)
 
@@ -202,7 +204,7 @@ def test_dut_units_read_alike(tmp_path):
             for k in a:
                 assert a[k] == pytest.approx(b[k], rel=1e-9), (name, k)
         assert "scale" not in (tmp_path / f"{name}.out.spice").read_text().lower().replace(
-            "(dut .option scale removed by flow.bench)", "")
+            "(dut .option scale removed by flow.ngspice_run)", "")
 
 
 @pytest.mark.parametrize("bad", ["scale_implausible", "mixed", "expression_w", "ports_swapped",
@@ -239,10 +241,13 @@ def test_dut_hdl21_form_has_tile_ports(tmp_path):
 
 @pytest.fixture(scope="module")
 def tt_run(tmp_path_factory):
-    out = tmp_path_factory.mktemp("bench_tt")
-    res = bench.run_corners(SCHEMATIC, "schematic", ["tt"], out, bench.BENCHES, jobs=2, timeout=TIMEOUT)
+    """The three benches at tt on the schematic, run once for the test session (conftest.shared_run)."""
+    def make(out):
+        return bench.run_corners(SCHEMATIC, "schematic", ["tt"], out, bench.BENCHES, jobs=2,
+                                 timeout=TIMEOUT)["tt"]
+    out, res = shared_run(tmp_path_factory, "bench_tt_schematic", make)
     data = json.loads((out / "figures.json").read_text())
-    assert data == json.loads(json.dumps(res["tt"]))
+    assert data == json.loads(json.dumps(res))
     assert data["detail"]["errors"] == {}, data["detail"]["errors"]
     return out, data
 
@@ -263,8 +268,9 @@ def _run_deck(tmp, name, text):
     return d
 
 
+# the replica source is of M1's size, as in the benches (cells.unitcell.sizing through bench.replica_source)
 BIAS = """Iref 0 vbn 1.2u
-XR1 rcs vbn 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=4 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XR1 rcs vbn 0 0 sky130_fd_pr__nfet_01v8_lvt w={W_SRC} l={L_SRC} nf=1 m=1 mult=1 ad={AD_SRC} as={AD_SRC} pd={PD_SRC} ps={PD_SRC} nrd={NRD_SRC} nrs={NRD_SRC}
 XR2 vbn vcas rcs 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 Vcas vcas 0 {vcas}
 """
@@ -277,7 +283,7 @@ def test_ion_against_sense_resistor(tt_run, tmp_path):
 .include {SCHEMATIC}
 .temp 27
 .option reltol=1e-6 vntol=1e-10 abstol=1e-16
-{BIAS.format(vcas=bench.VCAS)}
+{BIAS.format(vcas=bench.VCAS, **bench.replica_source())}
 Vdda vdda 0 1.2
 Vsrcp srcp 0 0.6
 Rsensep srcp outp 1k
@@ -350,7 +356,7 @@ def test_steer_against_transient_load_drop(tt_run, tmp_path):
 .include {SCHEMATIC}
 .temp 27
 .option reltol=1e-6 vntol=1e-9 abstol=1e-15
-{BIAS.format(vcas=bench.VCAS)}
+{BIAS.format(vcas=bench.VCAS, **bench.replica_source())}
 Vsup sup 0 1.2
 Rdd sup vdda 1k
 Rlp sup outp 7.9k
@@ -500,7 +506,16 @@ def test_figures_file_shape(tt_run):
 
 def test_magic_style_netlist_runs(tt_run, tmp_path):
     _, data = tt_run
-    fig, det = bench.run_bench("ion", MAGIC_CASE, "tt", tmp_path / "run", TIMEOUT)
+    # the case's nine source devices (written at W2/L4) take M1's size as the schematic has it
+    # (cells.unitcell.sizing, through bench.replica_source), with the same diffusion figures
+    f = bench.replica_source()
+    old = "ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=4"
+    text = MAGIC_CASE.read_text()
+    assert text.count(old) == 9
+    dut = tmp_path / MAGIC_CASE.name
+    dut.write_text(text.replace(old, f"ad={f['AD_SRC']} pd={f['PD_SRC']} as={f['AD_SRC']} ps={f['PD_SRC']} "
+                                     f"w={f['W_SRC']} l={f['L_SRC']}"))
+    fig, det = bench.run_bench("ion", dut, "tt", tmp_path / "run", TIMEOUT)
     # the same devices without the schematic's nrd/nrs: the on current agrees within 0.2 %
     assert fig == pytest.approx(data["figures"]["cell.ion_error"], abs=0.2)
     assert det["dut"]["mos_devices"] == 108

@@ -10,12 +10,11 @@
 4. A software encoder written here runs through the model-vectors path; an encoder that selects q + 1
    elements raises the weights_sum InvariantError before any ngspice run.
 
-The clean runs are shared by every xdist worker (made once, under a file lock, in the session's shared
-temporary folder); the other workers re-read the finished folder with `collect`.
+The clean runs are shared by every xdist worker (made once by conftest.shared_run, in the session's
+shared temporary folder); every worker re-reads the finished folder with `collect`.
 """
 import contextlib
 import fcntl
-import json
 import os
 import re
 import shutil
@@ -30,7 +29,7 @@ from inscram.cosim import CHECKS, CosimCheckError, CosimError, build, harness, i
 from inscram.model import Encoder, InvariantError
 from inscram.model.dac import Dac
 from inscram.model.elements import N_UNARY
-from conftest import patched_rtl
+from conftest import patched_rtl, shared_run
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL_CASES = ROOT / "tests" / "cases" / "rtl"
@@ -75,21 +74,18 @@ def _reference(codes, dem, isi_scrambling):
 
 
 def _shared_clean_run(tmp_path_factory, key):
-    """The unpatched RTL through d_cosim on CODES, made once for the session; later workers re-read it."""
+    """The unpatched RTL through d_cosim on CODES, made once for the session (conftest.shared_run); every
+    caller re-reads the finished folder with `collect`. A run that crashed fails every caller."""
     kw = CLEAN[key]
-    shared = _shared(tmp_path_factory) / "cosim_faults_clean"
-    run_dir = shared / key
-    done = shared / f"{key}.json"
-    with _lock(tmp_path_factory, f"clean_{key}"):
-        if done.is_file():
-            info = json.loads(done.read_text())
-            return harness.collect(run_dir, _reference(CODES, **kw), path=info["path"],
-                                   fallback_reason=info["fallback_reason"])
+
+    def make(run_dir):
         with _lock(tmp_path_factory, "build_nd16"):
             build.build_so(16)
         res = run(CODES, run_dir=run_dir, seed=SEED, check_result=False, **kw)
-        done.write_text(json.dumps({"path": res.path, "fallback_reason": res.fallback_reason}))
-        return res
+        return {"path": res.path, "fallback_reason": res.fallback_reason}
+    run_dir, info = shared_run(tmp_path_factory, f"cosim_faults_clean_{key}", make)
+    return harness.collect(run_dir, _reference(CODES, **kw), path=info["path"],
+                           fallback_reason=info["fallback_reason"])
 
 
 @pytest.fixture(scope="module")

@@ -5,6 +5,7 @@ import subprocess
 
 import pytest
 
+from cells.unitcell import sizing
 from flow.spec import ROOT
 
 HPY = ROOT / "build" / "venv-hdl21" / "bin" / "python"
@@ -55,7 +56,8 @@ def test_weight_multiplies_source_and_cascode_only(tmp_path):
 
 def test_cell_sizes(tmp_path):
     d = devices(run_gen(tmp_path), "unitcell")
-    assert d["m1"][2:] == (2.0, 4.0, 1, 1) and d["m2"][2:] == (2.0, 0.5, 1, 1)
+    src = sizing.source_size()   # M1 from the gm/ID sizing (tests/test_sizing.py holds it)
+    assert d["m1"][2:] == (src.w, src.l, 1, 1) and d["m2"][2:] == (2.0, 0.5, 1, 1)
     assert d["m1"][0] == ["cs", "vbn", "vss", "vss"]
     assert d["m6"][0] == ["outp", "nswp", "x", "vss"] and d["m7"][0] == ["outn", "swp", "x", "vss"]
 

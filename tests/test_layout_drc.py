@@ -45,7 +45,8 @@ def run(cmd, cwd, env, check=True):
 
 
 def copy_repo(dst):
-    for sub in ("cells", "signoff", "flow"):
+    # inscram: the layout takes M1's size from cells/unitcell/sizing.py, which uses the model's linearity
+    for sub in ("cells", "signoff", "flow", "inscram"):
         shutil.copytree(REPO / sub, dst / sub,
                         ignore=shutil.ignore_patterns("__pycache__", "build"))
     return dst

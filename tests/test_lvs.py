@@ -20,8 +20,9 @@ ratio r = b / a this is 2 |r - 1| / (r + 1) > t, so the pair is flagged when
 A rule normalised by the smaller value would instead flag r = 1.01003 and r = 0.99005;
 test_netgen_divides_by_the_mean runs both (patches rule_xm1_w_above and rule_xm1_w_below) and expects a
 pass, which holds only for the mean. The patches use r = 1.0101 and 0.9900 (past,
-5e-5 beyond each edge) and r = 1.0100 and 0.9901 (inside, 5e-5 within): W of XM1 (2 um) becomes 2.0202,
-1.98, 2.02, 1.9802; L of XM2 (0.5 um) becomes 0.50505, 0.495, 0.505, 0.49505. XM1 and XM2 have no
+5e-5 beyond each edge) and r = 1.0100 and 0.9901 (inside, 5e-5 within): W of XM1 (2.945 um, the size
+of cells/unitcell/sizing.py) becomes 2.9747445, 2.91555, 2.97445, 2.9158445; L of XM2 (0.5 um) becomes
+0.50505, 0.495, 0.505, 0.49505. XM1 and XM2 have no
 parallel partner, so netgen does not merge them with another device. test_tolerance_patches_sit_at_the_edges
 recomputes the edges from the setup file and checks each patch against them.
 """
@@ -36,6 +37,7 @@ from pathlib import Path
 
 import pytest
 
+from cells.unitcell import sizing
 from flow import parse_netgen as pn
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -561,13 +563,14 @@ def test_rc_port_order_checked_against_schematic(built, tmp_path):
     assert r.returncode == 1 and "port order" in r.stderr, r.stderr
 
 
-OP_BENCH = """* op bench: the live cell of the tile steered to outp, biased by a 1.2 uA diode replica of M1
+OP_BENCH = """* op bench: the live cell of the tile steered to outp, biased by a 1.2 uA diode replica of M1 (its size
+* from cells/unitcell/sizing.py)
 .lib {lib} tt
 .include {dut}
 Vdda vdda 0 1.2
 Vss vss 0 0
 Iref vdda vbn 1.2u
-XMref vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 nf=1 m=1 mult=1
+XMref vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w={w_src} l={l_src} nf=1 m=1 mult=1
 Vcas vcas 0 1.1
 Vga1 ga1 0 1.2
 Vgb1 gb1 0 0
@@ -594,7 +597,8 @@ echo "IOUTN_UA $&ioutn"
 def _op(dut: Path, work: Path) -> tuple[float, float]:
     work.mkdir(parents=True, exist_ok=True)
     deck = work / "op.spice"
-    deck.write_text(OP_BENCH.format(lib=COMBINED_LIB, dut=dut))
+    src = sizing.source_size()
+    deck.write_text(OP_BENCH.format(lib=COMBINED_LIB, dut=dut, w_src=src.w, l_src=src.l))
     env = dict(os.environ, OMP_NUM_THREADS="1")
     r = must(["ngspice", "-b", deck], cwd=work, env=env)
     vals = dict(re.findall(r"^(IOUT[PN]_UA) (\S+)$", r.stdout, re.M))

@@ -20,7 +20,7 @@ import pytest
 
 from conftest import apply_planted_patch
 
-from flow.bench import destination, gate_levels
+from cells.unitcell.bench import destination, gate_levels
 from inscram.model import (NAMES, Dac, Encoder, InvariantError, ModelError, ThermometerEncoder,
                            TreeEncoder, invariants)
 from inscram.model import lfsr

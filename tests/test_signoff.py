@@ -1,8 +1,9 @@
 """The whole sign-off of the unit cell (`make signoff` runs the same sequence), and its one-step
 forms (`make drc`, `make lvs`) on damaged inputs.
 
-The full run is made once for the module: layout, layout check, Magic and KLayout DRC, LVS, RC
-extraction, the three benches at tt, ss and ff on the schematic and on the extracted tile, one table.
+The full run is made once for the test session, shared by the xdist workers: layout, layout check,
+Magic and KLayout DRC, LVS, RC extraction, the three benches at tt, ss and ff on the schematic and on
+the extracted tile, one table.
 """
 import json
 import os
@@ -13,6 +14,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import shared_run
 from flow.spec import ROOT, block, load_spec
 
 BLK = block(load_spec(), "unitcell")
@@ -27,9 +29,14 @@ def signoff(run, *args):
 
 @pytest.fixture(scope="module")
 def full(tmp_path_factory):
-    run = tmp_path_factory.mktemp("signoff")
-    r = signoff(run, "--jobs", str(os.cpu_count() or 2))
-    return run, r
+    """The full sign-off, run once for the whole test session however many xdist workers use it
+    (conftest.shared_run); a sign-off that crashed or did not finish fails every test that uses it."""
+    def make(run):
+        r = signoff(run, "--jobs", str(os.cpu_count() or 2))
+        return {"returncode": r.returncode, "stdout": r.stdout, "stderr": r.stderr}
+    run, res = shared_run(tmp_path_factory, "signoff_unitcell_full", make)
+    return run, subprocess.CompletedProcess(r"flow.signoff --block unitcell", res["returncode"],
+                                            res["stdout"], res["stderr"])
 
 
 def test_full_signoff_passes(full):
@@ -119,3 +126,19 @@ def test_unknown_block_fails(tmp_path):
     r = subprocess.run([sys.executable, "-m", "flow.signoff", "--block", "nokit", "--run",
                         str(tmp_path / "run2")], cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert r.returncode == 2 and "no block 'nokit'" in r.stderr
+
+
+def test_block_bench_is_found_through_the_specification():
+    """The sign-off runs the module named by the block's `bench` entry; the unit cell's is its own package."""
+    import importlib.util
+    assert BLK["bench"] == "cells.unitcell.bench"
+    assert importlib.util.find_spec(BLK["bench"]) is not None
+    assert importlib.util.find_spec(BLK["bench"] + ".__main__") is not None
+
+
+@pytest.mark.parametrize("module", [None, "", "cells.nosuchblock.bench"])
+def test_missing_or_unknown_bench_module_fails(tmp_path, module):
+    """A block whose bench module is not named, or does not exist, fails its bench step."""
+    from flow.signoff import StepError, bench
+    with pytest.raises(StepError):
+        bench(tmp_path, module, ROOT / "cells/unitcell/unitcell.spice", "schematic", "tt")

@@ -10,14 +10,18 @@ from flow.unmet import unmet_lines
 
 
 def test_every_id_is_listed_now():
-    """Every id stands on the list except the parts whose status says built (no row is met yet)."""
+    """Every id stands on the list except the parts whose status says built and the binding rows the
+    specification marks met (row.dnl and row.inl)."""
     spec, items = load_spec(), load_items()
-    built = []
-    unmet, na = unmet_lines(spec, items, built)
+    built, met = [], []
+    unmet, na = unmet_lines(spec, items, built, met)
     ids = [line.split()[0] for line in unmet]
     built_ids = [line.split()[0] for line in built]
-    assert ids == [i for i in item_ids(items) if i not in built_ids]
+    met_ids = [line.split()[0] for line in met]
+    assert met_ids == [r for r in spec["binding"] if spec["binding"][r]["met"] is True] == ["row.dnl", "row.inl"]
+    assert ids == [i for i in item_ids(items) if i not in built_ids + met_ids]
     assert all(spec["status"][i].startswith("built:") for i in built_ids)
+    assert all(spec["status"][i].startswith("met:") for i in met_ids)
     assert not any(i.startswith(("row.", "stretch.")) for i in built_ids)
     assert [line.split()[0] for line in na] == [e["id"] for e in items["not_applicable"]]
 
@@ -36,7 +40,7 @@ def test_met_row_and_measured_stretch_leave_the_list():
     s["binding"]["row.area"]["met"] = True
     s["stretch"]["stretch.sfdr"]["measured"] = True
     ids = [line.split()[0] for line in unmet_lines(s, items)[0]]
-    assert "row.area" not in ids and "stretch.sfdr" not in ids and "row.dnl" in ids
+    assert "row.area" not in ids and "stretch.sfdr" not in ids and "row.full_scale_error" in ids
 
 
 def test_built_status_leaves_the_list_only_for_parts():
@@ -57,9 +61,9 @@ def test_make_unmet_prints_the_list():
     out = subprocess.run(["make", "--no-print-directory", "unmet"], cwd=ROOT, capture_output=True,
                          text=True, check=True).stdout
     items = load_items()
-    for iid in item_ids(items):       # every id is printed: on the unmet list or under built
+    for iid in item_ids(items):       # every id is printed: on the unmet list, under the met rows or built
         assert any(line.startswith(iid + " ") for line in out.splitlines()), iid
-    assert "=== built (not unmet):" in out
+    assert "=== built (not unmet):" in out and "=== binding rows met (a miss fails CI):" in out
 
 
 def test_unmet_fails_without_item_list(tmp_path):

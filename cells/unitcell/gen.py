@@ -2,7 +2,9 @@
 
 The cell is the current-steering cell of "An ISI Scrambling Technique for Dynamic Element Matching
 Current-Steering DACs" (dissertation on ISI in DEM DACs), Section III, adapted to 1.2 V:
-- M1 source and M2 cascode (nfet_01v8_lvt); a weight-k cell has k unit source and cascode devices in
+- M1 source and M2 cascode (nfet_01v8_lvt); M1's unit size comes from cells/unitcell/sizing.py (gm/ID
+  sizing from its matching need and its headroom, docs/unitcell.md "Sizing the current source"), the
+  other sizes are the parameters below; a weight-k cell has k unit source and cascode devices in
   parallel (m = mult = k, each of the weight-1 size) and keeps the switches. That section widens them k
   times instead; in this kit one device k times as wide does not carry k times the current (the kit's
   model moves with width: in the 18-cell co-simulation bench at tt, a W = 8 um source at L = 4 um gave
@@ -21,9 +23,17 @@ import argparse
 import io
 import sys
 from dataclasses import dataclass
+from pathlib import Path
 
 import hdl21 as h
 import sky130_hdl21 as sky
+
+_ROOT = Path(__file__).resolve().parent.parent.parent
+if str(_ROOT) not in sys.path:
+    sys.path.insert(0, str(_ROOT))
+from cells.unitcell import sizing  # noqa: E402
+
+_SOURCE = sizing.source_size()      # M1's unit (W, L): matching need and headroom, from the kit
 
 PORTS = ["outp", "outn", "vdda", "vss", "vbn", "vcas",
          "ga1", "gb1", "ga2", "gb2", "gao", "gbo", "swp", "nswp"]
@@ -39,8 +49,8 @@ HEADER = """\
 class UnitCellParams:
     """Sizes in um. Defaults are the weight-1 cell."""
     weight: int = 1
-    w_src: float = 2.0      # M1, one unit device (a weight-k cell has k of them)
-    l_src: float = 4.0
+    w_src: float = _SOURCE.w   # M1, one unit device (a weight-k cell has k of them): sizing.py
+    l_src: float = _SOURCE.l
     w_cas: float = 2.0      # M2, one unit device (a weight-k cell has k of them)
     l_cas: float = 0.5
     w_sw: float = 0.5       # M3-M5, the same at every weight

@@ -16,8 +16,10 @@ layers when it writes GDS.
 
 Unit cell floor plan (y upwards), schematic cells/unitcell/unitcell.spice:
   - vss rail (metal1) over a p-tap row at the bottom edge,
-  - M2 (cascode, W2/L0.5) and M1 (source, W2/L4) in one diffusion strip sharing node cs, gate
-    contacts below the strip (pins vcas, vbn); below the diffusion each gate keeps only its end cap
+  - M2 (cascode, W2/L0.5) and M1 (source; W and L from cells/unitcell/sizing.py) in one diffusion
+    strip sharing node cs (stepped where the widths differ; an M1 wider than M2 raises everything
+    above the strip by the difference), gate contacts below the strip (pins vcas, vbn); below the
+    diffusion each gate keeps only its end cap
     and a neck to its contact, so the two gates face each other over the shortest length; a vss
     stub (li, metal1, metal2) stands between the vcas and vbn contacts,
   - a vss band (metal1 and metal2) across the cell above the M1/M2 strip, tied to the M1 source:
@@ -46,6 +48,14 @@ grid and joins the vss rails.
 import argparse
 import os
 import sys
+from pathlib import Path
+
+_ROOT = Path(__file__).resolve().parent.parent.parent
+if str(_ROOT) not in sys.path:
+    sys.path.insert(0, str(_ROOT))
+from cells.unitcell import sizing  # noqa: E402
+
+_SOURCE = sizing.source_size()      # M1's unit (W, L), the generator's too
 
 GRID = 0.005
 
@@ -58,13 +68,38 @@ CELL_W = 6.6            # cell pitch in x
 RAIL_H = 0.48           # metal1 rail height (vss at bottom, vdda at top)
 RAIL_IN = 0.10          # rail inset from the cell edge (rails of stacked rows stay apart)
 
-# M1/M2 strip (W = 2): x spans of each part of the diffusion
-MD_Y0 = 1.25            # diffusion bottom
-MD_W = 2.0              # device width (M1 and M2)
+# M1/M2 strip: x spans of each part of the diffusion
+MD_Y0 = 1.25            # diffusion bottom (M1 and M2)
+MD_W = 2.0              # M2 width; M1's is SRC_W (both strips start at MD_Y0)
 MD_X_CM = (0.55, 0.90)  # M2 drain (cm), contacted
 M2_X = (0.90, 1.40)     # M2 gate, L = 0.5
-M1_X = (1.70, 5.70)     # M1 gate, L = 4
-MD_X_VSS = (5.70, 6.05)  # M1 source (vss), contacted
+# M1 (source): W and L from cells/unitcell/sizing.py (its matching need and headroom); the drawing
+# follows them. cs is the diffusion between the two gates. With equal widths it is one strip and M1
+# starts at x = 1.70 (cs 0.30 wide). With unequal widths the diffusion steps from MD_W to SRC_W at
+# JOG_X and M1 starts at 1.75: the wider device's diffusion runs DIFF_OVERHANG (poly.7, 0.25) past its
+# gate before the step, and the narrower device's gate end cap keeps POLY_DIFF_GAP (poly.4 asks
+# 0.075) from the wider diffusion's step edge; with M2's gate ending at 1.40 that gives cs 0.35 wide.
+# An M1 wider than M2 grows upwards from MD_Y0: everything above the strip (the vss band, the switch
+# quad, the swap strip, the vdda rail) moves up by STRIP_DY = SRC_W - MD_W, and the cell pitch in y
+# grows by the same.
+SRC_W, SRC_L = _SOURCE.w, _SOURCE.l
+DIFF_OVERHANG = 0.25
+POLY_DIFF_GAP = 0.10
+if abs(SRC_W - MD_W) < GRID / 2:
+    JOG_X = None
+    M1_X0 = 1.70
+elif SRC_W < MD_W:
+    M1_X0 = 1.75
+    JOG_X = M1_X0 - POLY_DIFF_GAP
+else:
+    M1_X0 = 1.75
+    JOG_X = M1_X0 - DIFF_OVERHANG
+M1_X = (M1_X0, M1_X0 + SRC_L)       # M1 gate
+MD_X_VSS = (M1_X[1], M1_X[1] + 0.35)  # M1 source (vss), contacted
+STRIP_DY = max(0.0, round(SRC_W - MD_W, 3))
+if MD_X_VSS[1] > 6.05 + GRID / 2 or not M1_X[0] + 0.2 <= 2.60 <= M1_X[1] - 0.2:
+    raise SystemExit(f"M1 W{SRC_W}/L{SRC_L} does not fit the cell's floor plan (diffusion up to x = 6.05, "
+                     "the vbn contact at x = 2.60 under the gate): the drawing needs a wider pitch")
 VCAS_PC_X = 1.15        # gate contact centres below the strip
 VBN_PC_X = 2.60
 GPC_Y = 0.935           # centre of the vbn / vcas gate contacts
@@ -73,7 +108,7 @@ BIAS_STUB_X = (1.65, 2.10)   # vss stub (li, metal1, metal2) between the vcas an
 BIAS_STUB_Y1 = 1.10          # its top; it rises from the vss rail
 
 # vss band (metal1 and metal2) between the M1/M2 strip and the switch gate contacts
-BAND_Y = (3.53, 3.85)
+BAND_Y = (3.53 + STRIP_DY, 3.85 + STRIP_DY)
 BAND_M1_X0 = 1.015      # the metal1 band starts right of the cm riser; metal2 spans the cell
 BAND_VIA1_X = (1.50, 3.30, 5.10)
 
@@ -82,7 +117,7 @@ SW_L = 0.15
 SW_W = 0.5
 PITCH = 0.43            # gate pitch; contacted regions are PITCH - SW_L = 0.28 wide
 QX0 = 2.50              # quad diffusion left edge
-ROW_B_Y = 4.20          # quad gate contacts, row B (g2 g4 g6)
+ROW_B_Y = 4.20 + STRIP_DY   # quad gate contacts, row B (g2 g4 g6)
 ROW_A_Y = ROW_B_Y + 0.63  # row A (g1 g3 g5)
 QD_Y0 = ROW_A_Y + 0.275   # quad diffusion bottom (poly contact to diffusion 0.19)
 SWAP_GAP = 0.47         # diffusion gap between quad and swap strips (end caps plus poly spacing)
@@ -252,19 +287,24 @@ def draw_unitcell(s):
     # ---- vdda rail
     s.paint("metal1", 0, VDDA_RAIL[0], w, VDDA_RAIL[1])
 
-    # ---- M2 / M1 strip: cm | M2 | cs | M1 | vss
+    # ---- M2 / M1 strip: cm | M2 | cs | M1 | vss (M2 MD_W wide, M1 SRC_W wide, both from MD_Y0)
     y0, y1 = MD_Y0, MD_Y0 + MD_W
-    s.paint("ndiff", MD_X_CM[0], y0, MD_X_VSS[1], y1)
-    for gx, pcx in ((M2_X, VCAS_PC_X), (M1_X, VBN_PC_X)):
+    y1_src = MD_Y0 + SRC_W
+    if JOG_X is None:
+        s.paint("ndiff", MD_X_CM[0], y0, MD_X_VSS[1], y1)
+    else:
+        s.paint("ndiff", MD_X_CM[0], y0, JOG_X, y1)
+        s.paint("ndiff", JOG_X, y0, MD_X_VSS[1], y1_src)
+    for gx, pcx, top in ((M2_X, VCAS_PC_X, y1), (M1_X, VBN_PC_X, y1_src)):
         # gate with its end caps, and a neck from the lower end cap down to the contact head
-        s.paint("poly", gx[0], y0 - ENDCAP, gx[1], y1 + ENDCAP)
+        s.paint("poly", gx[0], y0 - ENDCAP, gx[1], top + ENDCAP)
         s.paint("poly", pcx - (CONT_SZ + 0.10) / 2, GPC_Y, pcx + (CONT_SZ + 0.10) / 2, y0 - ENDCAP)
-        s.paint("nfetlvt", gx[0], y0, gx[1], y1)
+        s.paint("nfetlvt", gx[0], y0, gx[1], top)
     cy0, cy1 = y0 + 0.06, y1 - 0.06
     xc_cm = (MD_X_CM[0] + MD_X_CM[1]) / 2
     xc_vss = (MD_X_VSS[0] + MD_X_VSS[1]) / 2
-    for xc in (xc_cm, xc_vss):
-        diff_contact(s, xc, cy0, cy1)
+    diff_contact(s, xc_cm, cy0, cy1)
+    diff_contact(s, xc_vss, cy0, y1_src - 0.06)
     # M1 source in li from the vss rail up to the vss band
     s.paint("locali", xc_vss - CONT_SZ / 2, VSS_RAIL[0], xc_vss + CONT_SZ / 2, BAND_Y[1])
     # gate contacts and pins vcas, vbn

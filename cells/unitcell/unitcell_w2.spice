@@ -1,7 +1,7 @@
 * inscram unit cell and its ringed tile: plain-SPICE view emitted by cells/unitcell/gen.py (Hdl21).
 * Regenerate with `make netlist BLOCK=unitcell`; tests compare this file with the generator's output.
 * Ports: outp outn vdda vss vbn vcas ga1 gb1 ga2 gb2 gao gbo swp nswp
-* Parameters: weight=2, w_src=2, l_src=4, w_cas=2, l_cas=0.5, w_sw=0.5, l_sw=0.15, w_swap=0.5, l_swap=0.15
+* Parameters: weight=2, w_src=2.945, l_src=3.27, w_cas=2, l_cas=0.5, w_sw=0.5, l_sw=0.15, w_swap=0.5, l_swap=0.15
 .SUBCKT unitcell_w2
 + outp outn vdda vss vbn vcas ga1 gb1 ga2 gb2 gao gbo swp nswp 
 * No parameters
@@ -9,7 +9,7 @@
 xm1
 + cs vbn vss vss 
 + sky130_fd_pr__nfet_01v8_lvt
-+ w='2' l='4' nf='1' ad='int((nf+1)/2) * w/nf * 0.29' As='int((nf+2)/2) * w/nf * 0.29' pd='2*int((nf+1)/2) * (w/nf + 0.29)' ps='2*int((nf+2)/2) * (w/nf + 0.29)' nrd='0.29 / w' nrs='0.29 / w' sa='0' sb='0' sd='0' mult='2' m='2' 
++ w='2.945' l='3.27' nf='1' ad='int((nf+1)/2) * w/nf * 0.29' As='int((nf+2)/2) * w/nf * 0.29' pd='2*int((nf+1)/2) * (w/nf + 0.29)' ps='2*int((nf+2)/2) * (w/nf + 0.29)' nrd='0.29 / w' nrs='0.29 / w' sa='0' sb='0' sd='0' mult='2' m='2' 
 
 xm2
 + cm vcas cs vss 

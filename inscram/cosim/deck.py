@@ -6,7 +6,8 @@
 
 The bench: the kit's combined library at one corner, 27 C, gear integration (see deck_text); the three bare cell views (`unitcell`,
 `unitcell_w2`, `unitcell_w4`, copied into the run folder); the bias of the cell benches (an ideal
-1.2 uA reference into a weight-1 replica source and cascode XR1/XR2 whose drain is vbn, vcas 0.85 V);
+1.2 uA reference into a weight-1 replica source, of M1's size from cells.unitcell.sizing, and cascode XR1/XR2
+whose drain is vbn, vcas 0.85 V);
 Vdda 1.2 V; each output loaded by 7.9 kohm to vdda through a 0 V sense source (i(vsp), i(vsn) are
 the currents into outp and outn, positive); 18 cells X<element> (b0 b1 u1..u15 aux, weights
 1 2 4 .. 4) on outp, outn with their own analog gate nodes.
@@ -41,7 +42,7 @@ from pathlib import Path
 import numpy as np
 
 # The cell benches' bias, supply, gate levels, load and edge, used here unchanged.
-from flow.bench import EDGE, IREF, RLOAD, VCAS, VDDA, VSW_HIGH, VSWAP_HIGH
+from cells.unitcell.bench import EDGE, IREF, RLOAD, VCAS, VDDA, VSW_HIGH, VSWAP_HIGH, replica_source
 from flow.parse_ngspice import NgspiceOutputError, parse_measurements
 from inscram.model.dac import GATES
 from inscram.model.elements import NAMES, N_ELEMENTS, WEIGHTS
@@ -116,8 +117,8 @@ def deck_text(*, cycles: int, gate_source: str, corner: str = "tt", period: floa
     out += [f".temp {_g(temp)}", f".options method={method}", "",
             "* Bias: as in the cell benches (ideal reference into a weight-1 replica source and cascode).",
             f"Iref 0 vbn {_g(IREF)}",
-            "XR1 rcs vbn 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=4 nf=1 m=1 mult=1 ad=0.58 as=0.58 "
-            "pd=4.58 ps=4.58 nrd=0.145 nrs=0.145",
+            "XR1 rcs vbn 0 0 sky130_fd_pr__nfet_01v8_lvt w={W_SRC} l={L_SRC} nf=1 m=1 mult=1 ad={AD_SRC} "
+            "as={AD_SRC} pd={PD_SRC} ps={PD_SRC} nrd={NRD_SRC} nrs={NRD_SRC}".format(**replica_source()),
             "XR2 vbn vcas rcs 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 m=1 mult=1 ad=0.58 as=0.58 "
             "pd=4.58 ps=4.58 nrd=0.145 nrs=0.145",
             f"Vcas vcas 0 {_g(VCAS)}", "",

@@ -1,6 +1,6 @@
 * inscram unit cell bench: on current
 * Figure: cell.ion_error.
-* Template: flow.bench fills every field in double braces and runs the deck in its own run folder.
+* Template: cells.unitcell.bench fills every field in double braces and runs the deck in its own run folder.
 * The weight-1 cell's live copy in the ringed tile steers to node 1 in phase a, not swapped, so its
 * current leaves through outp. Both outputs are held by ideal sources, first at 0.6 V, then at 1.2 V.
 .lib {{PDK_LIB}} {{CORNER}}
@@ -8,10 +8,10 @@
 .temp 27
 
 * Bias: the ideal bench reference current enters the drain of a replica cascode (w=2 l=0.5) stacked on a
-* replica source of the cell's M1 size (w=2 l=4); the replica source's gate is tied to that drain, which
-* is vbn. vcas comes from an ideal source.
+* replica source of the cell's M1 size (cells.unitcell.sizing, filled in by cells.unitcell.bench); the
+* replica source's gate is tied to that drain, which is vbn. vcas comes from an ideal source.
 Iref 0 vbn {{IREF}}
-XR1 rcs vbn 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=4 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XR1 rcs vbn 0 0 sky130_fd_pr__nfet_01v8_lvt w={{W_SRC}} l={{L_SRC}} nf=1 m=1 mult=1 ad={{AD_SRC}} as={{AD_SRC}} pd={{PD_SRC}} ps={{PD_SRC}} nrd={{NRD_SRC}} nrs={{NRD_SRC}}
 XR2 vbn vcas rcs 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 Vcas vcas 0 {{VCAS}}
 

@@ -1,16 +1,16 @@
 * inscram unit cell bench: switching transient
 * Figure: cell.settle.
-* Template: flow.bench fills every field in double braces (the gate waveforms and the per-edge measurement
-* blocks come from its switching sequence) and runs the deck in its own run folder.
-* Each output is loaded by an ideal resistor (RLOAD of flow.bench) to 1.2 V through a 0 V sense source, so
-* i(vsp) and i(vsn) are the currents into outp and outn.
+* Template: cells.unitcell.bench fills every field in double braces (the gate waveforms and the per-edge
+* measurement blocks come from its switching sequence) and runs the deck in its own run folder.
+* Each output is loaded by an ideal resistor (RLOAD of cells.unitcell.bench) to 1.2 V through a 0 V sense
+* source, so i(vsp) and i(vsn) are the currents into outp and outn.
 .lib {{PDK_LIB}} {{CORNER}}
 .include {{DUT}}
 .temp 27
 
 * Bias: as in the on-current bench (replica source and cascode fed by the ideal bench reference).
 Iref 0 vbn {{IREF}}
-XR1 rcs vbn 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=4 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XR1 rcs vbn 0 0 sky130_fd_pr__nfet_01v8_lvt w={{W_SRC}} l={{L_SRC}} nf=1 m=1 mult=1 ad={{AD_SRC}} as={{AD_SRC}} pd={{PD_SRC}} ps={{PD_SRC}} nrd={{NRD_SRC}} nrs={{NRD_SRC}}
 XR2 vbn vcas rcs 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 Vcas vcas 0 {{VCAS}}
 

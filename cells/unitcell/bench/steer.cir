@@ -1,17 +1,17 @@
 * inscram unit cell bench: steering
 * Figure: cell.steer_leak.
-* Template: flow.bench fills every field in double braces and runs the deck in its own run folder.
+* Template: cells.unitcell.bench fills every field in double braces and runs the deck in its own run folder.
 * For each output level (both outputs held at 0.6 V, then at 1.2 V by ideal sources), each swap state
 * (sw0: swp low, nswp high; sw1: swp high, nswp low), each phase (a, b) and each target (1, 2, o), one
 * operating point with only that one switch gate high. The currents into outp, outn and vdda are written;
-* flow.bench decides which of them should carry the cell current.
+* cells.unitcell.bench decides which of them should carry the cell current.
 .lib {{PDK_LIB}} {{CORNER}}
 .include {{DUT}}
 .temp 27
 
 * Bias: as in the on-current bench (replica source and cascode fed by the ideal bench reference).
 Iref 0 vbn {{IREF}}
-XR1 rcs vbn 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=4 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XR1 rcs vbn 0 0 sky130_fd_pr__nfet_01v8_lvt w={{W_SRC}} l={{L_SRC}} nf=1 m=1 mult=1 ad={{AD_SRC}} as={{AD_SRC}} pd={{PD_SRC}} ps={{PD_SRC}} nrd={{NRD_SRC}} nrs={{NRD_SRC}}
 XR2 vbn vcas rcs 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 Vcas vcas 0 {{VCAS}}
 

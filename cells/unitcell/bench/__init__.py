@@ -1,19 +1,15 @@
-"""Runs the unit cell's three test benches in ngspice and writes their figures.
+"""The unit cell's three test benches in ngspice, and their figures.
 
-    python3 -m flow.bench --dut NETLIST --view {schematic,extracted} --corner tt [ss ff] --out DIR
-                          [--jobs N] [--benches ion,steer,settle] [--timeout S]
+    python3 -m cells.unitcell.bench --dut NETLIST --view {schematic,extracted} --corner tt [ss ff] --out DIR
+                                    [--jobs N] [--benches ion,steer,settle] [--timeout S]
 
 The DUT netlist must define subckt `unitcell_tile` with ports
 outp outn vdda vss vbn vcas ga1 gb1 ga2 gb2 gao gbo swp nswp (checked by name and order). It is copied
-into each run folder with its MOS dimensions in the kit's units (the kit sets `.option scale=1.0u`, so
-W, L, PS and PD are read in microns and AS and AD in square microns). Each group (W/L, PS/PD, AS/AD)
-is read in the one unit that puts all its non-zero values in a plausible range (W and L in
-[0.1, 1000] um): without a DUT `.option scale`, microns or SI metres; with one (it is removed from the
-copy), the scale in metres or, as Magic's `ext2spice scale on` writes W and L for this kit, in microns.
-No fitting reading, or more than one, is an error. Relative `.include`/`.lib` paths are made absolute.
+into each run folder with its MOS dimensions in the kit's units, as `flow.ngspice_run.prepare_dut`
+reads them (its module text says how each unit is chosen).
 
-Benches (decks in cells/unitcell/bench/, each run by `ngspice -b` in its own run folder under the
-corner's folder with HOME set to that folder, one thread, and a hang guard whose expiry is a failure):
+Benches (the deck templates beside this file, each run by `flow.ngspice_run` in its own run folder under
+the corner's folder with HOME set to that folder, one thread, and a hang guard whose expiry is a failure):
 - ion:    cell.ion_error = the larger in size of (I/1.2 uA - 1)*100 with outputs held at 0.6 V and 1.2 V.
 - steer:  cell.steer_leak = the largest current, in percent of the 1.2 uA bench reference, on an output
           that should carry nothing, over the 12 legal states at both output levels; a state whose
@@ -24,25 +20,22 @@ corner's folder with HOME set to that folder, one thread, and a hang guard whose
 
 DIR/figures.json (one corner) or DIR/<corner>/figures.json (several) holds
 {"view", "corner", "figures": {...}, "detail": {...}}. A bench that fails writes its figure as null and
-its message under detail.errors; the process then exits 1.
+its message under detail.errors; the process then exits 1. This is the command line that `flow.signoff`
+runs for the block (the block's `bench` entry in the specification names this module).
 """
 import argparse
 import json
 import math
-import os
-import re
-import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from flow.parse_ngspice import NgspiceOutputError, parse_run
-from flow.spec import SpecError, block, load_spec
+from flow import ngspice_run
+from flow.ngspice_run import BenchError, fresh_run_dir, kit_lib, ngspice_path, render, run_measured
+from flow.parse_ngspice import NgspiceOutputError
+from flow.spec import SPEC_FILE, SpecError, block, load_spec
 
-ROOT = Path(__file__).resolve().parent.parent
-BENCH_DIR = ROOT / "cells" / "unitcell" / "bench"
-SPEC_FILE = ROOT / "spec" / "inscram.yaml"
+BENCH_DIR = Path(__file__).resolve().parent   # the deck templates ion.cir, steer.cir, settle.cir
 
 SUBCKT = "unitcell_tile"
 PORTS = ["outp", "outn", "vdda", "vss", "vbn", "vcas",
@@ -72,10 +65,6 @@ SEQUENCE = ([(0, t) for t in ("1", "2", "1", "1", "o", "2", "2", "o", "o", "1", 
             + [(1, t) for t in ("o", "2", "1", "2", "2", "o", "1", "1", "o", "o", "2")])
 
 STEER_LEVELS = {6: 0.6, 12: 1.2}   # name tag -> output voltage of the steering bench
-
-
-class BenchError(Exception):
-    pass
 
 
 # ----------------------------------------------------------------------------------------------------
@@ -113,201 +102,8 @@ def steer_states():
 
 
 # ----------------------------------------------------------------------------------------------------
-# DUT netlist: port check and units
-# ----------------------------------------------------------------------------------------------------
-
-_SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
-           "f": 1e-15, "mil": 25.4e-6}
-_NUM = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpf])?[a-z]*$", re.IGNORECASE)
-_PARAM = re.compile(r"([A-Za-z_]\w*)\s*=\s*('[^']*'|\{[^}]*\}|\"[^\"]*\"|[^\s=]+)")
-_MOS_MODEL = re.compile(r"^sky130_fd_pr__[np]fet\w*$", re.IGNORECASE)
-
-
-def spice_number(text: str):
-    """A plain SPICE number (with an optional scale suffix) or None for an expression."""
-    t = text.strip().strip("'\"{}").strip()
-    m = _NUM.match(t)
-    if not m:
-        return None
-    value = float(m.group(1))
-    if m.group(2):
-        value *= _SUFFIX[m.group(2).lower()]
-    return value
-
-
-def _logical_lines(text: str) -> list[str]:
-    """Netlist lines with '+' continuations joined; comment lines kept as they are."""
-    out: list[str] = []
-    for raw in text.splitlines():
-        s = raw.strip()
-        if s.startswith("+") and out:
-            out[-1] = out[-1].rstrip() + " " + s[1:].strip()
-        else:
-            out.append(raw.rstrip())
-    return out
-
-
-def _fmt(v: float) -> str:
-    return f"{v:.10g}"
-
-
-def prepare_dut(src, dst) -> dict:
-    """Checks the DUT netlist and writes the copy that the decks include. Returns what was found."""
-    src = Path(src)
-    if not src.is_file():
-        raise BenchError(f"DUT netlist not found: {src}")
-    lines = _logical_lines(src.read_text())
-    ports = None
-    scale = None
-    mos = []   # (line index, params dict of name -> (key as written, value text))
-    for i, line in enumerate(lines):
-        s = line.strip()
-        low = s.lower()
-        if not s or s.startswith("*"):
-            continue
-        if low.startswith(".subckt"):
-            tok = s.split()
-            if len(tok) >= 2 and tok[1].lower() == SUBCKT:
-                if ports is not None:
-                    raise BenchError(f"{src}: subckt {SUBCKT} defined twice")
-                ports = [t.lower() for t in tok[2:] if "=" not in t]
-        elif re.match(r"^\.options?\b", low):
-            m = re.search(r"\bscale\s*=\s*(\S+)", s, re.IGNORECASE)
-            if m:
-                value = spice_number(m.group(1))
-                if value is None or value <= 0:
-                    raise BenchError(f"{src}: cannot read .option scale value {m.group(1)!r}")
-                if scale is not None and not math.isclose(scale, value, rel_tol=1e-9):
-                    raise BenchError(f"{src}: two different .option scale values")
-                scale = value
-        elif low[0] in "xm":
-            head = s.split("=")[0].split()
-            names = [t for t in head[1:] if _MOS_MODEL.match(t)]
-            if names:
-                params = {}
-                for m in _PARAM.finditer(s):
-                    params[m.group(1).lower()] = (m.group(1), m.group(2))
-                mos.append((i, params))
-    if ports is None:
-        raise BenchError(f"{src}: no subckt {SUBCKT}")
-    if ports != PORTS:
-        raise BenchError(f"{src}: subckt {SUBCKT} ports {ports} differ from {PORTS}")
-    if not mos:
-        raise BenchError(f"{src}: no sky130 MOS device found")
-
-    def value(params, key, line_no):
-        if key not in params:
-            return None
-        v = spice_number(params[key][1])
-        if v is None:
-            raise BenchError(f"{src}: logical line {line_no + 1}: {key}={params[key][1]} is not a plain "
-                             "number, so its units cannot be checked")
-        return v
-
-    for i, params in mos:
-        for key in ("w", "l"):
-            if value(params, key, i) is None:
-                raise BenchError(f"{src}: logical line {i + 1}: MOS device without {key.upper()}")
-    # Candidate readings of one unit of the netlist, in microns: with a DUT .option scale, the SPICE
-    # reading (scale in metres) and the reading Magic's `ext2spice scale on` uses for W and L (scale in
-    # microns); without one, the kit's reading (microns) and SI (metres).
-    if scale is not None:
-        readings = [(f"SPICE .option scale={scale:g} (metres)", scale * 1e6),
-                    (f".option scale={scale:g} read as microns", scale)]
-    else:
-        readings = [("microns (kit scale)", 1.0), ("SI (metres)", 1e6)]
-    groups = {"wl": (("w", "l"), 1, 0.1, 1000.0), "perimeter": (("ps", "pd"), 1, 0.01, 1e4),
-              "area": (("as", "ad"), 2, 1e-4, 1e6)}
-    chosen = {}
-    expressions = {}
-    for group, (keys, power, lo, hi) in groups.items():
-        if group == "wl":
-            vals = [value(params, k, i) for i, params in mos for k in keys]
-        else:
-            # an expression (as the Hdl21 netlist writes AS/AD/PS/PD in terms of W) is left unread here
-            vals = [spice_number(params[k][1]) for i, params in mos for k in keys if k in params]
-            expressions[group] = sum(v is None for v in vals)
-            vals = [v for v in vals if v is not None]
-        vals = [abs(v) for v in vals if v != 0]
-        if not vals:
-            continue
-        fits = [(name, f) for name, f in readings if all(lo <= v * f ** power <= hi for v in vals)]
-        if len(fits) != 1:
-            raise BenchError(f"{src}: MOS {'/'.join(k.upper() for k in keys)} values "
-                             f"({min(vals):g} .. {max(vals):g}) fit {len(fits)} of the unit readings "
-                             f"{[n for n, _ in readings]} (range {lo:g} .. {hi:g} um^{power})")
-        chosen[group] = fits[0]
-    rewrite = scale is not None or any(f != 1.0 for _, f in chosen.values())
-    if rewrite and any(expressions.values()):
-        raise BenchError(f"{src}: units must be converted but some AS/AD/PS/PD are expressions")
-    if rewrite:
-        for i, params in mos:
-            line = lines[i]
-            for group, (keys, power, _, _) in groups.items():
-                for key in keys:
-                    if key not in params or group not in chosen:
-                        continue
-                    written, text = params[key]
-                    v = value(params, key, i) * chosen[group][1] ** power
-                    line = re.sub(rf"(?<![\w.]){re.escape(written)}\s*=\s*{re.escape(text)}",
-                                  f"{written}={_fmt(v)}", line, count=1)
-            lines[i] = line
-    units = {g: n for g, (n, _) in chosen.items()}
-    factor = {g: f for g, (_, f) in chosen.items()}
-    out = []
-    for line in lines:
-        s = line.strip()
-        low = s.lower()
-        if re.match(r"^\.options?\b", low) and re.search(r"\bscale\s*=", low):
-            rest = re.sub(r"\bscale\s*=\s*\S+", "", s, flags=re.IGNORECASE).split()
-            line = " ".join(rest) if len(rest) > 1 else "* (DUT .option scale removed by flow.bench)"
-        elif re.match(r"^\.(include|inc|lib)\b", low):
-            tok = s.split()
-            if len(tok) >= 2:
-                p = tok[1].strip("'\"")
-                if not os.path.isabs(p):
-                    tok[1] = str((src.parent / p).resolve())
-                    line = " ".join(tok)
-        out.append(line)
-    Path(dst).write_text("\n".join(out) + "\n")
-    return {"source": str(src), "dut_option_scale": scale, "units": units, "factor_to_um": factor,
-            "rewritten": rewrite, "mos_devices": len(mos),
-            "unread_expressions": expressions}
-
-
-# ----------------------------------------------------------------------------------------------------
 # Decks and runs
 # ----------------------------------------------------------------------------------------------------
-
-def kit_lib() -> Path:
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise BenchError("PDK_ROOT is not set")
-    lib = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not lib.is_file():
-        raise BenchError(f"kit library not found: {lib}")
-    return lib
-
-
-def spiceinit_text() -> str:
-    src = kit_lib().parent / "spinit"
-    if not src.is_file():
-        raise BenchError(f"kit ngspice initialisation file not found: {src}")
-    return src.read_text() + "\nset num_threads=1\n"
-
-
-def render(template: str, fields: dict) -> str:
-    path = BENCH_DIR / template
-    if not path.is_file():
-        raise BenchError(f"bench deck not found: {path}")
-    text = path.read_text()
-    for key, val in fields.items():
-        text = text.replace("{{" + key + "}}", str(val))
-    left = re.findall(r"\{\{\w+\}\}", text)
-    if left:
-        raise BenchError(f"{template}: unfilled fields {sorted(set(left))}")
-    return text
-
 
 def gate_sources() -> str:
     """PWL gate sources of the settling sequence: each level change ramps over EDGE from the start of
@@ -350,42 +146,36 @@ def edge_blocks() -> str:
     return "\n".join(out)
 
 
+def replica_source() -> dict:
+    """The decks' replica source XR1: M1's unit size from cells.unitcell.sizing (the generator's too), with
+    the generator's diffusion figures (ad = as = 0.29 W, pd = ps = 2 (W + 0.29), nrd = nrs = 0.29 / W);
+    fields W_SRC, L_SRC, AD_SRC, PD_SRC, NRD_SRC."""
+    from cells.unitcell import sizing
+    src = sizing.source_size()
+    return {"W_SRC": f"{src.w:g}", "L_SRC": f"{src.l:g}", "AD_SRC": f"{0.29 * src.w:.6g}",
+            "PD_SRC": f"{2 * (src.w + 0.29):.6g}", "NRD_SRC": f"{0.29 / src.w:.6g}"}
+
+
 def deck_fields(dut_name: str, corner: str) -> dict:
     return {"PDK_LIB": str(kit_lib()), "CORNER": corner, "DUT": dut_name, "IREF": f"{IREF:g}",
             "VCAS": f"{VCAS:g}", "VDDA": f"{VDDA:g}", "VSW_HIGH": f"{VSW_HIGH:g}",
             "VSWAP_HIGH": f"{VSWAP_HIGH:g}", "RLOAD": f"{RLOAD:g}", "BAND": f"{BAND:.6e}",
             "TSTEP": f"{TMAX:.6e}", "TSTOP": f"{len(SEQUENCE) * HALF:.6e}", "TMAX": f"{TMAX:.6e}",
-            "GATE_SOURCES": gate_sources(), "EDGE_BLOCKS": edge_blocks()}
+            "GATE_SOURCES": gate_sources(), "EDGE_BLOCKS": edge_blocks(), **replica_source()}
 
 
-def ngspice_path() -> str:
-    exe = shutil.which("ngspice")
-    if not exe:
-        raise BenchError("ngspice not found on PATH")
-    return exe
+def prepare_dut(src, dst) -> dict:
+    """The checked copy of a unit cell netlist (subckt unitcell_tile with PORTS) that the decks include."""
+    return ngspice_run.prepare_dut(src, dst, subckt=SUBCKT, ports=PORTS)
 
 
 def run_deck(bench: str, dut, corner: str, run_dir: Path, timeout: float, names) -> dict:
-    """Writes the deck and its DUT copy into run_dir, runs ngspice once, parses its measurements."""
-    exe = ngspice_path()
-    if run_dir.exists():
-        shutil.rmtree(run_dir)
-    run_dir.mkdir(parents=True)
+    """Writes the deck and its DUT copy into a fresh run_dir, runs ngspice once, parses its measurements."""
+    ngspice_path()
+    fresh_run_dir(run_dir)
     dut_info = prepare_dut(dut, run_dir / "dut.spice")
-    (run_dir / ".spiceinit").write_text(spiceinit_text())
-    deck = run_dir / f"{bench}.cir"
-    deck.write_text(render(f"{bench}.cir", deck_fields("dut.spice", corner)))
-    env = dict(os.environ, HOME=str(run_dir), OMP_NUM_THREADS="1")
-    log = run_dir / "ngspice.log"
-    with open(log, "w") as fh:
-        try:
-            proc = subprocess.run([exe, "-b", deck.name], cwd=run_dir, env=env, stdout=fh,
-                                  stderr=subprocess.STDOUT, timeout=timeout)
-        except subprocess.TimeoutExpired as e:
-            raise BenchError(f"{bench}: ngspice still running after the {timeout:g} s hang guard") from e
-    if proc.returncode != 0:
-        raise BenchError(f"{bench}: ngspice exited {proc.returncode} (log {log})")
-    values = parse_run(run_dir / "meas.txt", log, bench, names)
+    deck = render(BENCH_DIR, f"{bench}.cir", deck_fields("dut.spice", corner))
+    values = run_measured(deck, run_dir, bench=bench, names=names, timeout=timeout)
     return {"values": values, "dut": dut_info}
 
 
@@ -530,7 +320,8 @@ def run_corners(dut, view: str, corners, out: Path, benches=BENCHES, jobs: int =
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap = argparse.ArgumentParser(prog="python3 -m cells.unitcell.bench",
+                                 description=__doc__.splitlines()[0])
     ap.add_argument("--dut", required=True, help="netlist defining subckt unitcell_tile")
     ap.add_argument("--view", required=True, choices=["schematic", "extracted"])
     ap.add_argument("--corner", required=True, nargs="+", choices=CORNERS)

@@ -1,0 +1,1 @@
+"""ngspice characterisations behind the unit cell's sizing (cells/unitcell/sizing.py): `gmid`."""

@@ -7,7 +7,9 @@ exists now: the Python reference model of the DAC's digital part with its behavi
 model in Icarus; the co-simulation (`inscram.cosim`), where the RTL runs inside ngspice through d_cosim
 (or any model encoder through d_source) and drives 18 transistor cells; and one block, the
 current-steering unit cell, from its Hdl21 generator through layout, DRC, LVS, RC extraction and
-re-simulation. `make unmet` lists everything else.
+re-simulation; and the array (18 unit-cell elements, its bias from one reference current input and its
+res_high_po loads) from its Hdl21 generator, with the Monte Carlo of the DNL and INL rows at tt, ss and
+ff (schematic; no array layout yet). `make unmet` lists everything else.
 
 ## Two commands
 On a fresh machine of this project's kind (Debian 13 with Magic, Netgen, KLayout, ngspice, Verilator,
@@ -31,6 +33,11 @@ for the tools, then runs `make test`. HOME must name an existing folder (Magic c
 | `make rtl` | the controller RTL: Verilator lint `-Wall`, then Icarus against the model bit for bit (60 runs of 2048 clocks) |
 | `make cosim` | 256 clocks (a -1 dBFS sine) of the RTL through d_cosim driving the 18 transistor cells, DEM and scrambling on; prints the path taken, the run folder and every check; non-zero exit on any violation |
 | `python3 -m inscram.cosim run --help` | the same with other corners, seeds, enables, lengths, or `--source model` |
+| `make mc` | the array's Monte Carlo: 40 seeds (the same dice) at tt, ss and ff, one ngspice process a corner; prints progress, the table of row.dnl and row.inl (worst value, code, seed, corner) and the verdict; writes `build/mc/worst_sample.png` |
+| `make mc-full N=<samples>` | the same with seeds 1..N, each corner's seeds split over the cores (`JOBS`) |
+| `make mc-bench` | seconds a sample: a seed loop in one ngspice process against one process a sample, in one run |
+| `python3 -m cells.array.mc headroom` | the cells' saturation margins at the outputs' floor at the five MOS corners, and the full scale at the high resistor corner |
+| `make netlist BLOCK=array` | the array generator's netlist |
 | `make unmet` | the one list of unmet items, one id a line |
 
 Run outputs go under `build/` and are never committed.
@@ -47,16 +54,25 @@ Run outputs go under `build/` and are never committed.
   item list (`../shared/spec/items.yaml`).
 - `cells/unitcell/`: the unit cell: `gen.py` (Hdl21 generator), `unitcell.spice`, `unitcell_w2.spice`,
   `unitcell_w4.spice` (its plain-SPICE views at weights 1, 2 and 4),
-  `layout.py` (writes the Magic Tcl of the ringed tile), `bench/` (ngspice benches).
+  `layout.py` (writes the Magic Tcl of the ringed tile), `bench/` (its ngspice benches: the deck
+  templates and `cells.unitcell.bench`, which fills and runs them and computes the cell's figures).
+- `cells/array/`: the array: `gen.py` (Hdl21 generator), `inscram_array.spice` (its plain-SPICE view),
+  `design.py` (its ports and design figures), `bench.py` (static transfer with the kit's mismatch, the
+  independent transient, the compliance bench) and `mc.py` (`make mc`); docs/array.md.
 - `signoff/`: one small script per sign-off step (Magic and KLayout DRC, extraction, LVS, RC extraction).
-- `flow/`: Python glue: one parser per tool, the layout check, the benches' driver, the verdict, the
-  unmet list, the sign-off sequence.
+- `flow/`: Python glue: one parser per tool, the layout check, the ngspice runner every block's bench
+  uses (`flow.ngspice_run`), the verdict, the unmet list, the sign-off sequence (it finds a block's
+  bench through the block's `bench` entry in the specification).
 - `tests/`: pytest; `tests/cases/` holds inputs the project wrote (planted-fault patches, report
-  snippets), `tests/fixtures/` files taken from elsewhere.
+  snippets), `tests/fixtures/` files taken from elsewhere. An expensive run (the full sign-off, the
+  clean co-simulations) is made once a session however many xdist workers use it (`shared_run`).
 - `docs/model.md`: the reference model, its choices and the experiment's table.
 - `docs/rtl.md`, `docs/cosim.md`: the RTL, and the co-simulation: what runs where, the checks and their
   band, the measured figures.
-- `docs/unitcell.md`: the cell, its design choices, and how each figure's limit is derived.
+- `docs/unitcell.md`: the cell, its design choices, how each figure's limit is derived, and the sizing of
+  its current source.
+- `docs/array.md`: the array, its bias and loads, the Monte Carlo, the table of row.dnl and row.inl, the
+  benchmark.
 
 ## Packages
 Hdl21 and sky130-hdl21 7.0.0 are served and used as named, in their own venv (`build/venv-hdl21`).

@@ -3,11 +3,14 @@
 Three ngspice decks measure the weight-1 cell's figures (`cell.ion_error`, `cell.steer_leak`,
 `cell.settle`) on subckt `unitcell_tile` (ports `outp outn vdda vss vbn vcas ga1 gb1 ga2 gb2 gao gbo swp
 nswp`), from the schematic netlist or from an extracted netlist with the same subckt name and port
-order. The decks are templates (`ion.cir`, `steer.cir`, `settle.cir`): `flow.bench` fills their fields
-(kit library and corner, DUT copy, bias values, and for the settling deck the gate waveforms and
-per-edge measurements generated from its switching sequence) and runs each in its own folder.
+order. The decks are templates (`ion.cir`, `steer.cir`, `settle.cir`). The code beside them
+(`__init__.py`, the module `cells.unitcell.bench`) fills their fields (kit library and corner, DUT copy,
+bias values, and for the settling deck the gate waveforms and per-edge measurements generated from its
+switching sequence), and runs each in its own folder through the project's shared ngspice runner
+(`flow.ngspice_run`). The sign-off finds this module through the block's `bench` entry in the
+specification.
 
-    python3 -m flow.bench --dut cells/unitcell/unitcell.spice --view schematic --corner tt ss ff \
+    python3 -m cells.unitcell.bench --dut cells/unitcell/unitcell.spice --view schematic --corner tt ss ff \
         --out build/bench/schematic --jobs 3
 
 One corner writes `OUT/figures.json`; several write `OUT/<corner>/figures.json`. Each ngspice run has
@@ -21,7 +24,8 @@ initialisation plus `set num_threads=1`), `ngspice.log`, `meas.txt` and, for the
 - Supplies and gates from ideal sources: vdda 1.2 V, vss 0 V; switch gates high 1.2 V, low 0 V;
   swap gates high 1.8 V, low 0 V. Ideal sources live only in the benches.
 - Bias: an ideal 1.2 uA bench reference flows into the drain of a replica cascode
-  (nfet_01v8_lvt w=2 l=0.5) stacked on a replica source of M1's size (w=2 l=4). The replica source's
+  (nfet_01v8_lvt w=2 l=0.5) stacked on a replica source of M1's size (taken from cells.unitcell.sizing
+  when the decks are filled, with the generator's diffusion areas and perimeters). The replica source's
   gate is tied to that drain; this node is vbn. The replica source therefore sees the cell's M1 Vds
   (the same vcas and current set the same cascode source voltage). vcas comes from an ideal source.
 
@@ -43,7 +47,9 @@ deck run in the first issue's session and not kept) gives:
 | ss | 0.599 | 0.252 | 0.422 | 0.116 | 0.101 |
 | ff | 0.553 | 0.302 | 0.540 | 0.170 | 0.172 |
 
-The replica cascode keeps at least 0.185 V of margin at 0.85 V. Below about 0.6 V the replica cannot
+The replica cascode keeps at least 0.185 V of margin at 0.85 V. The table is of the W2/L4 source; the
+same operating point at the gm/ID-sized source, at all five MOS corners, is in docs/unitcell.md, "Sizing
+the current source" (step 7): both devices keep more than the sizing's 50 mV margin over V* there. Below about 0.6 V the replica cannot
 carry the reference, and vbn runs away (to 3.4 V at vcas 0.45 V in the sweep).
 
 ## Benches
@@ -68,7 +74,7 @@ counts 100 %, so a wrong destination fails the figure.
 sense source. The quad-switching pattern runs with a 20 ns clock (phase a in the first 10 ns, phase b
 in the second) and ideal 100 ps gate edges. At each half-period boundary one switch gate falls while
 the next one rises; both ramps start at the boundary. Sequence (target per half period, 220 ns;
-`flow/bench.py`, `SEQUENCE`):
+`cells.unitcell.bench`, `SEQUENCE`):
 
     swap 0: 1 2 1 1 o 2 2 o o 1 o    transitions 1->2 2->1 1->1 1->o o->2 2->2 2->o o->o o->1 1->o
     swap 1: o 2 1 2 2 o 1 1 o o 2    transitions o->2 2->1 1->2 2->2 2->o o->1 1->1 1->o o->o o->2
@@ -104,8 +110,8 @@ Magic's ext2spice for sky130A (default extract style, `ext2spice scale off`) wri
 units with no `.option scale`. These were checked on a generated nfet_01v8_lvt w=2 l=4:
 `ad=0.58 pd=4.58 w=2 l=4`. The `ngspice(si)` extract style writes SI values (`w=2u`, `ad=0.58p`).
 `ext2spice scale on` writes `.option scale=5m` with W/L in lambda but AS/AD/PS/PD in SPICE units.
-`flow.bench` copies the DUT into each run folder and reads each group in the one unit that puts all
-its values in a plausible range. It converts the group to the kit's units and removes a DUT
+`flow.ngspice_run.prepare_dut` copies the DUT into each run folder and reads each group in the one
+unit that puts all its values in a plausible range. It converts the group to the kit's units and removes a DUT
 `.option scale`. If no reading fits, or more than one does, the DUT is refused. Relative include
 paths are made absolute. The subckt's port names and order are checked.
 

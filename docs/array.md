@@ -1,0 +1,197 @@
+# The array
+
+The array `inscram_array` is the DAC's analog core: the 18 current-steering elements of the reference
+model's order, their bias from one reference current input, and the two output loads. It comes from the
+Hdl21 generator `cells/array/gen.py` (run in the Hdl21 venv: `make netlist BLOCK=array`); its output is
+committed as the plain-SPICE view `cells/array/inscram_array.spice`, and a test holds the two equal. The
+array is a schematic today: it has no layout, so nothing here is extracted.
+
+## Definitions
+The ISI scrambling paper of the dissertation on ISI in DEM DACs, Section III, and the specification's
+`definitions`: Idiff = I(outp) - I(outn), the current through the two loads. The LSB is the differential
+step: a weight-1 cell's 1.2 uA leaves one output and joins the other, so Idiff moves 2.4 uA a code. DNL
+and INL are measured with DEM off (the thermometer selection), in LSB of the endpoint step
+(inscram.model.linearity):
+
+    lsb    = (Idiff(63) - Idiff(0)) / 63
+    DNL(c) = (Idiff(c) - Idiff(c-1)) / lsb - 1          c = 1..63 (reported at the code the step ends at)
+    INL(c) = (Idiff(c) - Idiff(0)) / lsb - c            c = 0..63 (endpoint)
+
+A transfer that does not rise from code 0 to code 63 (swapped outputs, no current) is refused, not
+measured.
+
+## Ports
+`outp outn vdda vss iref`, then `<gate>_<element>` for element in b0 b1 u1 .. u15 aux and gate in
+ga1 gb1 ga2 gb2 gao gbo swp nswp (144 gate ports; `cells/array/design.py` holds the list).
+
+| port | what |
+|---|---|
+| outp, outn | differential outputs, each loaded inside the block by one res_high_po_1p41 to vdda |
+| vdda, vss | 1.2 V analog supply and ground |
+| iref | reference current input, 4.8 uA into the pin; the pin is the top of the bias stack and the cascode gate line vcas. An input until the bias loop exists |
+| `<gate>_<element>` | the element's quad-switch gates (0 / 1.2 V) and swap gates (0 / 1.8 V), as in docs/unitcell.md. Until the switch drivers exist their levels come from the bench |
+
+## Circuit
+- **Elements**: the unit cell generator at each element's weight: b0 1, b1 2, u1..u15 4, aux 4. A
+  weight-k cell is k unit source and cascode devices in parallel (docs/unitcell.md); every element has
+  the same unit sizes (M1 W2.945/L3.27 from the source sizing, M2 W2/L0.5, switches and swap devices
+  W0.5/L0.15).
+- **Bias** (`inscram_array_bias`, no ideal element): a self-biased cascode reference. iref flows through
+  RB (res_xhigh_po_0p35) into vbn, down through MB2 (the cascode's replica, four unit devices, its gate at
+  iref) and MB1 (the source's replica, four unit devices, its gate at vbn). So vcas = vbn + I RB is made
+  on chip, one resistor drop above vbn, and each cell's cascode holds its source at vcas - Vgs(M2), the
+  replica's own node c: the cell's source sees the replica's Vds and carries iref / 4 = 1.2 uA a unit.
+- **Loads**: two res_high_po_1p41 (width 1.41 um), outp and outn to vdda, each drawn 34.12 um long.
+
+## Loads
+The lower output carries all 63 full-scale units at code 63 (outp) or code 0 (outn): 75.6 uA. The load
+length is chosen in code (`cells.array.design.load_length`) so that this floor is LOAD_FLOOR_V = 0.50 V at
+the kit's high resistor corner:
+
+    R_nom = (1.2 V - 0.50 V) / (75.6 uA x 1.138) = 8137 ohm  ->  L = (R_nom - 278.0) / 230.3 = 34.12 um
+
+rounded down to the 0.005 um grid (8136 ohm). The kit figures are the res_high_po_1p41 body's 230.3 ohm
+per um of drawn length and its 278.0 ohm at zero length (the heads), at 27 C, and the hh section's
++13.8 %. tests/test_array.py measures them again from the kit (two lengths, tt and hh) and holds the
+design's values to them within 0.5 %. Nominally the floor is 0.585 V.
+
+## Bias resistor
+RB drops BIAS_DROP_V = 0.213 V at 4.8 uA: 44.4 kohm, res_xhigh_po_0p35 drawn
+(44375 + 215) / 7376 = 6.045 um long (the kit's 7376 ohm per um and -215 ohm at zero length, measured
+and held by the same test). The drop sets the source's Vds (drop + Vgs1 - Vgs2), and with it how node cm's
+room is shared between M1 and M2. Node cm is held by the conducting switch (gate at 1.2 V, its source at
+cm, Vth up to 0.75 V at fs with body effect), at 0.324 V at fs, the lowest of the five corners, whatever
+the output level; the source sizing (docs/unitcell.md, "Sizing the current source") leaves that corner
+room for both devices' V* plus 50 mV each. 0.213 V shares it equally at fs; from a sweep of the drop at fs
+(`cells.array.bench.run_compliance` on views generated with other RB lengths, working tree of this
+change):
+
+| drop (V) | 0.20 | 0.21 | 0.22 | 0.23 |
+|---|---|---|---|---|
+| M1 Vds - V* at fs (mV) | 38.7 | 47.2 | 55.8 | 64.2 |
+| M2 Vds - V* at fs (mV) | 60.5 | 52.3 | 43.9 | 35.6 |
+
+V* = 2 ID / gm, the sizing's measure (the kit's vdsat is about 25 mV lower).
+
+## Headroom
+`python3 -m cells.array.mc headroom` (a test runs it): one weight-4 cell of the array view on the
+array's own bias, nominal devices, its output forced to the floor 0.50 V, at the five MOS corners; then
+the output swept down to find the level where the cell current falls 0.1 % below its value at 1.0 V
+(compliance); and the nominal static transfer at the high resistor corner (hh, tt MOS) against tt. It
+passes when both devices stay saturated (Vds - V* >= 0) at every corner, the floor at hh lies above every
+corner's compliance level, and the full scale at hh is within 0.1 % of tt's. Run on the working tree of
+this change (M1 W2.945/L3.27, RB 6.045 um):
+
+| corner | V(cm) (V) | M1 Vds - V* (mV) | M2 Vds - V* (mV) | compliance (V) |
+|---|---|---|---|---|
+| tt | 0.395 | 59.5 | 112.2 | 0.342 |
+| ss | 0.341 | 51.7 | 63.6 | 0.347 |
+| ff | 0.433 | 66.7 | 144.8 | 0.348 |
+| sf | 0.437 | 68.2 | 145.1 | 0.355 |
+| fs | 0.324 | 49.8 | 49.8 | 0.342 |
+
+At hh the output at code 63 is 0.500 V; **the margin at the worst corner is 0.500 - 0.355 = 0.145 V**
+above the highest compliance level (sf), and the full scale at hh is +0.0028 % off tt's. At fs both
+devices keep 49.8 mV over V*, 0.2 mV short of the sizing's 50 mV design margin (the sizing predicted
+V(cm) - V*_cas - V*_src = 100.2 mV at fs; the array's stack gives 99.6 mV). The gate is saturation;
+the design margin is printed beside it, not judged.
+
+## Benches
+`cells/array/bench.py`. Each deck runs in its own folder by `flow.ngspice_run` (HOME set to it, one
+ngspice thread, a hang guard whose expiry is a failure); the kit's combined library at 27 C; Vdda 1.2 V;
+an ideal 4.8 uA reference into iref; ideal gate sources (bench elements until the switch drivers exist).
+Gate levels at a code, DEM off, ISI scrambling off: the first half of a clock (phase a): a selected
+element has ga1 high (to node x, then outp), an unselected one ga2 high (node y, then outn), aux gao high
+(offline, its current to vdda); nswp high, swp low everywhere.
+
+- **Static transfer, Monte Carlo** (`static_deck`): the corner's mismatch section (`tt_mm`, `ss_mm`,
+  `ff_mm`: every device of the array and its bias draws its mismatch; resistors at their nominal corner).
+  One ngspice process loops over its seeds: `setseed <seed>`, `mc_source` (a fresh die), then an
+  operating point at each code 0..63, the gate sources moved by `alter` between codes. Idiff is read as
+  the current of each load's body resistor. The same seed draws the same numbers at every corner, so
+  seeds 1..40 are the same 40 dice at tt, ss and ff. Each sample is written at once to its own file in
+  the project's measurement format and parsed by the project's one parser; a sample file missing,
+  truncated or garbled, a log that reports any error or warning or does not reach its end, loads whose
+  code-63 currents do not add up to 75.6 uA within 15 %, or two samples with the same transfer (a seed
+  that did not take) each fail the run.
+- **Transient through the codes** (`tran_deck`, the independent check): one die (same seed, same corner),
+  but the DUT copy's two loads are led to extra ports that the bench ties to vdda through 0 V sources,
+  so Idiff is the sources' own current, and one transient steps the gate sources through the codes, 120
+  ns a code with 100 ps edges, read 1 ns before each step ends. At 40 ns a code the reading was up to
+  52 nA (0.02 LSB) off the operating point from a slow tail; at 120 ns, 4.9 nA (tt, seed 1, working
+  tree of this change before the final source size).
+- **Compliance** (`compliance_deck`): above.
+
+## Monte Carlo of row.dnl and row.inl
+`make mc` (`python3 -m cells.array.mc run --jobs 3`): seeds 1..40 at tt, ss and ff, one ngspice process
+a corner, the corners on three cores; progress is printed as samples finish; the table, the verdict and
+`build/mc/worst_sample.png` (DNL and INL over codes of the sample with the largest of the two). The
+verdict (flow.rows) takes the limit, the corners and the sample count from the specification; a corner
+missing, a sample count other than 40, a corner outside the row's or corners run on different seeds each
+fail the row. row.dnl and row.inl are marked met in the specification: a miss fails the run and CI.
+`make mc-full N=<samples>` runs seeds 1..N with the same code, each corner's seeds split over `JOBS`
+processes; the verdict judges the specification's 40 and the table adds the worst of all N.
+
+Run: `make mc` on the working tree of this change (M1 W2.945/L3.27, RB 6.045 um, loads 34.12 um),
+318.6 s wall on three cores shared with other runs:
+
+| row | corner | worst value (LSB) | code | seed | limit | verdict |
+|---|---|---|---|---|---|---|
+| row.dnl | tt | -0.2427 | 24 | 11 | 0.5 | PASS |
+| row.dnl | ss | -0.2406 | 24 | 11 | 0.5 | PASS |
+| row.dnl | ff | -0.2445 | 24 | 11 | 0.5 | PASS |
+| row.inl | tt | -0.2868 | 46 | 9 | 0.5 | PASS |
+| row.inl | ss | -0.2843 | 46 | 9 | 0.5 | PASS |
+| row.inl | ff | -0.2882 | 46 | 9 | 0.5 | PASS |
+
+Worst over the three corners: |DNL| 0.2445 LSB, |INL| 0.2882 LSB, both at ff. The same die is the worst
+at every corner: the mismatch is the same draw, and the corners move the transfer little.
+
+An earlier run with the first sized source (W0.745/L3.355, since withdrawn for its headroom) gave worst
+|DNL| 0.2744 and |INL| 0.3221 LSB.
+
+## Checks of the checks (tests/test_array.py)
+- The 40-sample run is made once for the CI run (`conftest.shared_run`); its table is recomputed from the
+  saved transfers with the definitions written out again (worst value, code and seed at each corner).
+- The worst tt die by |INL| again, from the transient through the codes: DNL and INL agree within 0.01 LSB
+  at every code, while the die's worst |DNL| and |INL| exceed twice that, so a per-output LSB (DNL twice
+  as large plus one), a halved INL or a swapped sign would not agree. On the run above that die is seed
+  9: the operating points give worst DNL +0.1594 LSB (code 52) and INL -0.2868 LSB (code 46), the
+  transient +0.1579 and -0.2862 at the same codes; the largest difference is 3.6 nA in Idiff, 0.0015 LSB
+  in DNL and 0.0012 LSB in INL.
+- The verdict on constructed entries: inside the limit; at exactly 0.5; one corner just past the limit
+  (+0.5001 and -0.5001) while the other two pass, for each corner and each row; a corner missing, a
+  sample missing, a corner outside the row's, other dice at one corner, a seed twice. Worst-of in both
+  orders; DNL and endpoint INL on constructed transfers with the error of each sign and the steps in
+  both orders; a falling, flat, short or non-finite transfer is refused.
+- Damaged copies of a real run folder: a sample missing, garbled, truncated, a duplicated sample (a seed
+  that did not take), a log without its end marker, a log with a warning, a full scale off by half.
+- **fault.unary_w_plus20**: the patch tests/cases/array/unary_w_plus20.patch, applied to a copy of the
+  generator, widens the four unit source devices of u8 by 20 % (0.895 x ... on the grid) under a cell
+  name of its own; the copy's netlist is run at tt over the 40 seeds and row.dnl fails there at code 32,
+  where u8 turns on, by more than the limit.
+- The headroom judgement on constructed cases: one device at one corner just out of saturation, the
+  full scale at hh just past 0.1 % either way, the floor at hh just under one corner's compliance, a
+  corner missing.
+
+## Benchmark: a seed loop against one process a sample
+`make mc-bench` (`python3 -m cells.array.mc bench --samples 4`): four samples at tt in one ngspice
+process's seed loop, then the same four seeds as four processes of one sample, one after the other in one
+run, one thread each. Run on the working tree of this change, the machine shared with other runs:
+
+| | wall time | a sample |
+|---|---|---|
+| seed loop, one process | 24.8 s | 6.20 s |
+| one process a sample | 39.7 s | 9.93 s |
+
+The loop loads the kit and the netlist once (about 4 to 5 s) and then spends about 5 s a sample on its
+64 operating points; a process a sample pays the load every time. The two gave the same Idiff to the last
+digit for every seed (largest difference 0 A): the same seed is the same die either way.
+
+## Not done
+- No layout of the array: no common-centroid placement, dummy ring or guard ring at array level, no DRC,
+  LVS or extraction of it; the DNL and INL rows are met on the schematic.
+- The gate levels are ideal bench sources (no switch drivers) and the reference current is an ideal
+  input (no bias loop); the unmet list says so under gen.array.
+- The Monte Carlo runs at 27 C with resistors at their nominal corner, as the rows ask; the static
+  transfer is taken in phase a only (phase b's switches are the same size; not measured separately).
