@@ -404,6 +404,41 @@ def test_incomplete_runs_fail(damage):
     assert not v.ok and v.problems
 
 
+def test_chunks_cover_every_seed_once():
+    seeds = list(range(1, 201))
+    for n in (1, 2, 3, 7, 500):
+        parts = MC.chunks(seeds, n)
+        assert sorted(s for p in parts for s in p) == seeds and len(parts) == min(max(n, 1), 200)
+
+
+def _fake_results(n, bad_seed=None, bad_corner="ss"):
+    rng = np.random.default_rng(5)
+    out = {}
+    for c in ("tt", "ss", "ff"):
+        out[c] = {}
+        for s in range(1, n + 1):
+            steps = np.full(63, 2.4e-6) * (1 + 0.02 * rng.standard_normal(63))
+            if s == bad_seed and c == bad_corner:
+                steps[20] *= 1.6
+            out[c][s] = B.Sample(s, _transfer(steps), {})
+    return out
+
+
+def test_more_samples_than_the_row_judges_the_rows_40():
+    """make mc-full: with 45 seeds the verdict judges seeds 1..40 (the specification's dice); a bad 41st
+    die shows in the information line, not in the verdict."""
+    res = _fake_results(45, bad_seed=41)
+    verd = MC.verdicts(res, SPEC)
+    assert all(v.ok for v in verd.values())
+    assert all(e.seed <= 40 for v in verd.values() for c, e in v.worst.items())
+    lines = MC.table(verd, res)
+    info = [ln for ln in lines if ln.startswith("all 45 samples")]
+    assert len(info) == 2 and "seed 41" in info[0]
+    res = _fake_results(45, bad_seed=40)
+    verd = MC.verdicts(res, SPEC)
+    assert not verd["row.dnl"].ok and verd["row.dnl"].bad == {"ss"} and verd["row.dnl"].worst["ss"].seed == 40
+
+
 @pytest.mark.parametrize("met", [True, False])
 def test_a_met_row_that_misses_fails_the_run(met):
     from flow.rows import RowVerdict

@@ -39,6 +39,8 @@ from pathlib import Path
 import numpy as np
 
 from cells.array.design import ARRAY_PORTS, ELEMENTS, IREF_NOMINAL, LOAD_FLOOR_V, NAME, VDDA
+# The cells' gate levels are the cell benches' (switches 0 / 1.2 V, swap devices 0 / 1.8 V).
+from cells.unitcell.bench import VSW_HIGH, VSWAP_HIGH
 from flow.ngspice_run import BenchError, fresh_run_dir, kit_lib, logical_lines, prepare_dut, run_ngspice
 from flow.parse_ngspice import NgspiceOutputError, check_log, parse_measurements
 from inscram.model.dac import GATES
@@ -46,8 +48,6 @@ from inscram.model.linearity import N_CODES, dem_off_selection
 
 ROOT = Path(__file__).resolve().parents[2]
 VIEW = ROOT / "cells" / "array" / "inscram_array.spice"
-VSW_HIGH = 1.2                 # switch gate high level (V)
-VSWAP_HIGH = 1.8               # swap gate high level (V), from the 1.8 V digital supply
 TEMP_C = 27
 STATIC = "array_static"
 TRAN = "array_tran"
@@ -155,7 +155,8 @@ def static_deck(corner: str, seeds, mismatch: bool = True) -> str:
     body += [f"let ip63 = {rp}", f"let in63 = {rn}", "let vop63 = v(outp)", "let idd63 = -i(vdda)",
              f"print ip63 in63 vop63 idd63 >> {out}",
              f'echo "END inscram-bench {STATIC}" >> {out}',
-             'echo "INSCRAM-MC SAMPLE $s"']
+             'echo "INSCRAM-MC SAMPLE $s"',
+             "destroy all", "remcirc"]   # drop the sample's 64 plots and its circuit, or memory grows a sample
     ctrl = ["set num_threads=1", "set numdgt=12", "set noaskquit",
             f"foreach s {' '.join(map(str, seeds))}",
             "  setseed $s", "  mc_source",

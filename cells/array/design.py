@@ -18,16 +18,17 @@ BIAS_UNITS = 4                 # unit devices in each replica of the bias stack
 IREF_NOMINAL = BIAS_UNITS * UNIT_CURRENT   # 4.8 uA into iref
 VDDA = 1.2
 
-# Loads: res_high_po of the kit's 1.41 um width. The sheet figure and the high-corner excursion are the
-# kit's, measured here by cells/array/bench (docs/array.md, "Loads"): the nominal 1p41 body resistance per
-# um of length, and the high resistor corner's relative rise.
+# Loads: res_high_po of the kit's 1.41 um width. The resistance per um, the intercept and the high-corner
+# rise are the kit's, measured by ngspice at two lengths (tests/test_array.py measures them again and holds
+# these values to them; docs/array.md, "Loads").
 LOAD_W = 1.41
 LOAD_OHM_PER_UM = 230.3        # res_high_po_1p41 at 27 C, nominal, per um of drawn length (0.6 V across)
 LOAD_OHM_AT_ZERO = 278.0       # its intercept at zero length (the heads)
 LOAD_HIGH_CORNER = 0.138       # the kit's hh section: +13.8 % on res_high_po
 LOAD_FLOOR_V = 0.50            # lowest output level allowed at full scale, high resistor corner
 
-# Bias resistor RB: res_xhigh_po of the kit's 0.35 um width, dropping BIAS_DROP_V at IREF_NOMINAL.
+# Bias resistor RB: res_xhigh_po of the kit's 0.35 um width, dropping BIAS_DROP_V at IREF_NOMINAL (its two
+# figures measured and held the same way; docs/array.md, "Bias resistor").
 BIAS_R_W = 0.35
 BIAS_OHM_PER_UM = 7376.0       # res_xhigh_po_0p35 at 27 C, nominal, per um of drawn length (0.25 V across)
 BIAS_OHM_AT_ZERO = -215.0      # its intercept at zero length (the end terms)

@@ -15,11 +15,11 @@ The block `inscram_array` (ports in ARRAY_PORTS order):
 Elements: the unit cell generator at each element's weight (b0 1, b1 2, u1..u15 4, aux 4), every cell
 with the same UnitCellParams apart from the weight; a weight-k cell is k unit source and cascode devices.
 
-Bias (no ideal element): iref flows down a stack of two diode-connected replicas, BIAS_UNITS unit devices
-each, at the unit cells' own current density: the cascode replica MB2 (gate and drain at iref = vcas, the
-cascode size) over the source replica MB1 (gate and drain at vbn, the source size). vcas is therefore
-generated on chip, one cascode Vgs above vbn, and every cell's cascode holds its source at
-vcas - Vgs(cascode) = vbn: the cell's source sees the replica's own Vds. With IREF_NOMINAL = 4.8 uA a unit
+Bias (no ideal element), a self-biased cascode reference: iref flows through RB (res_xhigh_po_0p35,
+BIAS_DROP_V at IREF_NOMINAL) into vbn, then down through MB2 (the cascode's replica, gate at iref) and MB1
+(the source's replica, gate at vbn), BIAS_UNITS unit devices each at the cells' own current density. The
+cascode gate line vcas is the iref pin, one resistor drop above vbn, so every cell's cascode holds its
+source where the replica's is: the cell's source sees the replica's Vds. With IREF_NOMINAL = 4.8 uA a unit
 device carries 1.2 uA.
 
 Loads: the output floor at full scale is VDDA - 75.6 uA x R; the length is chosen so that the floor at the

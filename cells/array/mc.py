@@ -7,7 +7,8 @@ of row.dnl and row.inl, the table and a PNG.
 
 `run` draws seeds 1..N (N = the specification's mc_samples_ci, 40, by default): the same N dice at every
 corner. The seeds of a corner are split into J // (corners) chunks (at least one), each chunk one ngspice
-process looping over its seeds, one thread each; `make mc` runs one process a corner. Progress is
+process looping over its seeds, one thread each, at most J processes at once; `make mc` runs one process
+a corner, the three at once. Progress is
 printed as samples finish. The verdict judges the first `samples` seeds of the row (the specification's
 40) at the row's corners; with N > 40 the table also reports all N samples, for information. Output:
 DIR/<corner>/chunk<k>/ (run folders), DIR/transfers.json (every Idiff), DIR/table.txt,
@@ -51,7 +52,7 @@ def run_corners(dut, corners, seeds, out: Path, jobs: int, progress=print) -> di
         c, k, ch = job
         return c, B.run_static(dut, c, ch, out / c / f"chunk{k}", timeout=HANG_GUARD_S)
 
-    with ThreadPoolExecutor(max_workers=len(plan)) as pool:
+    with ThreadPoolExecutor(max_workers=max(1, min(len(plan), jobs))) as pool:
         futs = [pool.submit(one, j) for j in plan]
         last = None
         while not all(f.done() for f in futs):

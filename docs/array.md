@@ -107,7 +107,10 @@ element has ga1 high (to node x, then outp), an unselected one ga2 high (node y,
 - **Static transfer, Monte Carlo** (`static_deck`): the corner's mismatch section (`tt_mm`, `ss_mm`,
   `ff_mm`: every device of the array and its bias draws its mismatch; resistors at their nominal corner).
   One ngspice process loops over its seeds: `setseed <seed>`, `mc_source` (a fresh die), then an
-  operating point at each code 0..63, the gate sources moved by `alter` between codes. Idiff is read as
+  operating point at each code 0..63, the gate sources moved by `alter` between codes; after each sample
+  its plots and its circuit are removed (`destroy all`, `remcirc`). Without that, ngspice kept every
+  re-sourced circuit and grew by about 45 MB a sample (1.3 GB at 23 samples, the run at 87ebc8b); with
+  it, eight samples peak at 0.2 GB and give the same Idiff to the last digit. Idiff is read as
   the current of each load's body resistor. The same seed draws the same numbers at every corner, so
   seeds 1..40 are the same 40 dice at tt, ss and ff. Each sample is written at once to its own file in
   the project's measurement format and parsed by the project's one parser; a sample file missing,
@@ -132,8 +135,8 @@ fail the row. row.dnl and row.inl are marked met in the specification: a miss fa
 `make mc-full N=<samples>` runs seeds 1..N with the same code, each corner's seeds split over `JOBS`
 processes; the verdict judges the specification's 40 and the table adds the worst of all N.
 
-Run: `make mc` on the working tree of this change (M1 W2.945/L3.27, RB 6.045 um, loads 34.12 um),
-318.6 s wall on three cores shared with other runs:
+Run: `make mc` at commit 87ebc8b in a clean clone (M1 W2.945/L3.27, RB 6.045 um, loads 34.12 um),
+343.2 s wall on three cores (the same table came from the working tree before that commit in 318.6 s):
 
 | row | corner | worst value (LSB) | code | seed | limit | verdict |
 |---|---|---|---|---|---|---|

@@ -100,7 +100,9 @@ The four invariants are the model's own functions (`inscram.model.invariants`), 
 ## Figures
 
 256 clocks of a -1 dBFS sine at bin 23 (the coherent bin nearest 0.091 fs), seed 0xACE1, N_delay 16,
-every run at commit 298d019, one ngspice thread each. Every check held on every clock in every run.
+every run at commit 298d019 (the cells' source then W2/L4) but the last row, at commit 87ebc8b (source
+W2.945/L3.27); the ss, ff, model and DEM-off runs were not repeated with the new source. One ngspice
+thread each. Every check held on every clock in every run.
 
 | command | corner | path | ngspice time | time points | worst \|Ip - In - ideal\| | vdda current |
 |---|---|---|---|---|---|---|
@@ -109,6 +111,7 @@ every run at commit 298d019, one ngspice thread each. Every check held on every 
 | `python3 -m inscram.cosim run --corner ff` | ff | d_cosim | 45.7 s | 31,030 | 0.0070 LSB (clock 3, code 59) | 80.38 .. 80.40 uA |
 | `python3 -m inscram.cosim run --source model` | tt | model-vectors | 43.8 s | 28,777 | 0.0134 LSB (clock 242, code 3) | 80.36 .. 80.39 uA |
 | `python3 -m inscram.cosim run --dem off --isi off` | tt | d_cosim | 48.2 s | 30,950 | 0.0165 LSB (clock 3, code 59) | 80.35 .. 80.38 uA |
+| `make cosim` at commit 87ebc8b (the cells' source sized by gm/ID, W2.945/L3.27, and the bench replica of the same size) | tt | d_cosim | 44.6 s | 31,019 | 0.0145 LSB (clock 3, code 59) | 80.36 .. 80.39 uA |
 
 - **Benchmark**: a 256-clock co-simulation through d_cosim takes 44.1 s of ngspice on one thread, 46.0 s
   for the whole `make cosim` (wall time, `/usr/bin/time`, the .so already built; a build adds about

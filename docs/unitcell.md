@@ -81,7 +81,7 @@ M1's unit size comes from code: cells/unitcell/sizing.py computes it from M1's m
 headroom, the generator's defaults (`UnitCellParams.w_src`, `l_src`) and the layout script take it from
 there, and tests/test_sizing.py holds each step. `python3 -m cells.unitcell.sizing` prints the whole
 calculation. Every figure in this section comes from the working tree on top of commit e5a5b55 that
-holds this section; the commands are given with each figure (HOME set to an existing folder for
+became commit 87ebc8b; the commands are given with each figure (HOME set to an existing folder for
 ngspice).
 
 **Why the first sized source, W0.745/L3.355, was withdrawn.** It judged the headroom at tt, ss and ff
@@ -263,8 +263,8 @@ tile; the bench set-up is in cells/unitcell/bench/README.md.
 ## Sign-off of the weight-1 tile
 The figures below are of the sized source (M1 W2.945/L3.27, "Sizing the current source"):
 `python3 -m flow.signoff --block unitcell --run /tmp/sizingC/so_final --jobs 3 --sch cells/unitcell/unitcell.spice`
-(HOME set to an existing folder) on the working tree on top of commit e5a5b55 that holds that section's
-size; outputs are not committed. Figures in %, % and ns; limits as above; every entry passed.
+(HOME set to an existing folder) on the working tree on top of commit e5a5b55 that became commit 87ebc8b;
+outputs are not committed. The same sign-off runs inside CI's `make test` (clean CI at 87ebc8b passed). Figures in %, % and ns; limits as above; every entry passed.
 
 | figure | view | tt | ss | ff |
 |---|---|---|---|---|
