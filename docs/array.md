@@ -180,16 +180,23 @@ An earlier run with the first sized source (W0.745/L3.355, since withdrawn for i
 ## Benchmark: a seed loop against one process a sample
 `make mc-bench` (`python3 -m cells.array.mc bench --samples 4`): four samples at tt in one ngspice
 process's seed loop, then the same four seeds as four processes of one sample, one after the other in one
-run, one thread each. Run on the working tree of this change, the machine shared with other runs:
+run, one thread each. Run at commit cbb932c in a clean clone, the machine otherwise idle:
 
 | | wall time | a sample |
 |---|---|---|
-| seed loop, one process | 24.8 s | 6.20 s |
-| one process a sample | 39.7 s | 9.93 s |
+| seed loop, one process | 26.2 s | 6.56 s |
+| one process a sample | 38.8 s | 9.69 s |
 
 The loop loads the kit and the netlist once (about 4 to 5 s) and then spends about 5 s a sample on its
 64 operating points; a process a sample pays the load every time. The two gave the same Idiff to the last
-digit for every seed (largest difference 0 A): the same seed is the same die either way.
+digit for every seed (largest difference 0 A): the same seed is the same die either way. (An earlier run
+on the working tree before 87ebc8b, the machine shared with other runs: 6.20 s and 9.93 s a sample.)
+
+## More samples
+`make mc-full N=80` at commit cbb932c (clean clone, 8 cores: each corner's 80 seeds in two processes, six
+at once): 243.9 s wall, 199 MB the largest ngspice process. The verdict over the specification's 40 is
+the table above, unchanged; over all 80 samples the worst DNL is the same (-0.2445 LSB, seed 11, ff) and
+the worst INL is +0.3329 LSB (code 34, seed 44, ff), still inside 0.5 LSB.
 
 ## Not done
 - No layout of the array: no common-centroid placement, dummy ring or guard ring at array level, no DRC,
