@@ -198,6 +198,11 @@ def test_outputs_keep_their_headroom_in_every_sample(mc40):
         for s, v in d.items():
             assert v["vop63"] > D.LOAD_FLOOR_V and v["von0"] > D.LOAD_FLOOR_V, (c, s)
             assert abs(v["vcas"] - v["vbn"] - D.BIAS_DROP_V) < 0.03, (c, s)
+            # the load current read from the load's body resistor against the drop across the load: the
+            # current reading is neither halved nor doubled nor the other output's
+            r_nom = D.LOAD_OHM_AT_ZERO + D.LOAD_OHM_PER_UM * D.load_length()
+            assert (D.VDDA - v["vop63"]) / v["ip63"] == pytest.approx(r_nom, rel=0.03), (c, s)
+            assert v["in63"] < 1e-3 * v["ip63"], (c, s)
 
 
 def test_independent_transient_of_the_worst_tt_die(mc40, tmp_path):
@@ -307,6 +312,12 @@ def test_headroom_of_the_array(tmp_path):
     assert sorted(data["compliance"]) == sorted(MC.MOS_CORNERS)
     # the floor at hh is the design's: the load was sized for it from the kit's resistor figures
     assert data["floor_hh"] == pytest.approx(D.LOAD_FLOOR_V, abs=0.02)
+    # node cm against the sizing's own characterisation (another deck: the switch path alone sinking the
+    # weight-4 current), corner by corner
+    from cells.unitcell.sizing import headroom as sizing_headroom
+    v_cm = {row[0]: row[3] for row in sizing_headroom().rows}
+    for c in MC.MOS_CORNERS:
+        assert data["compliance"][c]["vcm"] == pytest.approx(v_cm[c], abs=0.005), c
 
 
 def _comp(**over):

@@ -162,6 +162,12 @@ An earlier run with the first sized source (W0.745/L3.355, since withdrawn for i
   9: the operating points give worst DNL +0.1594 LSB (code 52) and INL -0.2868 LSB (code 46), the
   transient +0.1579 and -0.2862 at the same codes; the largest difference is 3.6 nA in Idiff, 0.0015 LSB
   in DNL and 0.0012 LSB in INL.
+- In every sample, the load current read from the load's body resistor at code 63 times the load's
+  nominal resistance equals the drop across the load within 3 % (the largest deviation in the run above
+  was 1.6 %: the load's own mismatch and its MOS-corner shift), and the other output carries less than
+  0.1 % of it: a halved, doubled or swapped current reading fails. The headroom bench's node cm agrees
+  within 5 mV, corner by corner, with the sizing's own characterisation of the switch path (another
+  deck; the largest difference is 2.9 mV at ff).
 - The verdict on constructed entries: inside the limit; at exactly 0.5; one corner just past the limit
   (+0.5001 and -0.5001) while the other two pass, for each corner and each row; a corner missing, a
   sample missing, a corner outside the row's, other dice at one corner, a seed twice. Worst-of in both
