@@ -108,15 +108,23 @@ def lib_section(corner: str, mismatch: bool = True) -> str:
     return corner
 
 
+def _supplies(corner: str, title: str, mismatch: bool = True) -> list[str]:
+    """The lines every array deck opens with: title, kit section, the DUT copy, temperature, Vdda and the
+    ideal reference current into iref."""
+    return [f"* inscram array: {title}",
+            f".lib {kit_lib()} {lib_section(corner, mismatch)}",
+            ".include dut.spice",
+            f".temp {TEMP_C}",
+            f"Vdda vdda 0 {VDDA:g}",
+            f"Iref vdda iref {IREF_NOMINAL:.6g}"]
+
+
 def _bench_head(corner: str, title: str, dut_ports: list[str], mismatch: bool = True) -> str:
-    lines = [f"* inscram array: {title}",
-             f".lib {kit_lib()} {lib_section(corner, mismatch)}",
-             ".include dut.spice",
-             f".temp {TEMP_C}",
-             f"Vdda vdda 0 {VDDA:g}",
-             f"Iref vdda iref {IREF_NOMINAL:.6g}"]
-    lines.append(f"Xdut {' '.join(dut_ports)} {NAME}")
-    return "\n".join(lines)
+    return "\n".join(_supplies(corner, title, mismatch) + [f"Xdut {' '.join(dut_ports)} {NAME}"])
+
+
+# The first lines of every deck's control block: one thread, full precision, no prompt.
+CONTROL_HEAD = ["set num_threads=1", "set numdgt=12", "set noaskquit"]
 
 
 def _check_seeds(seeds) -> list[int]:
@@ -157,7 +165,7 @@ def static_deck(corner: str, seeds, mismatch: bool = True) -> str:
              f'echo "END inscram-bench {STATIC}" >> {out}',
              'echo "INSCRAM-MC SAMPLE $s"',
              "destroy all", "remcirc"]   # drop the sample's 64 plots and its circuit, or memory grows a sample
-    ctrl = ["set num_threads=1", "set numdgt=12", "set noaskquit",
+    ctrl = [*CONTROL_HEAD,
             f"foreach s {' '.join(map(str, seeds))}",
             "  setseed $s", "  mc_source",
             *["  " + ln for ln in body],
@@ -186,7 +194,7 @@ def tran_deck(corner: str, seed: int) -> str:
     step = STEP_NS * 1e-9
     meas = [f"meas tran c{c} find v(idm) at={(c + 1) * step - SAMPLE_BEFORE_NS * 1e-9:.6e}"
             for c in range(N_CODES)]
-    ctrl = ["set num_threads=1", "set numdgt=12", "set noaskquit",
+    ctrl = [*CONTROL_HEAD,
             f"setseed {seed}", "mc_source",
             "save i(vsp) i(vsn)",
             f"tran {EDGE_NS / 2:g}n {N_CODES * step:.6e} 0 1n",
@@ -322,13 +330,7 @@ def compliance_deck(corner: str) -> str:
     levels vcm, vcs, vbn, vcas. Then outp is swept from 1.2 V down to 0.2 V: vfloor is the lowest level at
     which the current is still within COMPLIANCE_DROP of its value at 1.0 V."""
     op = lambda d: f"@m.x1.x{d}.msky130_fd_pr__nfet_01v8_lvt"
-    return "\n".join([
-        f"* inscram array: output compliance of a weight-4 cell at {corner}",
-        f".lib {kit_lib()} {lib_section(corner, mismatch=False)}",
-        ".include dut.spice",
-        f".temp {TEMP_C}",
-        f"Vdda vdda 0 {VDDA:g}",
-        f"Iref vdda iref {IREF_NOMINAL:.6g}",
+    return "\n".join(_supplies(corner, f"output compliance of a weight-4 cell at {corner}", mismatch=False) + [
         "Xb iref vbn 0 inscram_array_bias",
         f"Vo o 0 {LOAD_FLOOR_V:g}",
         f"Vn n 0 {VDDA:g}",
@@ -336,7 +338,7 @@ def compliance_deck(corner: str) -> str:
         f"Vsw sw 0 {VSWAP_HIGH:g}",
         "X1 o n vdda 0 vbn iref hi 0 0 0 0 0 0 sw unitcell_w4",
         ".control",
-        "set num_threads=1", "set numdgt=12", "set noaskquit",
+        *CONTROL_HEAD,
         f"save {op('m1')}[vds] {op('m1')}[id] {op('m1')}[gm] {op('m2')}[vds] {op('m2')}[id] {op('m2')}[gm] "
         "v(x1.cm) v(x1.cs) v(vbn) v(iref) i(vo)",
         "op",
