@@ -2,6 +2,8 @@
 #   make                       sign-off of the default block (the unit cell), one summary table
 #   make test                  every test, then the one list of unmet items
 #   make signoff BLOCK=unitcell
+#   make signoff BLOCK=array   the array: layout, layout check, DRC, LVS, extraction, row.dnl and row.inl on
+#                              both views (40 seeds at tt, ss, ff), the 31 -> 32 step and the drain wires
 #   make lvs BLOCK=unitcell [SCH=netlist]     make drc BLOCK=unitcell [GDS=file]
 #   make netlist BLOCK=unitcell               the generator's netlist (Hdl21 venv)
 #   make unmet                 the one list of unmet items
@@ -15,6 +17,8 @@
 #                              the trim over 40 Monte Carlo dice, the drift; table, verdict and a PNG
 #   make loop                  the reference loop's gain and phase margin (probe) at the five MOS corners
 #   make sizing                the reference loop's string and op-amp sizing, every step printed
+#   make gradient              the array's gradient study: a linear Vth gradient on the common-centroid and a
+#                              row-by-row placement, worst DNL and INL and each element's error
 SHELL   := /bin/bash
 PYTHON  ?= python3
 BLOCK   ?= unitcell
@@ -26,7 +30,7 @@ RUN     := $(BUILD)/$(BLOCK)
 
 N       ?= 200
 
-.PHONY: all signoff lvs drc netlist unmet spectra rtl cosim mc mc-full mc-bench fs loop sizing test deps venv clean
+.PHONY: all signoff lvs drc netlist unmet spectra rtl cosim mc mc-full mc-bench fs loop sizing gradient test deps venv clean
 
 all: signoff
 
@@ -86,6 +90,9 @@ loop: deps
 
 sizing: deps
 	$(PYTHON) -m cells.refloop.sizing
+
+gradient: deps
+	$(PYTHON) -m cells.array.gradient run --out $(BUILD)/gradient --jobs 3
 
 test: deps venv
 	@rc=0; $(PYTHON) -m pytest -q -n $(JOBS) tests || rc=$$?; \

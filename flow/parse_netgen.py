@@ -130,6 +130,7 @@ class Report:
     mismatch_rows: list[str] = field(default_factory=list)
     mismatch_tables: list[str] = field(default_factory=list)
     not_equivalent: list[str] = field(default_factory=list)
+    pin_tables: dict = field(default_factory=dict)   # cell of circuit 1 -> [(left, right)] rows
 
 
 def _read_table(lines: list[str], i: int, kind: str, rep: Report) -> int:
@@ -165,6 +166,8 @@ def _read_table(lines: list[str], i: int, kind: str, rep: Report) -> int:
                 return i
             raise NetgenParseError(f"report line {i + 1}: garbled row in the {kind} table of {cell1}: {row!r}")
         left, right = row[:bar].strip(), row[bar + 1:].strip()
+        if kind == "pins":
+            rep.pin_tables.setdefault(cell1, []).append((left, right))
         if "**Mismatch**" in row or "**Mi" in row:
             rep.mismatch_rows.append(f"{kind} table of {cell1}: {left} | {right}")
         elif kind == "pins" and any(s in left or s in right for s in ("(no matching pin", "(no pin")):
@@ -432,6 +435,7 @@ def evaluate(report: str, json_path: str, log: str, layout: str, schematic: str,
     if [p.lower() for p in lay_ports] != [p.lower() for p in sch_ports]:
         reasons.append(f"top-level port order differs: layout {' '.join(lay_ports)} | "
                        f"schematic {' '.join(sch_ports)}")
+    _check_top_pin_table(rep, top, lay_ports, sch_ports)
     facts = {
         "final_result": last,
         "compared": [c for c, _ in rep.compared],
@@ -441,6 +445,25 @@ def evaluate(report: str, json_path: str, log: str, layout: str, schematic: str,
         "schematic_ports": sch_ports,
     }
     return Verdict(passed=not reasons, reasons=reasons, facts=facts)
+
+
+def _check_top_pin_table(rep: Report, top: str, lay_ports: list[str], sch_ports: list[str]) -> None:
+    """The top cell's pin table, when the report has one, must list each port of its side once: a table
+    with rows missing (a report cut inside it and joined again) or a port twice is unreadable. A table
+    with rows marked as mismatches is judged by those rows instead (the comparison fails)."""
+    rows = next((r for c, r in rep.pin_tables.items() if c.lower() == top.lower()), None)
+    if rows is None or any(top.lower() in m.lower() for m in rep.mismatch_rows):
+        return
+    for side, names, ports in (("layout", [a for a, _ in rows], lay_ports),
+                               ("schematic", [b for _, b in rows], sch_ports)):
+        got = [n.lower() for n in names if n and not n.startswith("(")]
+        want = sorted(p.lower() for p in ports)
+        if sorted(got) != want:
+            missing = sorted(set(want) - set(got))
+            extra = sorted({n for n in got if got.count(n) > 1 or n not in want})
+            raise NetgenParseError(f"the pin table of {top} lists {len(got)} {side} pins, the {side} netlist "
+                                   f"has {len(want)} ports (missing {missing[:6]}, unknown or repeated "
+                                   f"{extra[:6]})")
 
 
 def outputs_of(report: str | Path) -> tuple[Path, Path]:

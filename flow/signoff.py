@@ -1,5 +1,5 @@
 """The sign-off sequence of a block: layout, layout check, Magic and KLayout DRC, LVS, RC extraction,
-the benches on the schematic and on the extracted tile, and one verdict table.
+the benches on the schematic and on the extracted view, and one verdict table.
 
 The block's bench is the module named by its `bench` entry in the specification (for the unit cell,
 `cells.unitcell.bench`), run as `python3 -m MODULE --dut --view --corner --out` once per view and
@@ -13,6 +13,7 @@ import argparse
 import json
 import subprocess
 import sys
+import time
 import traceback
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -44,23 +45,49 @@ def sh(cmd, log: Path, cwd: Path | None = None, timeout: int = HANG_GUARD_S):
         raise StepError(f"exit {r.returncode}: {' '.join(map(str, cmd))}\n  " + "\n  ".join(tail))
 
 
-def step_layout(run: Path, top: str, gds: str | None):
+def step_layout(run: Path, block: str, top: str, gds: str | None):
     if gds:
         g = Path(gds).resolve()
         if not g.is_file():
             raise StepError(f"no GDS {g}")
-        return g, f"given {g}"
+        return g, f"given {g}; " + outline(g, top)
     out = run / "layout"
-    sh([SIGNOFF / "build_layout.sh", out], run / "logs" / "layout.log")
+    sh([SIGNOFF / "build_layout.sh", out, block], run / "logs" / "layout.log")
     g = out / f"{top}.gds"
     if not g.is_file():
         raise StepError(f"layout build wrote no {g}")
-    return g, str(g)
+    return g, f"{g}; " + outline(g, top)
 
 
-def step_layout_check(run: Path, gds: Path, top: str):
+def outline(gds: Path, top: str) -> str:
+    """The block's area: the outline of its guard ring (the outer edge of the largest metal1 polygon with
+    a hole, the ring's band with the rails that join it) and the top cell's bounding box (which takes in
+    the implant layers' overhang), from the GDS."""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(gds))
+    cell = ly.cell(top)
+    if cell is None:
+        raise StepError(f"{gds}: no cell {top}")
+    b = cell.dbbox()
+    if b.empty():
+        raise StepError(f"{gds}: cell {top} is empty")
+    li = ly.find_layer(68, 20)
+    rings = [] if li is None else [q for q in db.Region(cell.begin_shapes_rec(li)).merged().each() if q.holes()]
+    if not rings:
+        raise StepError(f"{gds}: {top} has no metal1 ring (no guard ring outline)")
+    r = max(rings, key=lambda q: q.bbox().area()).bbox()
+    w, h = r.width() * ly.dbu, r.height() * ly.dbu
+    return (f"guard ring outline {w:.3f} x {h:.3f} um, area {w * h / 1e6:.6f} mm2; "
+            f"cell box {b.width():.3f} x {b.height():.3f} um")
+
+
+def step_layout_check(run: Path, gds: Path, top: str, check: str):
     from flow import layoutcheck
-    res = layoutcheck.check_tile(gds, top)
+    fn = getattr(layoutcheck, check, None)
+    if fn is None:
+        raise StepError(f"flow.layoutcheck has no check {check!r} (the block's layout_check)")
+    res = fn(gds, top)
     return "; ".join(res.values())
 
 
@@ -138,10 +165,12 @@ def main(argv=None) -> int:
     top = blk["top"]
     run = Path(a.run).resolve()
     run.mkdir(parents=True, exist_ok=True)
-    sch = Path(a.sch).resolve() if a.sch else ROOT / "cells" / a.block / f"{a.block}.spice"
+    views = [ROOT / "cells" / a.block / f"{n}.spice" for n in (a.block, top)]
+    sch = Path(a.sch).resolve() if a.sch else next((v for v in views if v.is_file()), views[0])
     steps: dict[str, dict] = {}
 
     def do(name, fn, *args):
+        t0 = time.time()
         try:
             detail = fn(*args)
             steps[name] = {"pass": True, "detail": detail if isinstance(detail, str) else ""}
@@ -150,15 +179,17 @@ def main(argv=None) -> int:
             msg = str(e) if isinstance(e, StepError) else "".join(traceback.format_exception_only(e)).strip()
             steps[name] = {"pass": False, "detail": msg}
             return None
+        finally:
+            steps[name]["seconds"] = round(time.time() - t0, 1)
 
-    laid = do("layout", step_layout, run, top, a.gds)
+    laid = do("layout", step_layout, run, a.block, top, a.gds)
     gds = laid[0] if laid else None
     if laid:
         steps["layout"]["detail"] = laid[1]
     only = a.only
     if gds and only in (None, "drc"):
         if only is None:
-            do("layout_check", step_layout_check, run, gds, top)
+            do("layout_check", step_layout_check, run, gds, top, blk.get("layout_check", "check_tile"))
         do("magic_drc", step_magic_drc, run, gds, top)
         do("klayout_drc", step_klayout_drc, run, gds, top, blk["klayout_groups"])
     if gds and only in (None, "lvs"):
@@ -179,28 +210,54 @@ def main(argv=None) -> int:
     jobs = [("schematic", sch, c) for c in blk["corners"]]
     if pex:
         jobs += [("extracted", pex, c) for c in blk["corners"]]
-    files, errors = [], []
+    files, errors, took = [], [], {}
     module = blk.get("bench")
+
+    def timed(view, dut, c):
+        t0 = time.time()
+        try:
+            return bench(run, module, dut, view, c)
+        finally:
+            took[(view, c)] = time.time() - t0
+
+    t_benches = time.time()
     with ThreadPoolExecutor(max_workers=max(1, a.jobs)) as ex:
-        futs = {ex.submit(bench, run, module, dut, view, c): (view, c) for view, dut, c in jobs}
+        futs = {ex.submit(timed, view, dut, c): (view, c) for view, dut, c in jobs}
         for fut, (view, c) in futs.items():
             try:
                 files.append(fut.result())
             except Exception as e:
                 errors.append(f"{view}/{c}: {e}")
+    t_benches = time.time() - t_benches
     if pex:
         ext_ok = not [e for e in errors if e.startswith("extracted/")]
-        steps["resim"] = {"pass": ext_ok, "detail": "extracted tile at " + ",".join(blk["corners"])
-                          if ext_ok else "; ".join(errors)}
+        steps["resim"] = {"pass": ext_ok, "detail": "extracted view at " + ",".join(blk["corners"])
+                          if ext_ok else "; ".join(errors), "seconds": round(t_benches, 1)}
+    steps["benches"] = {"pass": not errors, "seconds": round(t_benches, 1),
+                        "detail": ", ".join(f"{v} {c} {t:.0f} s" for (v, c), t in sorted(took.items()))}
     try:
         results = verdict.load_results(files)
     except verdict.VerdictError as e:
         results = {}
         errors.append(str(e))
+    for name, st in steps.items():
+        if "seconds" in st and name != "benches":
+            st["detail"] = f"{st['detail']} [{st['seconds']:.1f} s]".strip()
     ok, lines = verdict.judge_block(blk, results, steps)
-    if "layout" in steps and not steps["layout"]["pass"]:
-        ok = False
-        lines.insert(-1, f"step layout       FAIL {steps['layout']['detail']}")
+    for f in files:      # what a bench reports beside its figures, judged by nothing
+        try:
+            d = json.loads(Path(f).read_text())
+        except (OSError, ValueError):
+            continue
+        for k, v in sorted(d.get("info", {}).items()):
+            lines.insert(-1, f"info {d['view']}/{d['corner']} {k}: {v}")
+    if "layout" in steps:
+        if not steps["layout"]["pass"]:
+            ok = False
+        lines.insert(-1, f"step layout       {'PASS' if steps['layout']['pass'] else 'FAIL'} "
+                         f"{steps['layout']['detail']}")
+    lines.insert(-1, f"benches {len(jobs)} runs, {steps['benches']['seconds']:.1f} s wall: "
+                     f"{steps['benches']['detail']}")
     for e in errors:
         lines.insert(-1, f"bench error: {e}")
     if errors:

@@ -41,6 +41,8 @@ def load_spec(path: Path = SPEC_FILE) -> dict:
             raise SpecError(f"{path}: no '{key}' section")
     for name, block in spec["blocks"].items():
         for fid, fig in block.get("figures", {}).items():
+            if "row" in fig:
+                _row_limits(spec, name, fid, fig)
             lo, hi = fig.get("min"), fig.get("max")
             if lo is None and hi is None:
                 raise SpecError(f"{name}/{fid}: a figure needs a min or a max")
@@ -50,6 +52,23 @@ def load_spec(path: Path = SPEC_FILE) -> dict:
             if lo is not None and hi is not None and lo > hi:
                 raise SpecError(f"{name}/{fid}: min {lo} above max {hi}")
     return spec
+
+
+def _row_limits(spec: dict, name: str, fid: str, fig: dict) -> None:
+    """A block figure that names a binding row (`row: row.dnl`) takes that row's limit: |x| <= max_abs_lsb
+    becomes min 0, max max_abs_lsb, unit LSB. A figure that also states a limit of its own must state the
+    row's."""
+    row = spec["binding"].get(fig["row"])
+    if not isinstance(row, dict) or "limit" not in row:
+        raise SpecError(f"{name}/{fid}: no binding row {fig['row']!r} with a limit")
+    lim = row["limit"]
+    if "max_abs_lsb" not in lim:
+        raise SpecError(f"{name}/{fid}: row {fig['row']} has no max_abs_lsb limit a block figure can take")
+    want = {"min": 0.0, "max": lim["max_abs_lsb"], "unit": "LSB"}
+    for k, v in want.items():
+        if k in fig and fig[k] != v:
+            raise SpecError(f"{name}/{fid}: {k} {fig[k]!r} is not row {fig['row']}'s {v!r}")
+        fig[k] = v
 
 
 def load_items(path: Path | None = None) -> dict:

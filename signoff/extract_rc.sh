@@ -169,6 +169,10 @@ UNIT = {"": 1e18, "f": 1e3, "a": 1.0, "p": 1e6, "n": 1e9}
 def node_of(name):
     return name.split(".")[0].rstrip("#").lower()
 net_total = collections.defaultdict(float)
+# ext2spice writes a capacitor below 1 aF as `0` (in the array's extraction every one of 695 such values
+# was under 0.982 aF and every value written was 1.05 aF or more): a `0` counts as up to ZERO_AF here.
+ZERO_AF = 1.0
+zeros = collections.defaultdict(int)
 for ln in body:
     f = ln.split()
     if re.match(r"^[Cc]\S*$", f[0]):
@@ -179,12 +183,14 @@ for ln in body:
         v = float(m.group(1)) * UNIT[m.group(2)]
         for n in f[1:3]:
             net_total[node_of(n)] += v
+            if v == 0.0:
+                zeros[node_of(n)] += 1
 short = []
 for name, c in ext_total.items():
     if node_of(name) == "vss" or c <= 0:
         continue          # the substrate node itself; nodes with no capacitance
     got_c = net_total.get(node_of(name), 0.0)
-    if got_c < 0.99 * c:
+    if got_c + ZERO_AF * zeros.get(node_of(name), 0) < 0.99 * c:
         short.append(f"{name} {got_c:.1f} aF of {c:.1f} aF")
 if short:
     problems.append("capacitance lost between the .ext file and the netlist: " + "; ".join(short[:8]))

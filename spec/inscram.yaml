@@ -92,6 +92,23 @@ blocks:
     signoff: [layout_check, magic_drc, klayout_drc, lvs, pex, resim]
     klayout_groups: [feol, beol, offgrid, floating_met, sram_included]   # see signoff/klayout_drc.sh
     bench: cells.unitcell.bench   # the block's bench module, run by the sign-off once per view and corner
+  array:
+    top: inscram_array
+    corners: [tt, ss, ff]
+    resistor: nominal
+    temp_c: 27
+    views: [schematic, extracted]
+    figures:                      # limits from the binding rows (flow.spec fills them); 40 seeds a corner and view
+      row.dnl:
+        row: row.dnl
+        what: "worst |DNL| over the specification's 40 Monte Carlo samples (seeds 1..40) of the array's static transfer, DEM off, at the corner, on the view (cells.array.rows)"
+      row.inl:
+        row: row.inl
+        what: "worst |INL| (endpoint) over the same samples"
+    signoff: [layout_check, magic_drc, klayout_drc, lvs, pex, resim]
+    layout_check: check_array     # flow.layoutcheck: both rings and every element's centroid, from the drawn geometry
+    klayout_groups: [feol, beol, offgrid, floating_met, sram_included]   # see signoff/klayout_drc.sh
+    bench: cells.array.rows
   refloop:
     top: inscram_refloop
     corners: [tt, ss, ff, sf, fs]
@@ -109,12 +126,12 @@ blocks:
 # What exists for each id of the brief's item list. Every id here is printed by `make unmet`; the
 # not_applicable ids are printed with their reason and are not unmet.
 status:
-  row.dnl: "met: worst |DNL| 0.2445 LSB (code 24, seed 11, ff) over the 40 seeds at tt, ss and ff, the array's schematic with the kit's mismatch (make mc, docs/array.md); gates CI from now on. Not yet re-simulated extracted: no array layout"
-  row.inl: "met: worst |INL| 0.2882 LSB endpoint, DEM off (code 46, seed 9, ff) over the same samples (make mc, docs/array.md); gates CI from now on. Not yet re-simulated extracted: no array layout"
+  row.dnl: "met: worst |DNL| 0.2532 LSB (code 36, seed 19, ff) on the array's schematic and 0.2577 LSB on its extracted layout, each over the 40 seeds at tt, ss and ff with the kit's mismatch (make signoff BLOCK=array and make mc, docs/array.md); gates CI on both views"
+  row.inl: "met: worst |INL| 0.3476 LSB endpoint, DEM off (code 36, seed 19, ff) on the schematic and 0.2592 LSB on the extracted layout, over the same samples (make signoff BLOCK=array and make mc, docs/array.md); gates CI on both views"
   row.full_scale_error: "met: worst +0.464 % (ff_high) after the trim search at the nine corners tt, ss, ff x low, nominal, high resistors, 27 C, on the DAC's schematic top (reference loop and array; make fs at 94deace, docs/refloop.md); gates CI from now on. Over 40 Monte Carlo dice at tt the worst is -0.787 %, no die out of codes (printed). Not laid out, so not extracted"
-  row.settling: "unmet: the array and the DAC top exist as schematics with ideal gate levels (no switch drivers) and nothing of them is laid out, so nothing is extracted; the unit cell's own 1 % settling is measured extracted (cell.settle)"
+  row.settling: "unmet: the array is laid out and extracted, and its 31 -> 32 step settles to 0.5 LSB in 0.585 ns at tt with ideal 100 ps gate edges (nominal devices; make signoff BLOCK=array, docs/array.md), but the switch drivers do not exist and the row asks for all fifteen corners of the extracted DAC"
   row.supply_current: "unmet: measured on the DAC top at its trimmed code, all 64 codes, 15 corners: 107.10 uA at most (fs_low, code 28; make fs at 94deace, docs/refloop.md), but the switch drivers are not built and their current is not in it"
-  row.area: "unmet: the DAC top exists as a schematic (cells/dac); nothing of it is laid out but the unit cell tile, whose area the sign-off prints"
+  row.area: "unmet: the array is laid out (guard ring outline 125.03 x 84.34 um, 0.010545 mm2; make signoff BLOCK=array) and so is the unit cell tile; the reference loop, the switch drivers and the DAC top are not"
   stretch.hd2_isi: "not measured: taken on the transistor DAC (the array exists as a schematic with ideal gate drivers, not yet co-simulated; the RTL and the 18 bench cells co-simulate, docs/cosim.md); the reference model's behavioural HD2 with and without ISI scrambling is printed by make spectra as context only: 256 points, 10 dice, median HD2 -80.9 dBc with DEM on and -81.1 dBc with ISI scrambling at N_delay 16 (make spectra at commit 705bc24, docs/model.md)"
   stretch.sfdr: "not measured: the array and the DAC top exist as schematics but the co-simulation does not drive them yet"
   stretch.opamp_loop: "measured: loop gain 61.2..69.9 dB, unity gain 5.0..6.7 MHz, phase margin 63.5..66.4 deg, gain margin 11.2..13.9 dB over tt, ss, ff, sf, fs (Middlebrook double injection in the DAC top, make loop, docs/refloop.md); the op-amp alone (LC break, tt): 53.4 dB, unity gain 1.20 MHz. The project's block figure loop.phase_margin (>= 45 deg) gates"
@@ -134,20 +151,20 @@ status:
   rtl.icarus_vs_model: "built: every output bit on every clock against the model in Icarus, DEM and scrambling off/on, three seeds, five sequences, a trim sweep (tests/test_rtl.py, make rtl)"
   rtl.dcosim: "built: the RTL built by vlnggen in one d_cosim instance drives 18 transistor cells in ngspice, with an Icarus-vector fallback (make cosim, docs/cosim.md)"
   gen.unit_cell: "partly built: Hdl21 generator of the weight-k cell (k unit source and cascode devices) and its ringed tile (cells/unitcell/gen.py); signed off at weight 1 only; weights 2 and 4 simulated in the co-simulation bench, not laid out"
-  gen.array: "partly built: Hdl21 generator cells/array/gen.py (18 unit-cell elements in the model's order, a self-biased cascode reference from one current input, two res_high_po_1p41 loads) and its plain-SPICE view; no ideal element inside it. In the DAC top (cells/dac) its reference input comes from the reference loop. Still bench elements: the 144 switch and swap gate levels (ideal sources, until the switch drivers exist). No layout yet"
+  gen.array: "partly built: Hdl21 generator cells/array/gen.py (18 elements in the model's order, each its weight's count of unit sources and one switch cell; a self-biased cascode reference from one current input with its replica units in the array; the floor plan's dummies; two res_high_po_1p41 loads), its plain-SPICE view, and its layout (cells/array/layout.py), signed off by make signoff BLOCK=array; no ideal element inside it. Still bench elements: the 144 switch and swap gate levels (ideal sources, until the switch drivers exist) and, in the array's own benches, the reference current into iref (in the DAC top it comes from the reference loop)"
   gen.opamp_bias_loop: "built: Hdl21 generator cells/refloop/gen.py: the two-stage Miller op-amp (pfet_01v8_lvt pair at L = 0.5 um, cap_mim_m3_1 compensation with a res_xhigh_po nulling resistor, a resistor-set bias), the pass and copy devices and the loop forcing the external 0.6 V across the selected tap; the DAC's schematic top cells/dac/gen.py joins it to the array; both plain-SPICE views committed and held equal; no ideal element inside (docs/refloop.md). Not laid out"
   gen.trim_string: "built: the res_xhigh_po_1p41 string with 32 force/sense (Kelvin) taps and their nfet_01v8 switches on the decoder's one-hot lines, in cells/refloop/gen.py; its range and step sized from code (cells/refloop/sizing.py) from the resistor corners, the MOS corners and the Monte Carlo spread, 2 codes spare at each end (docs/refloop.md). Not laid out"
   gen.gmid_sizing: "partly built: by gm/ID from code: the unit cell's current source (cells/unitcell/sizing.py) and the reference loop's op-amp and pass devices (cells/refloop/sizing.py, tables of the kit's lvt devices at the five MOS corners); the unit cell's cascode, switches and swap devices are still fixed parameters"
   gen.plain_spice_fallback: "built: every generator's plain-SPICE view is committed and held equal to its output by a test: the unit cell (weights 1, 2, 4), the array, the reference loop and the DAC top"
-  layout.common_centroid: "not built: the array exists as a schematic (cells/array), not laid out yet"
-  layout.dummy_ring: "partly built: the unit cell tile has a ring of 8 dummy cells; no array yet"
-  layout.guard_ring: "partly built: the unit cell tile has a p-tap guard ring; no array yet"
-  layout.check: "partly built: checks both rings on the unit cell tile; no array yet"
-  signoff.magic_drc: "partly built: runs on the unit cell tile; no array or top yet"
-  signoff.klayout_drc: "partly built: runs on the unit cell tile; no array or top yet"
-  signoff.lvs: "partly built: runs on the unit cell tile; no array or top yet"
-  signoff.pex: "partly built: runs on the unit cell tile; no array or top yet"
-  signoff.resim: "partly built: the cell's three figures re-simulated extracted; the DAC rows row.dnl and row.inl are measured on the array's schematic only (no array layout yet)"
+  layout.common_centroid: "built: the array's unit sources in common centroid (cells/array/floorplan.py, cells/array/layout.py): every weight-4 element and the bias replica on a quad symmetric about the centre, b1 on a pair, b0 at the centre; the layout check finds each centroid from the drawn geometry within 0.01 um; the gradient study measures it (make gradient, docs/array.md)"
+  layout.dummy_ring: "built: a ring of 40 dummy units around the array's 9 x 9 core (and 10 inner dummies), and the 8 dummies of the unit cell tile; the layout check reads both from the drawn geometry"
+  layout.guard_ring: "built: a closed p-tap guard ring around the array and its switches, loads and bias (and around the unit cell tile), joined to every vss rail"
+  layout.check: "built: flow/layoutcheck.py checks both rings and, on the array, every element's centroid from the drawn geometry (connectivity traced in metal); planted cases fail it (tests/test_array_layout.py, tests/test_layout_drc.py)"
+  signoff.magic_drc: "partly built: runs on the unit cell tile and the array (0 errors, full style); not on the DAC top, which is not laid out"
+  signoff.klayout_drc: "partly built: runs on the unit cell tile and the array (0 errors; feol, beol, offgrid, floating_met); not on the DAC top, which is not laid out"
+  signoff.lvs: "partly built: runs on the unit cell tile and the array (hierarchical: the unit source, dummy and switch cells and the top match, pins and pin order, no property errors); not on the DAC top"
+  signoff.pex: "partly built: Magic RC extraction of the unit cell tile and of the array; not of the DAC top"
+  signoff.resim: "partly built: the unit cell's three figures, and row.dnl and row.inl over the 40 seeds at tt, ss and ff, re-simulated on the extracted tile and array; the DAC top is not laid out, so row.full_scale_error is not re-simulated extracted"
   view.symbol: "not built"
   view.lef: "not built"
   view.veriloga: "not built"

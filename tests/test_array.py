@@ -50,13 +50,29 @@ def test_generator_output_is_the_committed_view(tmp_path):
 
 
 def test_view_holds_the_elements_bias_and_loads():
+    """Each element is its weight's count of unit sources on its own cm line and one switch cell; the
+    bias replica is four unit sources with their drains on vbn; the dummies are the floor plan's; RB and
+    the two loads are kit resistors; the ports are the design's, in order."""
+    from cells.array import floorplan as FP
     text = B.VIEW.read_text()
     body = text.split(".SUBCKT inscram_array\n", 1)[1].split(".ENDS", 1)[0]
     insts = re.findall(r"^x(\w+)\n\+ (.*?)\n\+ (\S+)\n", body, re.M)
-    names = [i for i, _, _ in insts]
-    assert names == ["bias"] + D.ELEMENTS + ["rlp", "rln"]
     cell_of = {i: c for i, _, c in insts}
-    assert [cell_of[e] for e in D.ELEMENTS] == ["unitcell", "unitcell_w2"] + ["unitcell_w4"] * 16
+    nodes = {i: n.split() for i, n, _ in insts}
+    want = []
+    for e, w in zip(D.ELEMENTS, D.ELEMENT_WEIGHTS):
+        want += [f"{e}_{k}" for k in range(1, w + 1)] + [f"sw_{e}"]
+        for k in range(1, w + 1):
+            assert cell_of[f"{e}_{k}"] == D.USRC_NAME
+            assert nodes[f"{e}_{k}"] == [f"cm_{e}", "vbn", "iref", "vss"]
+        assert cell_of[f"sw_{e}"] == D.SW_NAME and nodes[f"sw_{e}"][4] == f"cm_{e}"
+    want += [f"bias_{k}" for k in range(1, D.BIAS_UNITS + 1)] + ["rb"]
+    want += [f"d{k}" for k in range(1, FP.dummy_count() + 1)] + ["rlp", "rln"]
+    assert [i for i, _, _ in insts] == want
+    for k in range(1, D.BIAS_UNITS + 1):
+        assert nodes[f"bias_{k}"] == ["vbn", "vbn", "iref", "vss"]
+    assert all(cell_of[f"d{k}"] == D.DUMMY_NAME for k in range(1, FP.dummy_count() + 1))
+    assert cell_of["rb"] == "sky130_fd_pr__res_xhigh_po_0p35" and nodes["rb"] == ["iref", "vbn", "vss"]
     assert cell_of["rlp"] == cell_of["rln"] == "sky130_fd_pr__res_high_po_1p41"
     ports = re.search(r"^\.SUBCKT inscram_array\n\+ (.*?) \n", text, re.M).group(1).split()
     assert ports == D.ARRAY_PORTS
@@ -191,7 +207,8 @@ def test_independent_transient_of_the_worst_tt_die(mc40, tmp_path):
     out, _ = mc40
     tt = _transfers(out)["tt"]
     seed = max(tt, key=lambda s: np.abs(L.inl(tt[s])).max())
-    ref = B.run_tran(B.VIEW, "tt", seed, tmp_path / "tran", timeout=HANG_GUARD)
+    got = B.run_tran(B.VIEW, "tt", seed, tmp_path / "tran", timeout=HANG_GUARD)
+    ref = B.Sample(seed, np.array([got[c] for c in range(64)]), {})
     tol = 0.01
     assert np.abs(L.dnl(ref.idiff) - L.dnl(tt[seed])).max() < tol
     assert np.abs(L.inl(ref.idiff) - L.inl(tt[seed])).max() < tol
@@ -518,7 +535,7 @@ def test_fault_unary_w_plus20_fails_dnl(tmp_path):
     apply_planted_patch(copy, CASES / "unary_w_plus20.patch")
     net = copy / "faulty.spice"
     text = gen(copy, net)
-    assert "unitcell_w4_u8" in text and text != B.VIEW.read_text()
+    assert "inscram_usrc_u8" in text and text != B.VIEW.read_text()
     r = run_mc(tmp_path / "mc", "--corners", "tt", "--jobs", "1", "--dut", net, cwd=copy)
     print(r.stdout)
     v, code, seed, corner, state = _table_line(r.stdout, "row.dnl", "tt")

@@ -11,6 +11,12 @@ ELEMENTS = list(NAMES)
 ELEMENT_WEIGHTS = [int(w) for w in WEIGHTS]
 GATE_PORTS = [f"{g}_{e}" for e in ELEMENTS for g in GATES]
 ARRAY_PORTS = ["outp", "outn", "vdda", "vss", "iref"] + GATE_PORTS
+USRC_NAME = "inscram_usrc"     # one unit source: M1 and M2 (cells/array/gen.py)
+USRC_PORTS = ["cm", "vbn", "vcas", "vss"]
+DUMMY_NAME = "inscram_udummy"  # one dummy unit: M1 and M2 of the unit's sizes, every terminal on vss but the
+DUMMY_PORTS = ["vss"]          # shared diffusion between the two gates (cs), as drawn
+SW_NAME = "inscram_sw"         # one element's switch quad and swap level
+SW_PORTS = ["outp", "outn", "vdda", "vss", "cm"] + list(GATES)
 
 UNIT_CURRENT = 1.2e-6          # A, a weight-1 cell (the specification's LSB half)
 FULL_SCALE_PER_OUTPUT = 63 * UNIT_CURRENT   # 75.6 uA: every full-scale unit on one output

@@ -12,15 +12,20 @@ The block `inscram_array` (ports in ARRAY_PORTS order):
   model's order): the 144 switch and swap gates. Until the switch drivers exist their levels come from the
   bench (0 / 1.2 V switches, 0 / 1.8 V swap devices).
 
-Elements: the unit cell generator at each element's weight (b0 1, b1 2, u1..u15 4, aux 4), every cell
-with the same UnitCellParams apart from the weight; a weight-k cell is k unit source and cascode devices.
+Elements (the floor plan's split, docs/array.md "Floor plan"): each element is its weight's count of unit
+sources `inscram_usrc` (one M1 source and one M2 cascode of the unit cell's sizes, drain cm_<element>) and
+one switch cell `inscram_sw` (the unit cell's switch quad and swap level, M3A..M9) on that cm line. A
+weight-k element is the unit cell of weight k (k unit devices in parallel), drawn as k units apart.
 
 Bias (no ideal element), a self-biased cascode reference: iref flows through RB (res_xhigh_po_0p35,
-BIAS_DROP_V at IREF_NOMINAL) into vbn, then down through MB2 (the cascode's replica, gate at iref) and MB1
-(the source's replica, gate at vbn), BIAS_UNITS unit devices each at the cells' own current density. The
+BIAS_DROP_V at IREF_NOMINAL) into vbn, then down through BIAS_UNITS unit sources with their drains on vbn
+(the replica: each unit's M2 gate at iref, M1 gate at vbn), at the cells' own current density. The
 cascode gate line vcas is the iref pin, one resistor drop above vbn, so every cell's cascode holds its
-source where the replica's is: the cell's source sees the replica's Vds. With IREF_NOMINAL = 4.8 uA a unit
-device carries 1.2 uA.
+source where the replica's is. With IREF_NOMINAL = 4.8 uA a unit carries 1.2 uA.
+
+Dummies: the floor plan's dummy units (its ring and the core's spare positions, cells/array/floorplan.py),
+each an `inscram_udummy`: the unit's two devices with every terminal on vss but their shared diffusion,
+as drawn.
 
 Loads: the output floor at full scale is VDDA - 75.6 uA x R; the length is chosen so that the floor at the
 high resistor corner stays at LOAD_FLOOR_V (docs/array.md, "Loads").
@@ -37,12 +42,14 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from cells.hdl import out_main, spice_lines                         # noqa: E402
-from cells.unitcell.gen import UnitCellParams, cell_name, unitcell   # noqa: E402
+from cells.unitcell.gen import UnitCellParams                        # noqa: E402
 from cells.unitcell.gen import _nmos, _fmt                           # noqa: E402
 from inscram.model.dac import GATES                                   # noqa: E402
+from cells.array.floorplan import BIAS, dummy_count                   # noqa: E402
 
 from cells.array.design import (ARRAY_PORTS, BIAS_R_W, BIAS_UNITS, ELEMENT_WEIGHTS, ELEMENTS,  # noqa: E402
-                                 LOAD_W, NAME, bias_length, load_length)
+                                 DUMMY_NAME, DUMMY_PORTS, LOAD_W, NAME, SW_NAME, SW_PORTS, USRC_NAME, USRC_PORTS,
+                                 bias_length, load_length)
 
 
 @dataclass(frozen=True)
@@ -59,26 +66,49 @@ class ArrayParams:
             raise ValueError("load_l and bias_rl must be positive")
 
 
-def element_params(p: ArrayParams, element: str) -> UnitCellParams:
-    """The cell parameters of one element: the array's cell sizes at the element's weight."""
-    w = ELEMENT_WEIGHTS[ELEMENTS.index(element)]
-    return UnitCellParams(**{**p.cell.__dict__, "weight": w})
-
-
-def bias(p: ArrayParams) -> h.Module:
-    """The self-biased cascode reference: iref -> RB -> vbn; MB2 (cascode replica, gate at iref = vcas)
-    from vbn down to c; MB1 (source replica, gate at vbn) from c to vss."""
-    m = h.Module(name="inscram_array_bias")
-    for port in ("iref", "vbn", "vss"):
+def usrc(p: ArrayParams) -> h.Module:
+    """One unit source: M1 (gate vbn) under M2 (gate vcas), drain cm."""
+    m = h.Module(name=USRC_NAME)
+    for port in USRC_PORTS:
         setattr(m, port, h.Port())
-    m.c = h.Signal()
-    c, k = p.cell, p.bias_units
-    rb = sky.primitives.PM_PREC_0p35(sky.pdk_data.Sky130PrecResParams(l=float(_fmt(p.bias_rl))))
-    m.add(rb(p=m.iref, n=m.vbn, b=m.vss), name="rb")
-    m.add(_nmos(float(_fmt(c.w_cas)), float(_fmt(c.l_cas)), k)(d=m.vbn, g=m.iref, s=m.c, b=m.vss),
-          name="mb2")
-    m.add(_nmos(float(_fmt(c.w_src)), float(_fmt(c.l_src)), k)(d=m.c, g=m.vbn, s=m.vss, b=m.vss),
-          name="mb1")
+    m.cs = h.Signal()
+    c = p.cell
+    m.add(_nmos(float(_fmt(c.w_src)), float(_fmt(c.l_src)))(d=m.cs, g=m.vbn, s=m.vss, b=m.vss), name="m1")
+    m.add(_nmos(float(_fmt(c.w_cas)), float(_fmt(c.l_cas)))(d=m.cm, g=m.vcas, s=m.cs, b=m.vss), name="m2")
+    return m
+
+
+def udummy(p: ArrayParams) -> h.Module:
+    """One dummy unit: the unit source's two devices with gates, drain and source on vss; the diffusion
+    between the two gates (cs) is their only other node."""
+    m = h.Module(name=DUMMY_NAME)
+    for port in DUMMY_PORTS:
+        setattr(m, port, h.Port())
+    m.cs = h.Signal()
+    c = p.cell
+    m.add(_nmos(float(_fmt(c.w_src)), float(_fmt(c.l_src)))(d=m.cs, g=m.vss, s=m.vss, b=m.vss), name="m1")
+    m.add(_nmos(float(_fmt(c.w_cas)), float(_fmt(c.l_cas)))(d=m.vss, g=m.vss, s=m.cs, b=m.vss), name="m2")
+    return m
+
+
+def switch(p: ArrayParams) -> h.Module:
+    """One element's switch quad (M3A..M5B: cm to x, y or vdda) and swap level (M6..M9: x, y to the
+    outputs), the unit cell's devices and sizes."""
+    m = h.Module(name=SW_NAME)
+    for port in SW_PORTS:
+        setattr(m, port, h.Port())
+    m.x, m.y = h.Signal(), h.Signal()
+    c = p.cell
+    dev = [  # name, d, g, s, (w, l)
+        ("m3a", "x", "ga1", "cm", (c.w_sw, c.l_sw)), ("m3b", "x", "gb1", "cm", (c.w_sw, c.l_sw)),
+        ("m4a", "y", "ga2", "cm", (c.w_sw, c.l_sw)), ("m4b", "y", "gb2", "cm", (c.w_sw, c.l_sw)),
+        ("m5a", "vdda", "gao", "cm", (c.w_sw, c.l_sw)), ("m5b", "vdda", "gbo", "cm", (c.w_sw, c.l_sw)),
+        ("m6", "outp", "nswp", "x", (c.w_swap, c.l_swap)), ("m9", "outn", "nswp", "y", (c.w_swap, c.l_swap)),
+        ("m7", "outn", "swp", "x", (c.w_swap, c.l_swap)), ("m8", "outp", "swp", "y", (c.w_swap, c.l_swap)),
+    ]
+    for name, d, g, s_, (w, l) in dev:
+        m.add(_nmos(float(_fmt(w)), float(_fmt(l)))(d=getattr(m, d), g=getattr(m, g), s=getattr(m, s_),
+                                                     b=m.vss), name=name)
     return m
 
 
@@ -87,15 +117,22 @@ def array(p: ArrayParams) -> h.Module:
     for port in ARRAY_PORTS:
         setattr(m, port, h.Port())
     m.vbn = h.Signal()
-    m.add(bias(p)(iref=m.iref, vbn=m.vbn, vss=m.vss), name="bias")
-    cells = {}
-    for e in ELEMENTS:
-        ep = element_params(p, e)
-        if cell_name(ep) not in cells:
-            cells[cell_name(ep)] = unitcell(ep)
-        conns = dict(outp=m.outp, outn=m.outn, vdda=m.vdda, vss=m.vss, vbn=m.vbn, vcas=m.iref)
+    u, sw = usrc(p), switch(p)
+    for e, w in zip(ELEMENTS, ELEMENT_WEIGHTS):
+        cm = h.Signal(name=f"cm_{e}")
+        m.add(cm)
+        for k in range(1, w + 1):
+            m.add(u(cm=cm, vbn=m.vbn, vcas=m.iref, vss=m.vss), name=f"{e}_{k}")
+        conns = dict(outp=m.outp, outn=m.outn, vdda=m.vdda, vss=m.vss, cm=cm)
         conns.update({g: getattr(m, f"{g}_{e}") for g in GATES})
-        m.add(cells[cell_name(ep)](**conns), name=e)
+        m.add(sw(**conns), name=f"sw_{e}")
+    for k in range(1, p.bias_units + 1):
+        m.add(u(cm=m.vbn, vbn=m.vbn, vcas=m.iref, vss=m.vss), name=f"{BIAS}_{k}")
+    rb = sky.primitives.PM_PREC_0p35(sky.pdk_data.Sky130PrecResParams(l=float(_fmt(p.bias_rl))))
+    m.add(rb(p=m.iref, n=m.vbn, b=m.vss), name="rb")
+    dm = udummy(p)
+    for k in range(1, dummy_count() + 1):
+        m.add(dm(vss=m.vss), name=f"d{k}")
     res = sky.primitives.PP_PREC_1p41
     rp = sky.pdk_data.Sky130PrecResParams(l=float(_fmt(p.load_l)))
     m.add(res(rp)(p=m.vdda, n=m.outp, b=m.vss), name="rlp")

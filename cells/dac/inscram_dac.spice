@@ -607,29 +607,8 @@ xstring
 
 .ENDS
 
-.SUBCKT inscram_array_bias
-+ iref vbn vss 
-* No parameters
-
-xrb
-+ iref vbn vss 
-+ sky130_fd_pr__res_xhigh_po_0p35
-+ l='6.045' mult='1' m='1' 
-
-xmb2
-+ vbn iref c vss 
-+ sky130_fd_pr__nfet_01v8_lvt
-+ w='2' l='0.5' nf='1' ad='int((nf+1)/2) * w/nf * 0.29' As='int((nf+2)/2) * w/nf * 0.29' pd='2*int((nf+1)/2) * (w/nf + 0.29)' ps='2*int((nf+2)/2) * (w/nf + 0.29)' nrd='0.29 / w' nrs='0.29 / w' sa='0' sb='0' sd='0' mult='4' m='4' 
-
-xmb1
-+ c vbn vss vss 
-+ sky130_fd_pr__nfet_01v8_lvt
-+ w='2.945' l='3.27' nf='1' ad='int((nf+1)/2) * w/nf * 0.29' As='int((nf+2)/2) * w/nf * 0.29' pd='2*int((nf+1)/2) * (w/nf + 0.29)' ps='2*int((nf+2)/2) * (w/nf + 0.29)' nrd='0.29 / w' nrs='0.29 / w' sa='0' sb='0' sd='0' mult='4' m='4' 
-
-.ENDS
-
-.SUBCKT unitcell
-+ outp outn vdda vss vbn vcas ga1 gb1 ga2 gb2 gao gbo swp nswp 
+.SUBCKT inscram_usrc
++ cm vbn vcas vss 
 * No parameters
 
 xm1
@@ -642,71 +621,11 @@ xm2
 + sky130_fd_pr__nfet_01v8_lvt
 + w='2' l='0.5' nf='1' ad='int((nf+1)/2) * w/nf * 0.29' As='int((nf+2)/2) * w/nf * 0.29' pd='2*int((nf+1)/2) * (w/nf + 0.29)' ps='2*int((nf+2)/2) * (w/nf + 0.29)' nrd='0.29 / w' nrs='0.29 / w' sa='0' sb='0' sd='0' mult='1' m='1' 
 
-xm3a
-+ x ga1 cm vss 
-+ sky130_fd_pr__nfet_01v8_lvt
-+ w='0.5' l='0.15' nf='1' ad='int((nf+1)/2) * w/nf * 0.29' As='int((nf+2)/2) * w/nf * 0.29' pd='2*int((nf+1)/2) * (w/nf + 0.29)' ps='2*int((nf+2)/2) * (w/nf + 0.29)' nrd='0.29 / w' nrs='0.29 / w' sa='0' sb='0' sd='0' mult='1' m='1' 
-
-xm3b
-+ x gb1 cm vss 
-+ sky130_fd_pr__nfet_01v8_lvt
-+ w='0.5' l='0.15' nf='1' ad='int((nf+1)/2) * w/nf * 0.29' As='int((nf+2)/2) * w/nf * 0.29' pd='2*int((nf+1)/2) * (w/nf + 0.29)' ps='2*int((nf+2)/2) * (w/nf + 0.29)' nrd='0.29 / w' nrs='0.29 / w' sa='0' sb='0' sd='0' mult='1' m='1' 
-
-xm4a
-+ y ga2 cm vss 
-+ sky130_fd_pr__nfet_01v8_lvt
-+ w='0.5' l='0.15' nf='1' ad='int((nf+1)/2) * w/nf * 0.29' As='int((nf+2)/2) * w/nf * 0.29' pd='2*int((nf+1)/2) * (w/nf + 0.29)' ps='2*int((nf+2)/2) * (w/nf + 0.29)' nrd='0.29 / w' nrs='0.29 / w' sa='0' sb='0' sd='0' mult='1' m='1' 
-
-xm4b
-+ y gb2 cm vss 
-+ sky130_fd_pr__nfet_01v8_lvt
-+ w='0.5' l='0.15' nf='1' ad='int((nf+1)/2) * w/nf * 0.29' As='int((nf+2)/2) * w/nf * 0.29' pd='2*int((nf+1)/2) * (w/nf + 0.29)' ps='2*int((nf+2)/2) * (w/nf + 0.29)' nrd='0.29 / w' nrs='0.29 / w' sa='0' sb='0' sd='0' mult='1' m='1' 
-
-xm5a
-+ vdda gao cm vss 
-+ sky130_fd_pr__nfet_01v8_lvt
-+ w='0.5' l='0.15' nf='1' ad='int((nf+1)/2) * w/nf * 0.29' As='int((nf+2)/2) * w/nf * 0.29' pd='2*int((nf+1)/2) * (w/nf + 0.29)' ps='2*int((nf+2)/2) * (w/nf + 0.29)' nrd='0.29 / w' nrs='0.29 / w' sa='0' sb='0' sd='0' mult='1' m='1' 
-
-xm5b
-+ vdda gbo cm vss 
-+ sky130_fd_pr__nfet_01v8_lvt
-+ w='0.5' l='0.15' nf='1' ad='int((nf+1)/2) * w/nf * 0.29' As='int((nf+2)/2) * w/nf * 0.29' pd='2*int((nf+1)/2) * (w/nf + 0.29)' ps='2*int((nf+2)/2) * (w/nf + 0.29)' nrd='0.29 / w' nrs='0.29 / w' sa='0' sb='0' sd='0' mult='1' m='1' 
-
-xm6
-+ outp nswp x vss 
-+ sky130_fd_pr__nfet_01v8_lvt
-+ w='0.5' l='0.15' nf='1' ad='int((nf+1)/2) * w/nf * 0.29' As='int((nf+2)/2) * w/nf * 0.29' pd='2*int((nf+1)/2) * (w/nf + 0.29)' ps='2*int((nf+2)/2) * (w/nf + 0.29)' nrd='0.29 / w' nrs='0.29 / w' sa='0' sb='0' sd='0' mult='1' m='1' 
-
-xm9
-+ outn nswp y vss 
-+ sky130_fd_pr__nfet_01v8_lvt
-+ w='0.5' l='0.15' nf='1' ad='int((nf+1)/2) * w/nf * 0.29' As='int((nf+2)/2) * w/nf * 0.29' pd='2*int((nf+1)/2) * (w/nf + 0.29)' ps='2*int((nf+2)/2) * (w/nf + 0.29)' nrd='0.29 / w' nrs='0.29 / w' sa='0' sb='0' sd='0' mult='1' m='1' 
-
-xm7
-+ outn swp x vss 
-+ sky130_fd_pr__nfet_01v8_lvt
-+ w='0.5' l='0.15' nf='1' ad='int((nf+1)/2) * w/nf * 0.29' As='int((nf+2)/2) * w/nf * 0.29' pd='2*int((nf+1)/2) * (w/nf + 0.29)' ps='2*int((nf+2)/2) * (w/nf + 0.29)' nrd='0.29 / w' nrs='0.29 / w' sa='0' sb='0' sd='0' mult='1' m='1' 
-
-xm8
-+ outp swp y vss 
-+ sky130_fd_pr__nfet_01v8_lvt
-+ w='0.5' l='0.15' nf='1' ad='int((nf+1)/2) * w/nf * 0.29' As='int((nf+2)/2) * w/nf * 0.29' pd='2*int((nf+1)/2) * (w/nf + 0.29)' ps='2*int((nf+2)/2) * (w/nf + 0.29)' nrd='0.29 / w' nrs='0.29 / w' sa='0' sb='0' sd='0' mult='1' m='1' 
-
 .ENDS
 
-.SUBCKT unitcell_w2
-+ outp outn vdda vss vbn vcas ga1 gb1 ga2 gb2 gao gbo swp nswp 
+.SUBCKT inscram_sw
++ outp outn vdda vss cm ga1 gb1 ga2 gb2 gao gbo swp nswp 
 * No parameters
-
-xm1
-+ cs vbn vss vss 
-+ sky130_fd_pr__nfet_01v8_lvt
-+ w='2.945' l='3.27' nf='1' ad='int((nf+1)/2) * w/nf * 0.29' As='int((nf+2)/2) * w/nf * 0.29' pd='2*int((nf+1)/2) * (w/nf + 0.29)' ps='2*int((nf+2)/2) * (w/nf + 0.29)' nrd='0.29 / w' nrs='0.29 / w' sa='0' sb='0' sd='0' mult='2' m='2' 
-
-xm2
-+ cm vcas cs vss 
-+ sky130_fd_pr__nfet_01v8_lvt
-+ w='2' l='0.5' nf='1' ad='int((nf+1)/2) * w/nf * 0.29' As='int((nf+2)/2) * w/nf * 0.29' pd='2*int((nf+1)/2) * (w/nf + 0.29)' ps='2*int((nf+2)/2) * (w/nf + 0.29)' nrd='0.29 / w' nrs='0.29 / w' sa='0' sb='0' sd='0' mult='2' m='2' 
 
 xm3a
 + x ga1 cm vss 
@@ -760,69 +679,19 @@ xm8
 
 .ENDS
 
-.SUBCKT unitcell_w4
-+ outp outn vdda vss vbn vcas ga1 gb1 ga2 gb2 gao gbo swp nswp 
+.SUBCKT inscram_udummy
++ vss 
 * No parameters
 
 xm1
-+ cs vbn vss vss 
++ cs vss vss vss 
 + sky130_fd_pr__nfet_01v8_lvt
-+ w='2.945' l='3.27' nf='1' ad='int((nf+1)/2) * w/nf * 0.29' As='int((nf+2)/2) * w/nf * 0.29' pd='2*int((nf+1)/2) * (w/nf + 0.29)' ps='2*int((nf+2)/2) * (w/nf + 0.29)' nrd='0.29 / w' nrs='0.29 / w' sa='0' sb='0' sd='0' mult='4' m='4' 
++ w='2.945' l='3.27' nf='1' ad='int((nf+1)/2) * w/nf * 0.29' As='int((nf+2)/2) * w/nf * 0.29' pd='2*int((nf+1)/2) * (w/nf + 0.29)' ps='2*int((nf+2)/2) * (w/nf + 0.29)' nrd='0.29 / w' nrs='0.29 / w' sa='0' sb='0' sd='0' mult='1' m='1' 
 
 xm2
-+ cm vcas cs vss 
++ vss vss cs vss 
 + sky130_fd_pr__nfet_01v8_lvt
-+ w='2' l='0.5' nf='1' ad='int((nf+1)/2) * w/nf * 0.29' As='int((nf+2)/2) * w/nf * 0.29' pd='2*int((nf+1)/2) * (w/nf + 0.29)' ps='2*int((nf+2)/2) * (w/nf + 0.29)' nrd='0.29 / w' nrs='0.29 / w' sa='0' sb='0' sd='0' mult='4' m='4' 
-
-xm3a
-+ x ga1 cm vss 
-+ sky130_fd_pr__nfet_01v8_lvt
-+ w='0.5' l='0.15' nf='1' ad='int((nf+1)/2) * w/nf * 0.29' As='int((nf+2)/2) * w/nf * 0.29' pd='2*int((nf+1)/2) * (w/nf + 0.29)' ps='2*int((nf+2)/2) * (w/nf + 0.29)' nrd='0.29 / w' nrs='0.29 / w' sa='0' sb='0' sd='0' mult='1' m='1' 
-
-xm3b
-+ x gb1 cm vss 
-+ sky130_fd_pr__nfet_01v8_lvt
-+ w='0.5' l='0.15' nf='1' ad='int((nf+1)/2) * w/nf * 0.29' As='int((nf+2)/2) * w/nf * 0.29' pd='2*int((nf+1)/2) * (w/nf + 0.29)' ps='2*int((nf+2)/2) * (w/nf + 0.29)' nrd='0.29 / w' nrs='0.29 / w' sa='0' sb='0' sd='0' mult='1' m='1' 
-
-xm4a
-+ y ga2 cm vss 
-+ sky130_fd_pr__nfet_01v8_lvt
-+ w='0.5' l='0.15' nf='1' ad='int((nf+1)/2) * w/nf * 0.29' As='int((nf+2)/2) * w/nf * 0.29' pd='2*int((nf+1)/2) * (w/nf + 0.29)' ps='2*int((nf+2)/2) * (w/nf + 0.29)' nrd='0.29 / w' nrs='0.29 / w' sa='0' sb='0' sd='0' mult='1' m='1' 
-
-xm4b
-+ y gb2 cm vss 
-+ sky130_fd_pr__nfet_01v8_lvt
-+ w='0.5' l='0.15' nf='1' ad='int((nf+1)/2) * w/nf * 0.29' As='int((nf+2)/2) * w/nf * 0.29' pd='2*int((nf+1)/2) * (w/nf + 0.29)' ps='2*int((nf+2)/2) * (w/nf + 0.29)' nrd='0.29 / w' nrs='0.29 / w' sa='0' sb='0' sd='0' mult='1' m='1' 
-
-xm5a
-+ vdda gao cm vss 
-+ sky130_fd_pr__nfet_01v8_lvt
-+ w='0.5' l='0.15' nf='1' ad='int((nf+1)/2) * w/nf * 0.29' As='int((nf+2)/2) * w/nf * 0.29' pd='2*int((nf+1)/2) * (w/nf + 0.29)' ps='2*int((nf+2)/2) * (w/nf + 0.29)' nrd='0.29 / w' nrs='0.29 / w' sa='0' sb='0' sd='0' mult='1' m='1' 
-
-xm5b
-+ vdda gbo cm vss 
-+ sky130_fd_pr__nfet_01v8_lvt
-+ w='0.5' l='0.15' nf='1' ad='int((nf+1)/2) * w/nf * 0.29' As='int((nf+2)/2) * w/nf * 0.29' pd='2*int((nf+1)/2) * (w/nf + 0.29)' ps='2*int((nf+2)/2) * (w/nf + 0.29)' nrd='0.29 / w' nrs='0.29 / w' sa='0' sb='0' sd='0' mult='1' m='1' 
-
-xm6
-+ outp nswp x vss 
-+ sky130_fd_pr__nfet_01v8_lvt
-+ w='0.5' l='0.15' nf='1' ad='int((nf+1)/2) * w/nf * 0.29' As='int((nf+2)/2) * w/nf * 0.29' pd='2*int((nf+1)/2) * (w/nf + 0.29)' ps='2*int((nf+2)/2) * (w/nf + 0.29)' nrd='0.29 / w' nrs='0.29 / w' sa='0' sb='0' sd='0' mult='1' m='1' 
-
-xm9
-+ outn nswp y vss 
-+ sky130_fd_pr__nfet_01v8_lvt
-+ w='0.5' l='0.15' nf='1' ad='int((nf+1)/2) * w/nf * 0.29' As='int((nf+2)/2) * w/nf * 0.29' pd='2*int((nf+1)/2) * (w/nf + 0.29)' ps='2*int((nf+2)/2) * (w/nf + 0.29)' nrd='0.29 / w' nrs='0.29 / w' sa='0' sb='0' sd='0' mult='1' m='1' 
-
-xm7
-+ outn swp x vss 
-+ sky130_fd_pr__nfet_01v8_lvt
-+ w='0.5' l='0.15' nf='1' ad='int((nf+1)/2) * w/nf * 0.29' As='int((nf+2)/2) * w/nf * 0.29' pd='2*int((nf+1)/2) * (w/nf + 0.29)' ps='2*int((nf+2)/2) * (w/nf + 0.29)' nrd='0.29 / w' nrs='0.29 / w' sa='0' sb='0' sd='0' mult='1' m='1' 
-
-xm8
-+ outp swp y vss 
-+ sky130_fd_pr__nfet_01v8_lvt
-+ w='0.5' l='0.15' nf='1' ad='int((nf+1)/2) * w/nf * 0.29' As='int((nf+2)/2) * w/nf * 0.29' pd='2*int((nf+1)/2) * (w/nf + 0.29)' ps='2*int((nf+2)/2) * (w/nf + 0.29)' nrd='0.29 / w' nrs='0.29 / w' sa='0' sb='0' sd='0' mult='1' m='1' 
++ w='2' l='0.5' nf='1' ad='int((nf+1)/2) * w/nf * 0.29' As='int((nf+2)/2) * w/nf * 0.29' pd='2*int((nf+1)/2) * (w/nf + 0.29)' ps='2*int((nf+2)/2) * (w/nf + 0.29)' nrd='0.29 / w' nrs='0.29 / w' sa='0' sb='0' sd='0' mult='1' m='1' 
 
 .ENDS
 
@@ -830,117 +699,842 @@ xm8
 + outp outn vdda vss iref ga1_b0 gb1_b0 ga2_b0 gb2_b0 gao_b0 gbo_b0 swp_b0 nswp_b0 ga1_b1 gb1_b1 ga2_b1 gb2_b1 gao_b1 gbo_b1 swp_b1 nswp_b1 ga1_u1 gb1_u1 ga2_u1 gb2_u1 gao_u1 gbo_u1 swp_u1 nswp_u1 ga1_u2 gb1_u2 ga2_u2 gb2_u2 gao_u2 gbo_u2 swp_u2 nswp_u2 ga1_u3 gb1_u3 ga2_u3 gb2_u3 gao_u3 gbo_u3 swp_u3 nswp_u3 ga1_u4 gb1_u4 ga2_u4 gb2_u4 gao_u4 gbo_u4 swp_u4 nswp_u4 ga1_u5 gb1_u5 ga2_u5 gb2_u5 gao_u5 gbo_u5 swp_u5 nswp_u5 ga1_u6 gb1_u6 ga2_u6 gb2_u6 gao_u6 gbo_u6 swp_u6 nswp_u6 ga1_u7 gb1_u7 ga2_u7 gb2_u7 gao_u7 gbo_u7 swp_u7 nswp_u7 ga1_u8 gb1_u8 ga2_u8 gb2_u8 gao_u8 gbo_u8 swp_u8 nswp_u8 ga1_u9 gb1_u9 ga2_u9 gb2_u9 gao_u9 gbo_u9 swp_u9 nswp_u9 ga1_u10 gb1_u10 ga2_u10 gb2_u10 gao_u10 gbo_u10 swp_u10 nswp_u10 ga1_u11 gb1_u11 ga2_u11 gb2_u11 gao_u11 gbo_u11 swp_u11 nswp_u11 ga1_u12 gb1_u12 ga2_u12 gb2_u12 gao_u12 gbo_u12 swp_u12 nswp_u12 ga1_u13 gb1_u13 ga2_u13 gb2_u13 gao_u13 gbo_u13 swp_u13 nswp_u13 ga1_u14 gb1_u14 ga2_u14 gb2_u14 gao_u14 gbo_u14 swp_u14 nswp_u14 ga1_u15 gb1_u15 ga2_u15 gb2_u15 gao_u15 gbo_u15 swp_u15 nswp_u15 ga1_aux gb1_aux ga2_aux gb2_aux gao_aux gbo_aux swp_aux nswp_aux 
 * No parameters
 
-xbias
+xb0_1
++ cm_b0 vbn iref vss 
++ inscram_usrc
+* No parameters
+
+
+xsw_b0
++ outp outn vdda vss cm_b0 ga1_b0 gb1_b0 ga2_b0 gb2_b0 gao_b0 gbo_b0 swp_b0 nswp_b0 
++ inscram_sw
+* No parameters
+
+
+xb1_1
++ cm_b1 vbn iref vss 
++ inscram_usrc
+* No parameters
+
+
+xb1_2
++ cm_b1 vbn iref vss 
++ inscram_usrc
+* No parameters
+
+
+xsw_b1
++ outp outn vdda vss cm_b1 ga1_b1 gb1_b1 ga2_b1 gb2_b1 gao_b1 gbo_b1 swp_b1 nswp_b1 
++ inscram_sw
+* No parameters
+
+
+xu1_1
++ cm_u1 vbn iref vss 
++ inscram_usrc
+* No parameters
+
+
+xu1_2
++ cm_u1 vbn iref vss 
++ inscram_usrc
+* No parameters
+
+
+xu1_3
++ cm_u1 vbn iref vss 
++ inscram_usrc
+* No parameters
+
+
+xu1_4
++ cm_u1 vbn iref vss 
++ inscram_usrc
+* No parameters
+
+
+xsw_u1
++ outp outn vdda vss cm_u1 ga1_u1 gb1_u1 ga2_u1 gb2_u1 gao_u1 gbo_u1 swp_u1 nswp_u1 
++ inscram_sw
+* No parameters
+
+
+xu2_1
++ cm_u2 vbn iref vss 
++ inscram_usrc
+* No parameters
+
+
+xu2_2
++ cm_u2 vbn iref vss 
++ inscram_usrc
+* No parameters
+
+
+xu2_3
++ cm_u2 vbn iref vss 
++ inscram_usrc
+* No parameters
+
+
+xu2_4
++ cm_u2 vbn iref vss 
++ inscram_usrc
+* No parameters
+
+
+xsw_u2
++ outp outn vdda vss cm_u2 ga1_u2 gb1_u2 ga2_u2 gb2_u2 gao_u2 gbo_u2 swp_u2 nswp_u2 
++ inscram_sw
+* No parameters
+
+
+xu3_1
++ cm_u3 vbn iref vss 
++ inscram_usrc
+* No parameters
+
+
+xu3_2
++ cm_u3 vbn iref vss 
++ inscram_usrc
+* No parameters
+
+
+xu3_3
++ cm_u3 vbn iref vss 
++ inscram_usrc
+* No parameters
+
+
+xu3_4
++ cm_u3 vbn iref vss 
++ inscram_usrc
+* No parameters
+
+
+xsw_u3
++ outp outn vdda vss cm_u3 ga1_u3 gb1_u3 ga2_u3 gb2_u3 gao_u3 gbo_u3 swp_u3 nswp_u3 
++ inscram_sw
+* No parameters
+
+
+xu4_1
++ cm_u4 vbn iref vss 
++ inscram_usrc
+* No parameters
+
+
+xu4_2
++ cm_u4 vbn iref vss 
++ inscram_usrc
+* No parameters
+
+
+xu4_3
++ cm_u4 vbn iref vss 
++ inscram_usrc
+* No parameters
+
+
+xu4_4
++ cm_u4 vbn iref vss 
++ inscram_usrc
+* No parameters
+
+
+xsw_u4
++ outp outn vdda vss cm_u4 ga1_u4 gb1_u4 ga2_u4 gb2_u4 gao_u4 gbo_u4 swp_u4 nswp_u4 
++ inscram_sw
+* No parameters
+
+
+xu5_1
++ cm_u5 vbn iref vss 
++ inscram_usrc
+* No parameters
+
+
+xu5_2
++ cm_u5 vbn iref vss 
++ inscram_usrc
+* No parameters
+
+
+xu5_3
++ cm_u5 vbn iref vss 
++ inscram_usrc
+* No parameters
+
+
+xu5_4
++ cm_u5 vbn iref vss 
++ inscram_usrc
+* No parameters
+
+
+xsw_u5
++ outp outn vdda vss cm_u5 ga1_u5 gb1_u5 ga2_u5 gb2_u5 gao_u5 gbo_u5 swp_u5 nswp_u5 
++ inscram_sw
+* No parameters
+
+
+xu6_1
++ cm_u6 vbn iref vss 
++ inscram_usrc
+* No parameters
+
+
+xu6_2
++ cm_u6 vbn iref vss 
++ inscram_usrc
+* No parameters
+
+
+xu6_3
++ cm_u6 vbn iref vss 
++ inscram_usrc
+* No parameters
+
+
+xu6_4
++ cm_u6 vbn iref vss 
++ inscram_usrc
+* No parameters
+
+
+xsw_u6
++ outp outn vdda vss cm_u6 ga1_u6 gb1_u6 ga2_u6 gb2_u6 gao_u6 gbo_u6 swp_u6 nswp_u6 
++ inscram_sw
+* No parameters
+
+
+xu7_1
++ cm_u7 vbn iref vss 
++ inscram_usrc
+* No parameters
+
+
+xu7_2
++ cm_u7 vbn iref vss 
++ inscram_usrc
+* No parameters
+
+
+xu7_3
++ cm_u7 vbn iref vss 
++ inscram_usrc
+* No parameters
+
+
+xu7_4
++ cm_u7 vbn iref vss 
++ inscram_usrc
+* No parameters
+
+
+xsw_u7
++ outp outn vdda vss cm_u7 ga1_u7 gb1_u7 ga2_u7 gb2_u7 gao_u7 gbo_u7 swp_u7 nswp_u7 
++ inscram_sw
+* No parameters
+
+
+xu8_1
++ cm_u8 vbn iref vss 
++ inscram_usrc
+* No parameters
+
+
+xu8_2
++ cm_u8 vbn iref vss 
++ inscram_usrc
+* No parameters
+
+
+xu8_3
++ cm_u8 vbn iref vss 
++ inscram_usrc
+* No parameters
+
+
+xu8_4
++ cm_u8 vbn iref vss 
++ inscram_usrc
+* No parameters
+
+
+xsw_u8
++ outp outn vdda vss cm_u8 ga1_u8 gb1_u8 ga2_u8 gb2_u8 gao_u8 gbo_u8 swp_u8 nswp_u8 
++ inscram_sw
+* No parameters
+
+
+xu9_1
++ cm_u9 vbn iref vss 
++ inscram_usrc
+* No parameters
+
+
+xu9_2
++ cm_u9 vbn iref vss 
++ inscram_usrc
+* No parameters
+
+
+xu9_3
++ cm_u9 vbn iref vss 
++ inscram_usrc
+* No parameters
+
+
+xu9_4
++ cm_u9 vbn iref vss 
++ inscram_usrc
+* No parameters
+
+
+xsw_u9
++ outp outn vdda vss cm_u9 ga1_u9 gb1_u9 ga2_u9 gb2_u9 gao_u9 gbo_u9 swp_u9 nswp_u9 
++ inscram_sw
+* No parameters
+
+
+xu10_1
++ cm_u10 vbn iref vss 
++ inscram_usrc
+* No parameters
+
+
+xu10_2
++ cm_u10 vbn iref vss 
++ inscram_usrc
+* No parameters
+
+
+xu10_3
++ cm_u10 vbn iref vss 
++ inscram_usrc
+* No parameters
+
+
+xu10_4
++ cm_u10 vbn iref vss 
++ inscram_usrc
+* No parameters
+
+
+xsw_u10
++ outp outn vdda vss cm_u10 ga1_u10 gb1_u10 ga2_u10 gb2_u10 gao_u10 gbo_u10 swp_u10 nswp_u10 
++ inscram_sw
+* No parameters
+
+
+xu11_1
++ cm_u11 vbn iref vss 
++ inscram_usrc
+* No parameters
+
+
+xu11_2
++ cm_u11 vbn iref vss 
++ inscram_usrc
+* No parameters
+
+
+xu11_3
++ cm_u11 vbn iref vss 
++ inscram_usrc
+* No parameters
+
+
+xu11_4
++ cm_u11 vbn iref vss 
++ inscram_usrc
+* No parameters
+
+
+xsw_u11
++ outp outn vdda vss cm_u11 ga1_u11 gb1_u11 ga2_u11 gb2_u11 gao_u11 gbo_u11 swp_u11 nswp_u11 
++ inscram_sw
+* No parameters
+
+
+xu12_1
++ cm_u12 vbn iref vss 
++ inscram_usrc
+* No parameters
+
+
+xu12_2
++ cm_u12 vbn iref vss 
++ inscram_usrc
+* No parameters
+
+
+xu12_3
++ cm_u12 vbn iref vss 
++ inscram_usrc
+* No parameters
+
+
+xu12_4
++ cm_u12 vbn iref vss 
++ inscram_usrc
+* No parameters
+
+
+xsw_u12
++ outp outn vdda vss cm_u12 ga1_u12 gb1_u12 ga2_u12 gb2_u12 gao_u12 gbo_u12 swp_u12 nswp_u12 
++ inscram_sw
+* No parameters
+
+
+xu13_1
++ cm_u13 vbn iref vss 
++ inscram_usrc
+* No parameters
+
+
+xu13_2
++ cm_u13 vbn iref vss 
++ inscram_usrc
+* No parameters
+
+
+xu13_3
++ cm_u13 vbn iref vss 
++ inscram_usrc
+* No parameters
+
+
+xu13_4
++ cm_u13 vbn iref vss 
++ inscram_usrc
+* No parameters
+
+
+xsw_u13
++ outp outn vdda vss cm_u13 ga1_u13 gb1_u13 ga2_u13 gb2_u13 gao_u13 gbo_u13 swp_u13 nswp_u13 
++ inscram_sw
+* No parameters
+
+
+xu14_1
++ cm_u14 vbn iref vss 
++ inscram_usrc
+* No parameters
+
+
+xu14_2
++ cm_u14 vbn iref vss 
++ inscram_usrc
+* No parameters
+
+
+xu14_3
++ cm_u14 vbn iref vss 
++ inscram_usrc
+* No parameters
+
+
+xu14_4
++ cm_u14 vbn iref vss 
++ inscram_usrc
+* No parameters
+
+
+xsw_u14
++ outp outn vdda vss cm_u14 ga1_u14 gb1_u14 ga2_u14 gb2_u14 gao_u14 gbo_u14 swp_u14 nswp_u14 
++ inscram_sw
+* No parameters
+
+
+xu15_1
++ cm_u15 vbn iref vss 
++ inscram_usrc
+* No parameters
+
+
+xu15_2
++ cm_u15 vbn iref vss 
++ inscram_usrc
+* No parameters
+
+
+xu15_3
++ cm_u15 vbn iref vss 
++ inscram_usrc
+* No parameters
+
+
+xu15_4
++ cm_u15 vbn iref vss 
++ inscram_usrc
+* No parameters
+
+
+xsw_u15
++ outp outn vdda vss cm_u15 ga1_u15 gb1_u15 ga2_u15 gb2_u15 gao_u15 gbo_u15 swp_u15 nswp_u15 
++ inscram_sw
+* No parameters
+
+
+xaux_1
++ cm_aux vbn iref vss 
++ inscram_usrc
+* No parameters
+
+
+xaux_2
++ cm_aux vbn iref vss 
++ inscram_usrc
+* No parameters
+
+
+xaux_3
++ cm_aux vbn iref vss 
++ inscram_usrc
+* No parameters
+
+
+xaux_4
++ cm_aux vbn iref vss 
++ inscram_usrc
+* No parameters
+
+
+xsw_aux
++ outp outn vdda vss cm_aux ga1_aux gb1_aux ga2_aux gb2_aux gao_aux gbo_aux swp_aux nswp_aux 
++ inscram_sw
+* No parameters
+
+
+xbias_1
++ vbn vbn iref vss 
++ inscram_usrc
+* No parameters
+
+
+xbias_2
++ vbn vbn iref vss 
++ inscram_usrc
+* No parameters
+
+
+xbias_3
++ vbn vbn iref vss 
++ inscram_usrc
+* No parameters
+
+
+xbias_4
++ vbn vbn iref vss 
++ inscram_usrc
+* No parameters
+
+
+xrb
 + iref vbn vss 
-+ inscram_array_bias
++ sky130_fd_pr__res_xhigh_po_0p35
++ l='6.045' mult='1' m='1' 
+
+xd1
++ vss 
++ inscram_udummy
 * No parameters
 
 
-xb0
-+ outp outn vdda vss vbn iref ga1_b0 gb1_b0 ga2_b0 gb2_b0 gao_b0 gbo_b0 swp_b0 nswp_b0 
-+ unitcell
+xd2
++ vss 
++ inscram_udummy
 * No parameters
 
 
-xb1
-+ outp outn vdda vss vbn iref ga1_b1 gb1_b1 ga2_b1 gb2_b1 gao_b1 gbo_b1 swp_b1 nswp_b1 
-+ unitcell_w2
+xd3
++ vss 
++ inscram_udummy
 * No parameters
 
 
-xu1
-+ outp outn vdda vss vbn iref ga1_u1 gb1_u1 ga2_u1 gb2_u1 gao_u1 gbo_u1 swp_u1 nswp_u1 
-+ unitcell_w4
+xd4
++ vss 
++ inscram_udummy
 * No parameters
 
 
-xu2
-+ outp outn vdda vss vbn iref ga1_u2 gb1_u2 ga2_u2 gb2_u2 gao_u2 gbo_u2 swp_u2 nswp_u2 
-+ unitcell_w4
+xd5
++ vss 
++ inscram_udummy
 * No parameters
 
 
-xu3
-+ outp outn vdda vss vbn iref ga1_u3 gb1_u3 ga2_u3 gb2_u3 gao_u3 gbo_u3 swp_u3 nswp_u3 
-+ unitcell_w4
+xd6
++ vss 
++ inscram_udummy
 * No parameters
 
 
-xu4
-+ outp outn vdda vss vbn iref ga1_u4 gb1_u4 ga2_u4 gb2_u4 gao_u4 gbo_u4 swp_u4 nswp_u4 
-+ unitcell_w4
+xd7
++ vss 
++ inscram_udummy
 * No parameters
 
 
-xu5
-+ outp outn vdda vss vbn iref ga1_u5 gb1_u5 ga2_u5 gb2_u5 gao_u5 gbo_u5 swp_u5 nswp_u5 
-+ unitcell_w4
+xd8
++ vss 
++ inscram_udummy
 * No parameters
 
 
-xu6
-+ outp outn vdda vss vbn iref ga1_u6 gb1_u6 ga2_u6 gb2_u6 gao_u6 gbo_u6 swp_u6 nswp_u6 
-+ unitcell_w4
+xd9
++ vss 
++ inscram_udummy
 * No parameters
 
 
-xu7
-+ outp outn vdda vss vbn iref ga1_u7 gb1_u7 ga2_u7 gb2_u7 gao_u7 gbo_u7 swp_u7 nswp_u7 
-+ unitcell_w4
+xd10
++ vss 
++ inscram_udummy
 * No parameters
 
 
-xu8
-+ outp outn vdda vss vbn iref ga1_u8 gb1_u8 ga2_u8 gb2_u8 gao_u8 gbo_u8 swp_u8 nswp_u8 
-+ unitcell_w4
+xd11
++ vss 
++ inscram_udummy
 * No parameters
 
 
-xu9
-+ outp outn vdda vss vbn iref ga1_u9 gb1_u9 ga2_u9 gb2_u9 gao_u9 gbo_u9 swp_u9 nswp_u9 
-+ unitcell_w4
+xd12
++ vss 
++ inscram_udummy
 * No parameters
 
 
-xu10
-+ outp outn vdda vss vbn iref ga1_u10 gb1_u10 ga2_u10 gb2_u10 gao_u10 gbo_u10 swp_u10 nswp_u10 
-+ unitcell_w4
+xd13
++ vss 
++ inscram_udummy
 * No parameters
 
 
-xu11
-+ outp outn vdda vss vbn iref ga1_u11 gb1_u11 ga2_u11 gb2_u11 gao_u11 gbo_u11 swp_u11 nswp_u11 
-+ unitcell_w4
+xd14
++ vss 
++ inscram_udummy
 * No parameters
 
 
-xu12
-+ outp outn vdda vss vbn iref ga1_u12 gb1_u12 ga2_u12 gb2_u12 gao_u12 gbo_u12 swp_u12 nswp_u12 
-+ unitcell_w4
+xd15
++ vss 
++ inscram_udummy
 * No parameters
 
 
-xu13
-+ outp outn vdda vss vbn iref ga1_u13 gb1_u13 ga2_u13 gb2_u13 gao_u13 gbo_u13 swp_u13 nswp_u13 
-+ unitcell_w4
+xd16
++ vss 
++ inscram_udummy
 * No parameters
 
 
-xu14
-+ outp outn vdda vss vbn iref ga1_u14 gb1_u14 ga2_u14 gb2_u14 gao_u14 gbo_u14 swp_u14 nswp_u14 
-+ unitcell_w4
+xd17
++ vss 
++ inscram_udummy
 * No parameters
 
 
-xu15
-+ outp outn vdda vss vbn iref ga1_u15 gb1_u15 ga2_u15 gb2_u15 gao_u15 gbo_u15 swp_u15 nswp_u15 
-+ unitcell_w4
+xd18
++ vss 
++ inscram_udummy
 * No parameters
 
 
-xaux
-+ outp outn vdda vss vbn iref ga1_aux gb1_aux ga2_aux gb2_aux gao_aux gbo_aux swp_aux nswp_aux 
-+ unitcell_w4
+xd19
++ vss 
++ inscram_udummy
+* No parameters
+
+
+xd20
++ vss 
++ inscram_udummy
+* No parameters
+
+
+xd21
++ vss 
++ inscram_udummy
+* No parameters
+
+
+xd22
++ vss 
++ inscram_udummy
+* No parameters
+
+
+xd23
++ vss 
++ inscram_udummy
+* No parameters
+
+
+xd24
++ vss 
++ inscram_udummy
+* No parameters
+
+
+xd25
++ vss 
++ inscram_udummy
+* No parameters
+
+
+xd26
++ vss 
++ inscram_udummy
+* No parameters
+
+
+xd27
++ vss 
++ inscram_udummy
+* No parameters
+
+
+xd28
++ vss 
++ inscram_udummy
+* No parameters
+
+
+xd29
++ vss 
++ inscram_udummy
+* No parameters
+
+
+xd30
++ vss 
++ inscram_udummy
+* No parameters
+
+
+xd31
++ vss 
++ inscram_udummy
+* No parameters
+
+
+xd32
++ vss 
++ inscram_udummy
+* No parameters
+
+
+xd33
++ vss 
++ inscram_udummy
+* No parameters
+
+
+xd34
++ vss 
++ inscram_udummy
+* No parameters
+
+
+xd35
++ vss 
++ inscram_udummy
+* No parameters
+
+
+xd36
++ vss 
++ inscram_udummy
+* No parameters
+
+
+xd37
++ vss 
++ inscram_udummy
+* No parameters
+
+
+xd38
++ vss 
++ inscram_udummy
+* No parameters
+
+
+xd39
++ vss 
++ inscram_udummy
+* No parameters
+
+
+xd40
++ vss 
++ inscram_udummy
+* No parameters
+
+
+xd41
++ vss 
++ inscram_udummy
+* No parameters
+
+
+xd42
++ vss 
++ inscram_udummy
+* No parameters
+
+
+xd43
++ vss 
++ inscram_udummy
+* No parameters
+
+
+xd44
++ vss 
++ inscram_udummy
+* No parameters
+
+
+xd45
++ vss 
++ inscram_udummy
+* No parameters
+
+
+xd46
++ vss 
++ inscram_udummy
+* No parameters
+
+
+xd47
++ vss 
++ inscram_udummy
+* No parameters
+
+
+xd48
++ vss 
++ inscram_udummy
+* No parameters
+
+
+xd49
++ vss 
++ inscram_udummy
+* No parameters
+
+
+xd50
++ vss 
++ inscram_udummy
 * No parameters
 
 

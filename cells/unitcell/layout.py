@@ -275,57 +275,10 @@ def diff_contact_x(s, xc, y0):
     s.paint("locali", xc - CONT_SZ / 2 - 0.08, y0, xc + CONT_SZ / 2 + 0.08, y0 + CONT_SZ)
 
 
-def draw_unitcell(s):
-    w = CELL_W
-    # ---- vss rail with its p-tap row
-    s.paint("psubdiff", 0, VSS_RAIL[0] + 0.07, w, VSS_RAIL[1] - 0.07)
-    s.paint("locali", 0, VSS_RAIL[0], w, VSS_RAIL[1])
-    s.paint("metal1", 0, VSS_RAIL[0], w, VSS_RAIL[1])
-    ymid = (VSS_RAIL[0] + VSS_RAIL[1]) / 2
-    s.paint("psubdiffcont", 0.20, ymid - CONT_SZ / 2, w - 0.20, ymid + CONT_SZ / 2)
-    s.paint("mcon", 0.20, ymid - CONT_SZ / 2, w - 0.20, ymid + CONT_SZ / 2)
-    # ---- vdda rail
-    s.paint("metal1", 0, VDDA_RAIL[0], w, VDDA_RAIL[1])
-
-    # ---- M2 / M1 strip: cm | M2 | cs | M1 | vss (M2 MD_W wide, M1 SRC_W wide, both from MD_Y0)
-    y0, y1 = MD_Y0, MD_Y0 + MD_W
-    y1_src = MD_Y0 + SRC_W
-    if JOG_X is None:
-        s.paint("ndiff", MD_X_CM[0], y0, MD_X_VSS[1], y1)
-    else:
-        s.paint("ndiff", MD_X_CM[0], y0, JOG_X, y1)
-        s.paint("ndiff", JOG_X, y0, MD_X_VSS[1], y1_src)
-    for gx, pcx, top in ((M2_X, VCAS_PC_X, y1), (M1_X, VBN_PC_X, y1_src)):
-        # gate with its end caps, and a neck from the lower end cap down to the contact head
-        s.paint("poly", gx[0], y0 - ENDCAP, gx[1], top + ENDCAP)
-        s.paint("poly", pcx - (CONT_SZ + 0.10) / 2, GPC_Y, pcx + (CONT_SZ + 0.10) / 2, y0 - ENDCAP)
-        s.paint("nfetlvt", gx[0], y0, gx[1], top)
-    cy0, cy1 = y0 + 0.06, y1 - 0.06
-    xc_cm = (MD_X_CM[0] + MD_X_CM[1]) / 2
-    xc_vss = (MD_X_VSS[0] + MD_X_VSS[1]) / 2
-    diff_contact(s, xc_cm, cy0, cy1)
-    diff_contact(s, xc_vss, cy0, y1_src - 0.06)
-    # M1 source in li from the vss rail up to the vss band
-    s.paint("locali", xc_vss - CONT_SZ / 2, VSS_RAIL[0], xc_vss + CONT_SZ / 2, BAND_Y[1])
-    # gate contacts and pins vcas, vbn
-    for xc in (VCAS_PC_X, VBN_PC_X):
-        poly_contact(s, xc, GPC_Y)
-        stack_m1_m2(s, xc, GPC_Y)
-    # vss stub between the two gate contacts: li and metal1 up from the rail, metal2 on a via1
-    bx0, bx1 = BIAS_STUB_X
-    s.paint("locali", bx0, VSS_RAIL[0], bx1, BIAS_STUB_Y1)
-    s.paint("metal1", bx0, VSS_RAIL[0], bx1, BIAS_STUB_Y1)
-    s.paint("metal2", bx0, VSS_RAIL[0], bx1, BIAS_STUB_Y1)
-    s.paint_c("via1", (bx0 + bx1) / 2, BIAS_STUB_Y1 - 0.26, VIA1_SZ, VIA1_SZ)
-
-    # ---- vss band: metal1 (mcon on the M1 source li) and metal2 over it (via1s)
-    band_yc = (BAND_Y[0] + BAND_Y[1]) / 2
-    s.paint("metal1", BAND_M1_X0, BAND_Y[0], w, BAND_Y[1])
-    s.paint("metal2", 0, BAND_Y[0], w, BAND_Y[1])
-    s.paint_c("mcon", xc_vss, band_yc, CONT_SZ, CONT_SZ)
-    for xv in BAND_VIA1_X:
-        s.paint_c("via1", xv, band_yc, VIA1_SZ, VIA1_SZ)
-
+def draw_switch_core(s, m2_link=True):
+    """The switch quad and the swap level with their contacts, gate pads, x and y lines and output
+    pads (everything of the cell above the vss band). m2_link: the cm bar's riser down to the M2 drain
+    (the unit cell); without it the bar ends at its left end (the array's switch cell)."""
     # ---- switch quad
     s.paint("ndiff", QX0, QD_Y0, QX1, QD_Y1)
     for k in range(1, 7):
@@ -350,13 +303,15 @@ def draw_unitcell(s):
         s.paint_c("mcon", region_xc(k), CM_BAR_Y, CONT_SZ, CONT_SZ)
     # the bar is 0.14 wide along the strip's lower edge, 0.23 only around each mcon, which keeps
     # its upper edge 0.10 away from the x and y contacts
-    xl = xc_cm - 0.15
+    xl = (MD_X_CM[0] + MD_X_CM[1]) / 2 - 0.15
     bar_y0 = CM_BAR_Y - CONT_SZ / 2 - 0.03
     s.paint("metal1", xl, bar_y0, region_xc(cm_regions[-1]) + CONT_SZ / 2 + 0.06, bar_y0 + 0.14)
     for k in cm_regions:
         s.paint_c("metal1", region_xc(k), CM_BAR_Y, CONT_SZ + 0.12, CONT_SZ + 0.06)
-    s.paint("metal1", xl, cy1 - 0.30, xl + 0.30, bar_y0 + 0.14)
-    s.paint_c("mcon", xc_cm, cy1 - 0.15, CONT_SZ, CONT_SZ)
+    if m2_link:     # the bar's left end down to the M2 drain's contact column
+        cy1 = MD_Y0 + MD_W - 0.06
+        s.paint("metal1", xl, cy1 - 0.30, xl + 0.30, bar_y0 + 0.14)
+        s.paint_c("mcon", xl + 0.15, cy1 - 0.15, CONT_SZ, CONT_SZ)
     # vdda: li straight up from the upper-edge contact to the vdda rail
     xv = region_xc(QUAD_REGIONS.index("vdda"))
     ymc = (VDDA_RAIL[0] + VDDA_RAIL[1]) / 2
@@ -411,6 +366,61 @@ def draw_unitcell(s):
     s.paint_c("metal1", OUTP_TRACK_X, OUTP_BAR_Y, *PAD_M1)
     s.paint_c("via1", OUTP_TRACK_X, OUTP_BAR_Y, VIA1_SZ, VIA1_SZ)
     s.paint_c("metal2", OUTP_TRACK_X, OUTP_BAR_Y, *PAD_M2)
+
+
+
+def draw_unitcell(s):
+    w = CELL_W
+    # ---- vss rail with its p-tap row
+    s.paint("psubdiff", 0, VSS_RAIL[0] + 0.07, w, VSS_RAIL[1] - 0.07)
+    s.paint("locali", 0, VSS_RAIL[0], w, VSS_RAIL[1])
+    s.paint("metal1", 0, VSS_RAIL[0], w, VSS_RAIL[1])
+    ymid = (VSS_RAIL[0] + VSS_RAIL[1]) / 2
+    s.paint("psubdiffcont", 0.20, ymid - CONT_SZ / 2, w - 0.20, ymid + CONT_SZ / 2)
+    s.paint("mcon", 0.20, ymid - CONT_SZ / 2, w - 0.20, ymid + CONT_SZ / 2)
+    # ---- vdda rail
+    s.paint("metal1", 0, VDDA_RAIL[0], w, VDDA_RAIL[1])
+
+    # ---- M2 / M1 strip: cm | M2 | cs | M1 | vss (M2 MD_W wide, M1 SRC_W wide, both from MD_Y0)
+    y0, y1 = MD_Y0, MD_Y0 + MD_W
+    y1_src = MD_Y0 + SRC_W
+    if JOG_X is None:
+        s.paint("ndiff", MD_X_CM[0], y0, MD_X_VSS[1], y1)
+    else:
+        s.paint("ndiff", MD_X_CM[0], y0, JOG_X, y1)
+        s.paint("ndiff", JOG_X, y0, MD_X_VSS[1], y1_src)
+    for gx, pcx, top in ((M2_X, VCAS_PC_X, y1), (M1_X, VBN_PC_X, y1_src)):
+        # gate with its end caps, and a neck from the lower end cap down to the contact head
+        s.paint("poly", gx[0], y0 - ENDCAP, gx[1], top + ENDCAP)
+        s.paint("poly", pcx - (CONT_SZ + 0.10) / 2, GPC_Y, pcx + (CONT_SZ + 0.10) / 2, y0 - ENDCAP)
+        s.paint("nfetlvt", gx[0], y0, gx[1], top)
+    cy0, cy1 = y0 + 0.06, y1 - 0.06
+    xc_cm = (MD_X_CM[0] + MD_X_CM[1]) / 2
+    xc_vss = (MD_X_VSS[0] + MD_X_VSS[1]) / 2
+    diff_contact(s, xc_cm, cy0, cy1)
+    diff_contact(s, xc_vss, cy0, y1_src - 0.06)
+    # M1 source in li from the vss rail up to the vss band
+    s.paint("locali", xc_vss - CONT_SZ / 2, VSS_RAIL[0], xc_vss + CONT_SZ / 2, BAND_Y[1])
+    # gate contacts and pins vcas, vbn
+    for xc in (VCAS_PC_X, VBN_PC_X):
+        poly_contact(s, xc, GPC_Y)
+        stack_m1_m2(s, xc, GPC_Y)
+    # vss stub between the two gate contacts: li and metal1 up from the rail, metal2 on a via1
+    bx0, bx1 = BIAS_STUB_X
+    s.paint("locali", bx0, VSS_RAIL[0], bx1, BIAS_STUB_Y1)
+    s.paint("metal1", bx0, VSS_RAIL[0], bx1, BIAS_STUB_Y1)
+    s.paint("metal2", bx0, VSS_RAIL[0], bx1, BIAS_STUB_Y1)
+    s.paint_c("via1", (bx0 + bx1) / 2, BIAS_STUB_Y1 - 0.26, VIA1_SZ, VIA1_SZ)
+
+    # ---- vss band: metal1 (mcon on the M1 source li) and metal2 over it (via1s)
+    band_yc = (BAND_Y[0] + BAND_Y[1]) / 2
+    s.paint("metal1", BAND_M1_X0, BAND_Y[0], w, BAND_Y[1])
+    s.paint("metal2", 0, BAND_Y[0], w, BAND_Y[1])
+    s.paint_c("mcon", xc_vss, band_yc, CONT_SZ, CONT_SZ)
+    for xv in BAND_VIA1_X:
+        s.paint_c("via1", xv, band_yc, VIA1_SZ, VIA1_SZ)
+
+    draw_switch_core(s)
 
     # ---- ports, in schematic order
     for name, (xc, yc) in pin_pads().items():

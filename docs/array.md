@@ -3,8 +3,10 @@
 The array `inscram_array` is the DAC's analog core: the 18 current-steering elements of the reference
 model's order, their bias from one reference current input, and the two output loads. It comes from the
 Hdl21 generator `cells/array/gen.py` (run in the Hdl21 venv: `make netlist BLOCK=array`); its output is
-committed as the plain-SPICE view `cells/array/inscram_array.spice`, and a test holds the two equal. The
-array is a schematic today: it has no layout, so nothing here is extracted.
+committed as the plain-SPICE view `cells/array/inscram_array.spice`, and a test holds the two equal. Its
+layout comes from `cells/array/layout.py` (Python writing Magic Tcl) on the floor plan of
+`cells/array/floorplan.py`, and `make signoff BLOCK=array` takes it through the layout check, Magic and
+KLayout DRC, LVS, RC extraction and the re-simulation of row.dnl and row.inl on the extracted array.
 
 ## Definitions
 The ISI scrambling paper of the dissertation on ISI in DEM DACs, Section III, and the specification's
@@ -32,16 +34,161 @@ ga1 gb1 ga2 gb2 gao gbo swp nswp (144 gate ports; `cells/array/design.py` holds 
 | `<gate>_<element>` | the element's quad-switch gates (0 / 1.2 V) and swap gates (0 / 1.8 V), as in docs/unitcell.md. Until the switch drivers exist their levels come from the bench |
 
 ## Circuit
-- **Elements**: the unit cell generator at each element's weight: b0 1, b1 2, u1..u15 4, aux 4. A
-  weight-k cell is k unit source and cascode devices in parallel (docs/unitcell.md); every element has
-  the same unit sizes (M1 W2.945/L3.27 from the source sizing, M2 W2/L0.5, switches and swap devices
-  W0.5/L0.15).
-- **Bias** (`inscram_array_bias`, no ideal element): a self-biased cascode reference. iref flows through
-  RB (res_xhigh_po_0p35) into vbn, down through MB2 (the cascode's replica, four unit devices, its gate at
-  iref) and MB1 (the source's replica, four unit devices, its gate at vbn). So vcas = vbn + I RB is made
-  on chip, one resistor drop above vbn, and each cell's cascode holds its source at vcas - Vgs(M2), the
-  replica's own node c: the cell's source sees the replica's Vds and carries iref / 4 = 1.2 uA a unit.
+- **Elements**: each element is its weight's count of unit sources and one switch cell: b0 1, b1 2,
+  u1..u15 4, aux 4 unit sources. A unit source `inscram_usrc` is one M1 (W2.945/L3.27, from the source
+  sizing) under one M2 (W2/L0.5), its drain on the element's line cm_<element>; the switch cell
+  `inscram_sw` is the unit cell's switch quad and swap level (M3A..M9, W0.5/L0.15) on that line. A
+  weight-k element is the unit cell of weight k (k unit devices in parallel, docs/unitcell.md), drawn
+  as k separate units so that they can be placed apart; each unit keeps its own source node (cs), as
+  drawn.
+- **Bias** (no ideal element): a self-biased cascode reference. iref flows through RB (res_xhigh_po_0p35)
+  into vbn, and down through four unit sources with their drains on vbn (the replica: each unit's M2
+  gate at iref, its M1 gate at vbn). So vcas = vbn + I RB is made on chip, one resistor drop above vbn,
+  and each cell's cascode holds its source where the replica's is: the cell's source sees the replica's
+  Vds and carries iref / 4 = 1.2 uA a unit. The replica's units sit in the array among the elements'.
+- **Dummies**: the floor plan's 50 dummy units `inscram_udummy` (the unit's two devices, every terminal on
+  vss but their shared diffusion), as drawn; they carry no current.
 - **Loads**: two res_high_po_1p41 (width 1.41 um), outp and outn to vdda, each drawn 34.12 um long.
+
+Until this issue an element was one unit cell of its weight (k unit devices sharing one cs node and
+the switches in one cell). Split into unit sources and a switch cell the circuit is the same but for
+the k separate cs nodes; the Monte Carlo below was run again on it.
+
+## Floor plan
+The field's usual plan, and the one drawn here (`cells/array/floorplan.py`, `cells/array/layout.py`):
+the current sources apart from the switches. The units' M1 and M2 make one array placed in common
+centroid; each element's quad and swap devices make a compact switch row at the array's lower edge,
+where the switch drivers will sit; one wire an element joins its units' drains to its switch cell. The
+alternative, repeating the unit cell's full tile 67 times, would put a switch quad under every unit: a
+weight-4 element would need its 8 gate lines routed to four places across the array (144 gate lines
+spread over the array instead of 144 pins in a row) and would switch four quads where the schematic
+switches one.
+
+Bottom to top:
+- **Gate pins**: the 144 gate lines in metal3 on the block's lower edge, 8 under each switch cell.
+- **Switch row**: 18 switch cells `inscram_sw` (the unit cell's switch drawing, 6.6 um pitch) in the
+  model's order from the left; along the row's top the vdda rail (metal1), the outn line (metal2) and the
+  outp line (metal3).
+- **Channel**: one metal3 line an element and one for the bias replica's drains (vbn), 0.8 um pitch; each
+  line takes its element's column tracks from above (via2) and drops in metal4 to its switch cell's cm
+  landing (via3, via2, via1 to the cm bar).
+- **Current-source array**: 11 x 11 positions of one pitch (5.90 x 5.30 um): the 9 x 9 core of unit
+  sources inside a ring of dummies. Each core row has its vcas and vbn lines (metal1) from the two
+  spines at the left; each live unit's drain rises to metal3 and jogs to its group's track in its column
+  (metal2, one track a group and column, at most 5 in a column), which runs down to the channel.
+- **Left of the array**: the vcas (= iref) and vbn spines (metal2) and the bias resistor RB.
+- **Right of the array**: the two loads (res_high_po_1p41, horizontal); their output heads drop in metal2 to
+  the outp and outn lines, their vdda heads reach the vdda rail by a metal1 strap.
+- **Guard ring**: a p-tap ring (tap, licon and mcon every 2 um, li, metal1) around it all, joined to every
+  vss rail. Each unit's and switch cell's own vss rail sits on a p-tap row with three contacts.
+
+**Placement** (common centroid). Core positions (i, j), i, j in -4..4 about the centre (0, 0). Each
+weight-4 element takes one quad of positions symmetric about the centre, {(+-a, +-b)} or the axis quad
+{(+-a, 0), (0, +-a)}, so its centroid is the centre whatever the row and column pitches; b0 takes the
+centre, b1 (-1, 0) and (1, 0); the bias replica takes a quad too. The core's 20 quads give 17 to the 16
+weight-4 elements and the bias; the three left over (the axis quad a = 1 but b1's two, the axis quad
+a = 4 and the corner quad (4, 4)) are inner dummies, 10 in all. The thermometer takes u1, u2, ... in turn
+with DEM off, so a quadratic (bowl) gradient, which a centroid does not cancel, adds up along the code as
+the quads' radii do: the 17 quads are sorted by squared radius, the bias takes the median one, and u1..u15,
+aux take the rest alternately from the inner and the outer end. The drawn grid (rows from the top, i from
+-5 to 5; `dumm` a dummy):
+
+    dumm dumm dumm dumm dumm dumm dumm dumm dumm dumm dumm
+    dumm dumm   u4   u8  u14 dumm  u14   u8   u4 dumm dumm
+    dumm   u2  u10 bias  u13  u11  u13 bias  u10   u2 dumm
+    dumm   u6  aux   u9   u5   u3   u5   u9  aux   u6 dumm
+    dumm  u12  u15   u7   u1 dumm   u1   u7  u15  u12 dumm
+    dumm dumm  u11   u3   b1   b0   b1   u3  u11 dumm dumm
+    dumm  u12  u15   u7   u1 dumm   u1   u7  u15  u12 dumm
+    dumm   u6  aux   u9   u5   u3   u5   u9  aux   u6 dumm
+    dumm   u2  u10 bias  u13  u11  u13 bias  u10   u2 dumm
+    dumm dumm   u4   u8  u14 dumm  u14   u8   u4 dumm dumm
+    dumm dumm dumm dumm dumm dumm dumm dumm dumm dumm dumm
+
+**Cells**: `inscram_usrc` is the unit cell's M1/M2 strip (the same stepped diffusion, M2 drain contact at
+the left, M1 source contact at the right, tied to the rail in li) with its two gate contacts moved onto
+the row lines' heights (vcas at 0.91 um, vbn at 1.39 um) and the drain brought up to a metal2 pad. The
+dummy `inscram_udummy` is the same drawing with its gates and drain tied to the rail in li and nothing
+in metal1 over the row lines' band, so the lines pass over it unconnected. `inscram_sw` is the unit
+cell's switch and swap drawing (`draw_switch_core` of cells/unitcell/layout.py, shared with the unit
+cell, whose tile it leaves unchanged: the same Magic commands in the same order) moved down onto its own
+rail, with its gate pads led down in metal3 and its outputs up to the row's lines.
+
+**Matched wires**: a unit's drain wire (jog, track, channel line, drop) carries its current into a
+cascode's drain, a high-impedance node: its resistance does not set the current. What the wires change
+is each element's cm capacitance, which sets how the element's drain settles when its switches move;
+the extraction's figures of each element's cm net are printed below ("Extracted wires").
+
+## Layout check
+`check_array` of the project's layout checker (flow/layoutcheck.py; the sign-off's `layout_check` step
+of the array) reads only the drawn geometry of the GDS: instance positions, shapes and labels, never the
+floor plan or instance names. It checks three things:
+- a closed p-tap guard ring around every device, with contacts on each side and the vss label on its
+  metal1;
+- the unit and dummy instances sit on one pitch grid whose outermost ring is complete and all dummies,
+  and every live unit has all eight neighbours;
+- each group's centroid lies at the array's centre.
+
+Groups are found by connectivity: each live unit's drain pad is traced through metal1 to metal5 and their
+vias until the net stops growing. A drain that reaches a switch cell's cm landing belongs to the element
+named by the gate labels under that switch; one that reaches the unit sources' vbn pin is the bias
+replica; a drain that reaches neither, or more than one, fails the check. Each group's centroid is the
+mean of its units' cell centres and must lie within 0.01 um of the centre of the bounding box of all unit
+and dummy instances, computed exactly in fractions of the database unit. A correct placement gives
+exactly zero; the tolerance, two steps of the 0.005 um manufacturing grid, only absorbs a centre that
+falls between grid points. The smallest real misplacement, one unit of a four-unit group moved by one
+pitch position, shifts its centroid by 1.3 um or more, over 100 times the tolerance. On the drawn array:
+
+    guard ring: ok, closed p-tap ring 125.03 x 84.34 um around 422 gates
+    dummy ring: ok, 11 x 11 grid of pitch 5.900 x 5.300 um, outer ring of 40 dummies complete, 71 live
+                units each with its 8 neighbours (10 inner dummies)
+    centroid: ok, 19 groups within 0.01 um of the array centre (37.450, 53.795) um: b0 (1 unit)
+              (+0.0000, +0.0000) um; ...; bias (4 units) (+0.0000, +0.0000) um
+
+Planted cases (tests/test_array_layout.py, patches in tests/cases/array_layout/), each failing its own
+check only: `fault.guard_ring_deleted` (the ring not drawn: "no closed p-tap ring ... surrounds all 422
+device gates"), one ring dummy not placed (the position (2, -5) named, and the three live units that
+lose a neighbour), one unit of u8 swapped with the spare corner position (4, 4) (u8's centroid
++2.95 um off in x; the other 18 groups exactly at the centre, and only u8 named); one u8 drain's via2
+not drawn (that drain reaches no switch cell). Unreadable, empty or truncated GDS files, a wrong top
+name, a layout without unit sources or switch cells each fail; the tolerance is held on constructed
+offsets just inside and just past it, in x and y, each sign.
+
+## Gradient study
+`make gradient` (`python3 -m cells.array.gradient run --out DIR --jobs 3`) reads each live unit's placed
+centre from the built layout's `use` records (`inscram_array.mag`). It checks every record against the
+floor plan's grid at the pitch UX x UY, and gives the row-by-row placement (`floorplan.row_by_row`: the
+core filled from the bottom-left, row by row, in the model's order, then the bias) the centres of the same
+grid. A linear Vth gradient, zero at the array's centre, is applied along x, y and 45 deg. In a bench copy
+of the schematic, ideal sources put each unit's M1 gate at v(vbn) - dV and its M2 gate at v(vcas) - dV,
+the four bias-replica units included. The project's static deck (tt, no mismatch) and an operating point
+of every unit at code 0 then run on that copy. The gradient is 1 mV per 100 um, a round die-level
+figure: the units respond linearly (gm dV, which a prediction from each unit's own gm matches within
+0.5 %), so the row-by-row figures scale with G and the centroid's second-order leftover with G^2 (a run
+at 2 mV per 100 um gave x2 and x4). Run on the working tree of this change (before its commit):
+
+| placement | direction | worst DNL (LSB), code | worst INL (LSB), code | largest element error (ppm) | spread (ppm) | vbn shift (uV) |
+|---|---|---|---|---|---|---|
+| either | G = 0 | -0.000663, 60 | +0.000635, 51 | 0.0 | 0.0 | 0.00 |
+| centroid | x | -0.000664, 4 | +0.000644, 51 | 3.5 | 4.6 | -0.07 |
+| centroid | y | -0.000663, 4 | -0.000641, 12 | 2.1 | 3.7 | -0.13 |
+| centroid | 45 deg | -0.000664, 4 | -0.000638, 12 | 1.7 | 3.4 | -0.10 |
+| row-by-row | x | -0.018056, 60 | +0.009551, 59 | 5044.1 | 5960.3 | +88.46 |
+| row-by-row | y | -0.017920, 60 | +0.044750, 35 | 5768.0 | 4947.1 | +158.96 |
+| row-by-row | 45 deg | -0.025156, 60 | +0.038119, 31 | 7651.2 | 7718.9 | +174.96 |
+
+An element's error is its current change in ppm of its current at G = 0, from its devices' currents at
+code 0 (so the offline aux counts too); the spread is the largest minus the smallest of the 17 online
+elements. In the row-by-row placement the bias replica sits off the centre, so vbn itself moves and adds
+a common error of 1400 to 2700 ppm to every element. The common-centroid placement cancels the gradient
+to second order: its element errors are at most 3.5 ppm and its worst DNL and INL stay at the nominal
+transfer's own 0.00066 and 0.00064 LSB; the row-by-row placement's largest element error is 1459 to 4426
+times the centroid's, and its worst |INL| 15 to 70 times. tests/test_array_gradient.py holds: both
+placements' bench copies at G = 0 equal the plain nominal transfer (6.7e-11 relative); those ratios
+(at least 500 for the element errors and 10 for the INL); the simulated change of every unit and element
+against the prediction from its gm (within 0.54 %; a unit given a neighbouring row's or column's dV
+misses by 10 times or more); and a missing or garbled position file, a unit without a position or an
+extra one each failing.
 
 ## Loads
 The lower output carries all 63 full-scale units at code 63 (outp) or code 0 (outn): 75.6 uA. The load
@@ -135,23 +282,28 @@ fail the row. row.dnl and row.inl are marked met in the specification: a miss fa
 `make mc-full N=<samples>` runs seeds 1..N with the same code, each corner's seeds split over `JOBS`
 processes; the verdict judges the specification's 40 and the table adds the worst of all N.
 
-Run: `make mc` at commit 87ebc8b in a clean clone (M1 W2.945/L3.27, RB 6.045 um, loads 34.12 um),
-343.2 s wall on three cores (the same table came from the working tree before that commit in 318.6 s):
+Run: `python3 -m cells.array.mc run --jobs 3` on the working tree of this change (elements split into
+unit sources and switch cells, the floor plan's dummies in the netlist; M1 W2.945/L3.27, RB 6.045 um,
+loads 34.12 um), 538.9 s wall on three cores while other runs shared the machine:
 
 | row | corner | worst value (LSB) | code | seed | limit | verdict |
 |---|---|---|---|---|---|---|
-| row.dnl | tt | -0.2427 | 24 | 11 | 0.5 | PASS |
-| row.dnl | ss | -0.2406 | 24 | 11 | 0.5 | PASS |
-| row.dnl | ff | -0.2445 | 24 | 11 | 0.5 | PASS |
-| row.inl | tt | -0.2868 | 46 | 9 | 0.5 | PASS |
-| row.inl | ss | -0.2843 | 46 | 9 | 0.5 | PASS |
-| row.inl | ff | -0.2882 | 46 | 9 | 0.5 | PASS |
+| row.dnl | tt | +0.2516 | 36 | 19 | 0.5 | PASS |
+| row.dnl | ss | +0.2498 | 36 | 19 | 0.5 | PASS |
+| row.dnl | ff | +0.2532 | 36 | 19 | 0.5 | PASS |
+| row.inl | tt | +0.3456 | 36 | 19 | 0.5 | PASS |
+| row.inl | ss | +0.3436 | 36 | 19 | 0.5 | PASS |
+| row.inl | ff | +0.3476 | 36 | 19 | 0.5 | PASS |
 
-Worst over the three corners: |DNL| 0.2445 LSB, |INL| 0.2882 LSB, both at ff. The same die is the worst
-at every corner: the mismatch is the same draw, and the corners move the transfer little.
+Worst over the three corners: |DNL| 0.2532 LSB, |INL| 0.3476 LSB, both at ff. The same die is the worst
+at every corner: the mismatch is the same draw, and the corners move the transfer little. The sign-off's
+schematic view runs the same deck on the same seeds and gives the same worst values (below).
 
-An earlier run with the first sized source (W0.745/L3.355, since withdrawn for its headroom) gave worst
-|DNL| 0.2744 and |INL| 0.3221 LSB.
+Earlier runs on the netlist before the split (one unit cell of its weight an element, no dummies in the
+netlist): `make mc` at commit 87ebc8b gave worst |DNL| 0.2445 LSB (code 24, seed 11, ff) and |INL|
+0.2882 LSB (code 46, seed 9, ff); with the first sized source (W0.745/L3.355, since withdrawn for its
+headroom) 0.2744 and 0.3221 LSB. The split draws each unit's mismatch on devices of its own, in another
+order, so seed s is not the same die as before.
 
 ## Checks of the checks (tests/test_array.py)
 - The 40-sample run is made once for the CI run (`conftest.shared_run`); its table is recomputed from the
