@@ -276,19 +276,26 @@ def check_dummy_ring(t, supplies=("vdda", "vss")):
             f"cell, pitch {dx * t.ly.dbu:.3f} x {dy * t.ly.dbu:.3f} um")
 
 
-def check_tile(path, top=None, ground="vss", supplies=("vdda", "vss")):
-    t = Tile(path, top)
+def _run_checks(t, checks):
+    """Runs every (key, function, args) on the tile; {key: message}, or LayoutCheckError with every failure
+    (the messages of all checks on its `results`)."""
     results, errors = {}, []
-    for key, fn, args in (("guard_ring", check_guard_ring, (ground,)),
-                          ("dummy_ring", check_dummy_ring, (tuple(supplies),))):
+    for key, fn, args in checks:
         try:
             results[key] = fn(t, *args)
         except LayoutCheckError as e:
             errors.append(str(e))
             results[key] = f"FAIL {e}"
     if errors:
-        raise LayoutCheckError("; ".join(errors))
+        err = LayoutCheckError("; ".join(errors))
+        err.results = results
+        raise err
     return results
+
+
+def check_tile(path, top=None, ground="vss", supplies=("vdda", "vss")):
+    return _run_checks(Tile(path, top), (("guard_ring", check_guard_ring, (ground,)),
+                                         ("dummy_ring", check_dummy_ring, (tuple(supplies),))))
 
 
 # ================================================================ the array
@@ -604,21 +611,9 @@ def check_array_centroid(t):
 
 
 def check_array(path, top=ARRAY_TOP, ground="vss"):
-    t = Tile(path, top)
-    results, errors = {}, []
-    for key, fn, args in (("guard_ring", check_guard_ring, (ground, "array")),
-                          ("dummy_ring", check_array_dummy_ring, ()),
-                          ("centroid", check_array_centroid, ())):
-        try:
-            results[key] = fn(t, *args)
-        except LayoutCheckError as e:
-            errors.append(str(e))
-            results[key] = f"FAIL {e}"
-    if errors:
-        err = LayoutCheckError("; ".join(errors))
-        err.results = results
-        raise err
-    return results
+    return _run_checks(Tile(path, top), (("guard_ring", check_guard_ring, (ground, "array")),
+                                         ("dummy_ring", check_array_dummy_ring, ()),
+                                         ("centroid", check_array_centroid, ())))
 
 
 def main(argv=None):

@@ -110,3 +110,16 @@ def resistances(run_dir, lib_line: str, devices, timeout: float = 300) -> list[f
               'echo "END inscram-bench res" >> meas.txt', "quit", ".endc", ".end"]
     v = run_measured("\n".join(lines) + "\n", run_dir, bench="res", names=names, timeout=timeout)
     return [v[n] for n in names]
+
+
+def assert_signoff_passes(stdout: str, blk: dict) -> None:
+    """A sign-off's printed table (flow.signoff) passes: its last line is the pass verdict, every figure of
+    the block has one PASS row for each view, and every sign-off step of the block printed PASS."""
+    lines = stdout.splitlines()
+    assert lines[-1] == "VERDICT: PASS"
+    for fid in blk["figures"]:
+        for view in blk["views"]:
+            row = [ln for ln in lines if ln.startswith(fid) and f" {view} " in ln]
+            assert len(row) == 1 and row[0].endswith("PASS"), (fid, view)
+    for step in blk["signoff"]:
+        assert any(ln.startswith(f"step {step} ") and " PASS" in ln for ln in lines), step

@@ -13,7 +13,7 @@ import numpy as np
 import pytest
 
 from cells.array import bench as B
-from conftest import shared_run
+from conftest import assert_signoff_passes, shared_run
 from flow.spec import ROOT, block, load_spec
 
 SPEC = load_spec()
@@ -47,14 +47,7 @@ def _dnl(t):
 def test_full_signoff_passes(full):
     run, r = full
     assert r["returncode"] == 0, r["stdout"] + r["stderr"]
-    lines = r["stdout"].splitlines()
-    assert lines[-1] == "VERDICT: PASS"
-    for fid in BLK["figures"]:
-        for view in BLK["views"]:
-            row = [ln for ln in lines if ln.startswith(fid) and f" {view} " in ln]
-            assert len(row) == 1 and row[0].endswith("PASS"), (fid, view)
-    for step in BLK["signoff"]:
-        assert any(ln.startswith(f"step {step} ") and " PASS" in ln for ln in lines), step
+    assert_signoff_passes(r["stdout"], BLK)
 
 
 def test_figures_are_recomputed_from_the_transfers(full):

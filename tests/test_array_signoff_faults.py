@@ -60,6 +60,7 @@ from pathlib import Path
 import pytest
 
 from cells.array import mc as MC
+from flow.ngspice_run import logical_lines, subckt_span
 from conftest import apply_planted_patch, shared_run
 from flow import parse_klayout as pk
 from flow import parse_magic as pm
@@ -283,17 +284,10 @@ def top_net_counts(report_text: str) -> tuple[int, int]:
 
 
 def subckt_body(text: str, cell: str) -> list[str]:
-    body, inside = [], False
-    for ln in text.splitlines():
-        t = ln.strip()
-        if t.lower().startswith(".subckt") and t.split()[1].lower() == cell.lower():
-            inside = True
-            continue
-        if inside and t.lower().startswith(".ends"):
-            break
-        if inside:
-            body.append(t)
-    return body
+    """The lines (continuations joined) between `.subckt CELL` and its `.ends`."""
+    lines = logical_lines(text)
+    a, b = subckt_span(lines, cell)
+    return [ln.strip() for ln in lines[a + 1:b]]
 
 
 def extracted_m1_w(layout_spice: str) -> float:
@@ -307,7 +301,7 @@ def extracted_m1_w(layout_spice: str) -> float:
 
 def schematic_m1_w() -> float:
     body = " ".join(subckt_body(SCH.read_text(), "inscram_usrc"))
-    m = re.search(r"xm1 \+ cs vbn vss vss \+ sky130_fd_pr__nfet_01v8_lvt \+ w='([0-9.]+)'", body)
+    m = re.search(r"xm1 cs vbn vss vss sky130_fd_pr__nfet_01v8_lvt w='([0-9.]+)'", body)
     assert m, body[:400]
     return float(m.group(1))
 
@@ -517,6 +511,14 @@ def _variant(tmp_path: Path, rpt: Path, text: str) -> Path:
     return new
 
 
+def _parser_cli(report: Path, layout) -> subprocess.CompletedProcess:
+    """flow/parse_netgen.py's command line on a report and the JSON and log beside it."""
+    js, log = pn.outputs_of(report)
+    return subprocess.run([sys.executable, ROOT / "flow" / "parse_netgen.py", "--report", report, "--json", js,
+                           "--log", log, "--layout", layout, "--schematic", SCH, "--top", TOP, "--setup", SETUP],
+                          capture_output=True, text=True, timeout=120)
+
+
 def _cut_inside(text: str, title: str, rows: int) -> str:
     """The text up to `rows` lines into the table under `title` whose header names the top cell."""
     m = re.search(rf"^{re.escape(title)}\nCircuit 1: {TOP}\s*\|Circuit 2: {TOP}\s*\n", text, re.M)
@@ -539,10 +541,7 @@ def test_array_lvs_report_cut_inside_a_table_is_unreadable(clean, drain_open, tm
     v = _variant(tmp_path, rpt, t)
     with pytest.raises(pn.NetgenParseError):
         pn.judge(v, lay, SCH, TOP)
-    js, log = pn.outputs_of(v)
-    r = subprocess.run([sys.executable, ROOT / "flow" / "parse_netgen.py", "--report", v, "--json", js,
-                        "--log", log, "--layout", lay, "--schematic", SCH, "--top", TOP, "--setup", SETUP],
-                       capture_output=True, text=True, timeout=120)
+    r = _parser_cli(v, lay)
     assert r.returncode == 2, r.stdout + r.stderr
 
 
@@ -560,10 +559,7 @@ def test_array_lvs_pin_table_with_rows_cut_out_is_unreadable(clean, tmp_path, ro
     v = _variant(tmp_path, rpt, t)
     with pytest.raises(pn.NetgenParseError, match="pin table"):
         pn.judge(v, lay, SCH, TOP)
-    js, log = pn.outputs_of(v)
-    r = subprocess.run([sys.executable, ROOT / "flow" / "parse_netgen.py", "--report", v, "--json", js,
-                        "--log", log, "--layout", lay, "--schematic", SCH, "--top", TOP, "--setup", SETUP],
-                       capture_output=True, text=True, timeout=120)
+    r = _parser_cli(v, lay)
     assert r.returncode == 2, r.stdout + r.stderr
     same = tmp_path / "same"
     same.mkdir()

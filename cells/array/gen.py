@@ -66,29 +66,29 @@ class ArrayParams:
             raise ValueError("load_l and bias_rl must be positive")
 
 
-def usrc(p: ArrayParams) -> h.Module:
-    """One unit source: M1 (gate vbn) under M2 (gate vcas), drain cm."""
-    m = h.Module(name=USRC_NAME)
-    for port in USRC_PORTS:
+def _unit(p: ArrayParams, name: str, ports: list[str], live: bool) -> h.Module:
+    """M1 (the unit source, W/L of p.cell.w_src/l_src) under M2 (the cascode) sharing node cs. Live: M1's
+    gate on vbn, M2's on vcas, drain on cm. Dummy: gates and drain on vss."""
+    m = h.Module(name=name)
+    for port in ports:
         setattr(m, port, h.Port())
     m.cs = h.Signal()
     c = p.cell
-    m.add(_nmos(float(_fmt(c.w_src)), float(_fmt(c.l_src)))(d=m.cs, g=m.vbn, s=m.vss, b=m.vss), name="m1")
-    m.add(_nmos(float(_fmt(c.w_cas)), float(_fmt(c.l_cas)))(d=m.cm, g=m.vcas, s=m.cs, b=m.vss), name="m2")
+    g1, g2, d2 = (m.vbn, m.vcas, m.cm) if live else (m.vss, m.vss, m.vss)
+    m.add(_nmos(float(_fmt(c.w_src)), float(_fmt(c.l_src)))(d=m.cs, g=g1, s=m.vss, b=m.vss), name="m1")
+    m.add(_nmos(float(_fmt(c.w_cas)), float(_fmt(c.l_cas)))(d=d2, g=g2, s=m.cs, b=m.vss), name="m2")
     return m
+
+
+def usrc(p: ArrayParams) -> h.Module:
+    """One unit source: M1 (gate vbn) under M2 (gate vcas), drain cm."""
+    return _unit(p, USRC_NAME, USRC_PORTS, live=True)
 
 
 def udummy(p: ArrayParams) -> h.Module:
     """One dummy unit: the unit source's two devices with gates, drain and source on vss; the diffusion
     between the two gates (cs) is their only other node."""
-    m = h.Module(name=DUMMY_NAME)
-    for port in DUMMY_PORTS:
-        setattr(m, port, h.Port())
-    m.cs = h.Signal()
-    c = p.cell
-    m.add(_nmos(float(_fmt(c.w_src)), float(_fmt(c.l_src)))(d=m.cs, g=m.vss, s=m.vss, b=m.vss), name="m1")
-    m.add(_nmos(float(_fmt(c.w_cas)), float(_fmt(c.l_cas)))(d=m.vss, g=m.vss, s=m.cs, b=m.vss), name="m2")
-    return m
+    return _unit(p, DUMMY_NAME, DUMMY_PORTS, live=False)
 
 
 def switch(p: ArrayParams) -> h.Module:

@@ -7,9 +7,10 @@ exists now: the Python reference model of the DAC's digital part with its behavi
 model in Icarus; the co-simulation (`inscram.cosim`), where the RTL runs inside ngspice through d_cosim
 (or any model encoder through d_source) and drives 18 transistor cells; and one block, the
 current-steering unit cell, from its Hdl21 generator through layout, DRC, LVS, RC extraction and
-re-simulation; and the array (18 unit-cell elements, its bias from one reference current input and its
-res_high_po loads) from its Hdl21 generator, with the Monte Carlo of the DNL and INL rows at tt, ss and
-ff (schematic; no array layout yet). `make unmet` lists everything else.
+re-simulation; and the array (18 elements of unit sources in common centroid with a dummy ring, their
+switch cells, its bias from one reference current input and its res_high_po loads) from its Hdl21
+generator and its Python layout through the layout check, DRC, LVS, RC extraction and the Monte Carlo
+of the DNL and INL rows at tt, ss and ff on both views. `make unmet` lists everything else.
 
 ## Two commands
 On a fresh machine of this project's kind (Debian 13 with Magic, Netgen, KLayout, ngspice, Verilator,
@@ -25,6 +26,8 @@ for the tools, then runs `make test`. HOME must name an existing folder (Magic c
 | target | what it does |
 |---|---|
 | `make signoff BLOCK=unitcell` | every sign-off step, one summary table, non-zero exit on any miss |
+| `make signoff BLOCK=array` | the array's: layout, layout check (rings, every element's centroid), Magic and KLayout DRC, LVS, RC extraction, row.dnl and row.inl over 40 seeds at tt, ss, ff on the schematic and the extracted view side by side, the 31 -> 32 step and the drain wires (printed), the area |
+| `make gradient` | the array's gradient study: a linear Vth gradient on the drawn common-centroid placement and on a row-by-row one; worst DNL and INL and each element's error |
 | `make lvs BLOCK=unitcell [SCH=netlist]` | Magic extraction and Netgen LVS of the built layout against the given (default: generated) netlist |
 | `make drc BLOCK=unitcell [GDS=file]` | Magic (full style) and KLayout DRC of the built layout or of the given GDS |
 | `make netlist BLOCK=unitcell` | the Hdl21 generator's netlist |
@@ -62,8 +65,11 @@ Run outputs go under `build/` and are never committed.
   `layout.py` (writes the Magic Tcl of the ringed tile), `bench/` (its ngspice benches: the deck
   templates and `cells.unitcell.bench`, which fills and runs them and computes the cell's figures).
 - `cells/array/`: the array: `gen.py` (Hdl21 generator), `inscram_array.spice` (its plain-SPICE view),
-  `design.py` (its ports and design figures), `bench.py` (static transfer with the kit's mismatch, the
-  independent transient, the compliance bench) and `mc.py` (`make mc`); docs/array.md.
+  `design.py` (its ports and design figures), `floorplan.py` (which unit sits where), `layout.py` (writes
+  the Magic Tcl of the unit source, dummy and switch cells and the array), `bench.py` (static transfer
+  with the kit's mismatch, the independent transient, the compliance bench, the 31 -> 32 step), `mc.py`
+  (`make mc`), `rows.py` (the sign-off's bench of each view and corner), `wires.py` (the drain wires of
+  the extraction) and `gradient.py` (`make gradient`); docs/array.md.
 - `cells/refloop/`: the trimmed reference loop: `gen.py` (Hdl21: the op-amp, the trim string, the loop),
   `inscram_refloop.spice`, `sizing.py` (the string's range and step, the op-amp by gm/ID), `char/` (the
   gm/ID tables and the full-scale gain table it reads), `bench.py` (the loop-gain probe); docs/refloop.md.
@@ -81,8 +87,9 @@ Run outputs go under `build/` and are never committed.
   band, the measured figures.
 - `docs/unitcell.md`: the cell, its design choices, how each figure's limit is derived, and the sizing of
   its current source.
-- `docs/array.md`: the array, its bias and loads, the Monte Carlo, the table of row.dnl and row.inl, the
-  benchmark.
+- `docs/array.md`: the array, its bias and loads, the floor plan and layout, the layout check, the
+  gradient study, the Monte Carlo, the sign-off with the schematic and extracted tables, the planted
+  faults, the benchmark.
 - `docs/refloop.md`: the reference loop and the DAC top: the sizing of the string and the op-amp, the
   stability, the full-scale row's table, the planted fault, the benchmark.
 

@@ -54,6 +54,136 @@ Until this issue an element was one unit cell of its weight (k unit devices shar
 the switches in one cell). Split into unit sources and a switch cell the circuit is the same but for
 the k separate cs nodes; the Monte Carlo below was run again on it.
 
+## Loads
+The lower output carries all 63 full-scale units at code 63 (outp) or code 0 (outn): 75.6 uA. The load
+length is chosen in code (`cells.array.design.load_length`) so that this floor is LOAD_FLOOR_V = 0.50 V at
+the kit's high resistor corner:
+
+    R_nom = (1.2 V - 0.50 V) / (75.6 uA x 1.138) = 8137 ohm  ->  L = (R_nom - 278.0) / 230.3 = 34.12 um
+
+rounded down to the 0.005 um grid (8136 ohm). The kit figures are the res_high_po_1p41 body's 230.3 ohm
+per um of drawn length and its 278.0 ohm at zero length (the heads), at 27 C, and the hh section's
++13.8 %. tests/test_array.py measures them again from the kit (two lengths, tt and hh) and holds the
+design's values to them within 0.5 %. Nominally the floor is 0.585 V.
+
+## Bias resistor
+RB drops BIAS_DROP_V = 0.213 V at 4.8 uA: 44.4 kohm, res_xhigh_po_0p35 drawn
+(44375 + 215) / 7376 = 6.045 um long (the kit's 7376 ohm per um and -215 ohm at zero length, measured
+and held by the same test). The drop sets the source's Vds (drop + Vgs1 - Vgs2), and with it how node cm's
+room is shared between M1 and M2. Node cm is held by the conducting switch (gate at 1.2 V, its source at
+cm, Vth up to 0.75 V at fs with body effect), at 0.324 V at fs, the lowest of the five corners, whatever
+the output level; the source sizing (docs/unitcell.md, "Sizing the current source") leaves that corner
+room for both devices' V* plus 50 mV each. 0.213 V shares it equally at fs; from a sweep of the drop at fs
+(`cells.array.bench.run_compliance` on views generated with other RB lengths, working tree of this
+change):
+
+| drop (V) | 0.20 | 0.21 | 0.22 | 0.23 |
+|---|---|---|---|---|
+| M1 Vds - V* at fs (mV) | 38.7 | 47.2 | 55.8 | 64.2 |
+| M2 Vds - V* at fs (mV) | 60.5 | 52.3 | 43.9 | 35.6 |
+
+V* = 2 ID / gm, the sizing's measure (the kit's vdsat is about 25 mV lower).
+
+## Headroom
+`python3 -m cells.array.mc headroom` (a test runs it): one weight-4 cell of the array view on the
+array's own bias, nominal devices, its output forced to the floor 0.50 V, at the five MOS corners; then
+the output swept down to find the level where the cell current falls 0.1 % below its value at 1.0 V
+(compliance); and the nominal static transfer at the high resistor corner (hh, tt MOS) against tt. It
+passes when both devices stay saturated (Vds - V* >= 0) at every corner, the floor at hh lies above every
+corner's compliance level, and the full scale at hh is within 0.1 % of tt's. Run on the working tree of
+this change (M1 W2.945/L3.27, RB 6.045 um):
+
+| corner | V(cm) (V) | M1 Vds - V* (mV) | M2 Vds - V* (mV) | compliance (V) |
+|---|---|---|---|---|
+| tt | 0.395 | 59.5 | 112.2 | 0.342 |
+| ss | 0.341 | 51.7 | 63.6 | 0.347 |
+| ff | 0.433 | 66.7 | 144.8 | 0.348 |
+| sf | 0.437 | 68.2 | 145.1 | 0.355 |
+| fs | 0.324 | 49.8 | 49.8 | 0.342 |
+
+At hh the output at code 63 is 0.500 V; **the margin at the worst corner is 0.500 - 0.355 = 0.145 V**
+above the highest compliance level (sf), and the full scale at hh is +0.0028 % off tt's. At fs both
+devices keep 49.8 mV over V*, 0.2 mV short of the sizing's 50 mV design margin (the sizing predicted
+V(cm) - V*_cas - V*_src = 100.2 mV at fs; the array's stack gives 99.6 mV). The gate is saturation;
+the design margin is printed beside it, not judged.
+
+## Benches
+`cells/array/bench.py`. Each deck runs in its own folder by `flow.ngspice_run` (HOME set to it, one
+ngspice thread, a hang guard whose expiry is a failure); the kit's combined library at 27 C; Vdda 1.2 V;
+an ideal 4.8 uA reference into iref; ideal gate sources (bench elements until the switch drivers exist).
+Gate levels at a code, DEM off, ISI scrambling off: the first half of a clock (phase a): a selected
+element has ga1 high (to node x, then outp), an unselected one ga2 high (node y, then outn), aux gao high
+(offline, its current to vdda); nswp high, swp low everywhere.
+
+- **Static transfer, Monte Carlo** (`static_deck`): the corner's mismatch section (`tt_mm`, `ss_mm`,
+  `ff_mm`: every device of the array and its bias draws its mismatch; resistors at their nominal corner).
+  One ngspice process loops over its seeds: `setseed <seed>`, `mc_source` (a fresh die), then an
+  operating point at each code 0..63, the gate sources moved by `alter` between codes; after each sample
+  its plots and its circuit are removed (`destroy all`, `remcirc`). Without that, ngspice kept every
+  re-sourced circuit and grew by about 45 MB a sample (1.3 GB at 23 samples, the run at 87ebc8b); with
+  it, eight samples peak at 0.2 GB and give the same Idiff to the last digit. Idiff is read as
+  the current of each load's body resistor (`view_parts` finds the two loads, by the nets at their ends,
+  and vbn in the schematic or in the extracted netlist, whose resistors may be written end for end).
+  The solver options are `klu noopiter`: every code but code 0 needs ngspice's gmin stepping (after 100
+  failed plain Newton iterations; so did a DC sweep of the codes at every point, and more iterations,
+  a shunt conductance or other gmin settings did not help), on the schematic as on the extracted array;
+  noopiter goes to it at once (about 40 % fewer iterations, the same levels to 7 digits), and KLU solves
+  the extracted array's resistor networks about three times as fast as the default solver. On the
+  schematic both gave the same Idiff to 1e-11 relative. A sample takes about 8 s on the schematic and
+  25 s on the extracted array, the machine otherwise idle. The same seed draws the same numbers at every corner, so
+  seeds 1..40 are the same 40 dice at tt, ss and ff. Each sample is written at once to its own file in
+  the project's measurement format and parsed by the project's one parser; a sample file missing,
+  truncated or garbled, a log that reports any error or warning or does not reach its end, loads whose
+  code-63 currents do not add up to 75.6 uA within 15 %, or two samples with the same transfer (a seed
+  that did not take) each fail the run.
+- **Transient through the codes** (`tran_deck`, the independent check): one die (same seed, same corner),
+  but the DUT copy's two loads are led to extra ports that the bench ties to vdda through 0 V sources,
+  so Idiff is the sources' own current, and one transient steps the gate sources through the codes, 120
+  ns a code with 100 ps edges, read 1 ns before each step ends. At 40 ns a code the reading was up to
+  52 nA (0.02 LSB) off the operating point from a slow tail; at 120 ns, 4.9 nA (tt, seed 1, working
+  tree of this change before the final source size).
+  `run_tran` takes a list of codes too: the array's sign-off test reads the extracted array's worst die
+  at codes 0, c - 1, c and 63 only.
+- **Compliance** (`compliance_deck`): above.
+- **The 31 -> 32 step** (`step_deck`, `run_step`): row.settling's codes and band from the specification;
+  nominal devices; every gate that changes ramps over the cell benches' 100 ps edge from 2 ns; the loads
+  led out through 0 V sources; a fixed 10 ps largest step to 40 ns, every point written. The settling
+  time is from the edges' start until Idiff stays within 0.5 LSB (1.2 uA) of its final value (the mean
+  of the last nanosecond); a waveform still outside the band at its end fails.
+
+## Monte Carlo of row.dnl and row.inl
+`make mc` (`python3 -m cells.array.mc run --jobs 3`): seeds 1..40 at tt, ss and ff, one ngspice process
+a corner, the corners on three cores; progress is printed as samples finish; the table, the verdict and
+`build/mc/worst_sample.png` (DNL and INL over codes of the sample with the largest of the two). The
+verdict (flow.rows) takes the limit, the corners and the sample count from the specification; a corner
+missing, a sample count other than 40, a corner outside the row's or corners run on different seeds each
+fail the row. row.dnl and row.inl are marked met in the specification: a miss fails the run and CI.
+`make mc-full N=<samples>` runs seeds 1..N with the same code, each corner's seeds split over `JOBS`
+processes; the verdict judges the specification's 40 and the table adds the worst of all N.
+
+Run: `python3 -m cells.array.mc run --jobs 3` on the working tree of this change (elements split into
+unit sources and switch cells, the floor plan's dummies in the netlist; M1 W2.945/L3.27, RB 6.045 um,
+loads 34.12 um), 538.9 s wall on three cores while other runs shared the machine:
+
+| row | corner | worst value (LSB) | code | seed | limit | verdict |
+|---|---|---|---|---|---|---|
+| row.dnl | tt | +0.2516 | 36 | 19 | 0.5 | PASS |
+| row.dnl | ss | +0.2498 | 36 | 19 | 0.5 | PASS |
+| row.dnl | ff | +0.2532 | 36 | 19 | 0.5 | PASS |
+| row.inl | tt | +0.3456 | 36 | 19 | 0.5 | PASS |
+| row.inl | ss | +0.3436 | 36 | 19 | 0.5 | PASS |
+| row.inl | ff | +0.3476 | 36 | 19 | 0.5 | PASS |
+
+Worst over the three corners: |DNL| 0.2532 LSB, |INL| 0.3476 LSB, both at ff. The same die is the worst
+at every corner: the mismatch is the same draw, and the corners move the transfer little. The sign-off's
+schematic view runs the same deck on the same seeds and gives the same worst values (below).
+
+Earlier runs on the netlist before the split (one unit cell of its weight an element, no dummies in the
+netlist): `make mc` at commit 87ebc8b gave worst |DNL| 0.2445 LSB (code 24, seed 11, ff) and |INL|
+0.2882 LSB (code 46, seed 9, ff); with the first sized source (W0.745/L3.355, since withdrawn for its
+headroom) 0.2744 and 0.3221 LSB. The split draws each unit's mismatch on devices of its own, in another
+order, so seed s is not the same die as before.
+
 ## Floor plan
 The field's usual plan, and the one drawn here (`cells/array/floorplan.py`, `cells/array/layout.py`):
 the current sources apart from the switches. The units' M1 and M2 make one array placed in common
@@ -190,120 +320,34 @@ against the prediction from its gm (within 0.54 %; a unit given a neighbouring r
 misses by 10 times or more); and a missing or garbled position file, a unit without a position or an
 extra one each failing.
 
-## Loads
-The lower output carries all 63 full-scale units at code 63 (outp) or code 0 (outn): 75.6 uA. The load
-length is chosen in code (`cells.array.design.load_length`) so that this floor is LOAD_FLOOR_V = 0.50 V at
-the kit's high resistor corner:
+## Sign-off of the array
+SIGNOFF-PLACEHOLDER
 
-    R_nom = (1.2 V - 0.50 V) / (75.6 uA x 1.138) = 8137 ohm  ->  L = (R_nom - 278.0) / 230.3 = 34.12 um
+## Planted faults on the array's layout (tests/test_array_signoff_faults.py)
+Each a patch in tests/cases/array_faults/ applied to a copy; each caught by the step named, while the clean
+array passes the same step in the same module. Figures from the module's run on the working tree of this
+change (before the drain wires were matched; the cases' outcomes do not depend on that):
 
-rounded down to the 0.005 um grid (8136 ohm). The kit figures are the res_high_po_1p41 body's 230.3 ohm
-per um of drawn length and its 278.0 ohm at zero length (the heads), at 27 C, and the hh section's
-+13.8 %. tests/test_array.py measures them again from the kit (two lengths, tt and hh) and holds the
-design's values to them within 0.5 %. Nominally the floor is 0.585 V.
+| case | what the patch does | step | result |
+|---|---|---|---|
+| fault.unit_drain_open | the via2 on u8_1's drain pad not drawn | LVS | fails: pin matching, a net listing naming u8_1/cm; 169 nets against 168 |
+| | | extracted static transfer, tt, seeds 1..40, row.dnl's limit | fails: worst DNL -1.1688 LSB at code 32 (seed 12); every seed's worst is at code 32, -0.8625 to -1.1688 LSB |
+| fault.layout_net_short | a metal2 piece joins u14's and u13's tracks in column 1 | LVS | fails; 167 nets against 168 (Magic DRC clean) |
+| fault.layout_net_open | core row 0's vbn line left off its spine | LVS | fails; 169 nets against 168 (Magic DRC clean) |
+| fault.spacing_cut | b1's channel line 0.15 um towards b0's (0.25 um apart, the rule 0.30) | Magic DRC, KLayout DRC | Magic: met3.2 (total 2); KLayout: 1 x m3.2 |
+| damage.lvs_wl_tolerance | the live unit's M1 W drawn 2.975 / 2.915 um (1.0135 % / 1.0239 % off the schematic's 2.945) | LVS | fails on a property error of inscram_usrc |
+| | the same at 2.970 / 2.920 um (0.8453 % / 0.8525 %) | LVS | passes |
+| damage.lvs_ports_swapped | outp and outn swapped in the schematic's `.SUBCKT inscram_array` line | LVS | fails on the parser's top-level port-order compare (netgen matches top pins by name and prints a unique match) |
+| | vbn and vcas swapped in `.SUBCKT inscram_usrc`; outp and outn in `.SUBCKT inscram_sw` | LVS | each fails pin matching |
 
-## Bias resistor
-RB drops BIAS_DROP_V = 0.213 V at 4.8 uA: 44.4 kohm, res_xhigh_po_0p35 drawn
-(44375 + 215) / 7376 = 6.045 um long (the kit's 7376 ohm per um and -215 ohm at zero length, measured
-and held by the same test). The drop sets the source's Vds (drop + Vgs1 - Vgs2), and with it how node cm's
-room is shared between M1 and M2. Node cm is held by the conducting switch (gate at 1.2 V, its source at
-cm, Vth up to 0.75 V at fs with body effect), at 0.324 V at fs, the lowest of the five corners, whatever
-the output level; the source sizing (docs/unitcell.md, "Sizing the current source") leaves that corner
-room for both devices' V* plus 50 mV each. 0.213 V shares it equally at fs; from a sweep of the drop at fs
-(`cells.array.bench.run_compliance` on views generated with other RB lengths, working tree of this
-change):
-
-| drop (V) | 0.20 | 0.21 | 0.22 | 0.23 |
-|---|---|---|---|---|
-| M1 Vds - V* at fs (mV) | 38.7 | 47.2 | 55.8 | 64.2 |
-| M2 Vds - V* at fs (mV) | 60.5 | 52.3 | 43.9 | 35.6 |
-
-V* = 2 ID / gm, the sizing's measure (the kit's vdsat is about 25 mV lower).
-
-## Headroom
-`python3 -m cells.array.mc headroom` (a test runs it): one weight-4 cell of the array view on the
-array's own bias, nominal devices, its output forced to the floor 0.50 V, at the five MOS corners; then
-the output swept down to find the level where the cell current falls 0.1 % below its value at 1.0 V
-(compliance); and the nominal static transfer at the high resistor corner (hh, tt MOS) against tt. It
-passes when both devices stay saturated (Vds - V* >= 0) at every corner, the floor at hh lies above every
-corner's compliance level, and the full scale at hh is within 0.1 % of tt's. Run on the working tree of
-this change (M1 W2.945/L3.27, RB 6.045 um):
-
-| corner | V(cm) (V) | M1 Vds - V* (mV) | M2 Vds - V* (mV) | compliance (V) |
-|---|---|---|---|---|
-| tt | 0.395 | 59.5 | 112.2 | 0.342 |
-| ss | 0.341 | 51.7 | 63.6 | 0.347 |
-| ff | 0.433 | 66.7 | 144.8 | 0.348 |
-| sf | 0.437 | 68.2 | 145.1 | 0.355 |
-| fs | 0.324 | 49.8 | 49.8 | 0.342 |
-
-At hh the output at code 63 is 0.500 V; **the margin at the worst corner is 0.500 - 0.355 = 0.145 V**
-above the highest compliance level (sf), and the full scale at hh is +0.0028 % off tt's. At fs both
-devices keep 49.8 mV over V*, 0.2 mV short of the sizing's 50 mV design margin (the sizing predicted
-V(cm) - V*_cas - V*_src = 100.2 mV at fs; the array's stack gives 99.6 mV). The gate is saturation;
-the design margin is printed beside it, not judged.
-
-## Benches
-`cells/array/bench.py`. Each deck runs in its own folder by `flow.ngspice_run` (HOME set to it, one
-ngspice thread, a hang guard whose expiry is a failure); the kit's combined library at 27 C; Vdda 1.2 V;
-an ideal 4.8 uA reference into iref; ideal gate sources (bench elements until the switch drivers exist).
-Gate levels at a code, DEM off, ISI scrambling off: the first half of a clock (phase a): a selected
-element has ga1 high (to node x, then outp), an unselected one ga2 high (node y, then outn), aux gao high
-(offline, its current to vdda); nswp high, swp low everywhere.
-
-- **Static transfer, Monte Carlo** (`static_deck`): the corner's mismatch section (`tt_mm`, `ss_mm`,
-  `ff_mm`: every device of the array and its bias draws its mismatch; resistors at their nominal corner).
-  One ngspice process loops over its seeds: `setseed <seed>`, `mc_source` (a fresh die), then an
-  operating point at each code 0..63, the gate sources moved by `alter` between codes; after each sample
-  its plots and its circuit are removed (`destroy all`, `remcirc`). Without that, ngspice kept every
-  re-sourced circuit and grew by about 45 MB a sample (1.3 GB at 23 samples, the run at 87ebc8b); with
-  it, eight samples peak at 0.2 GB and give the same Idiff to the last digit. Idiff is read as
-  the current of each load's body resistor. The same seed draws the same numbers at every corner, so
-  seeds 1..40 are the same 40 dice at tt, ss and ff. Each sample is written at once to its own file in
-  the project's measurement format and parsed by the project's one parser; a sample file missing,
-  truncated or garbled, a log that reports any error or warning or does not reach its end, loads whose
-  code-63 currents do not add up to 75.6 uA within 15 %, or two samples with the same transfer (a seed
-  that did not take) each fail the run.
-- **Transient through the codes** (`tran_deck`, the independent check): one die (same seed, same corner),
-  but the DUT copy's two loads are led to extra ports that the bench ties to vdda through 0 V sources,
-  so Idiff is the sources' own current, and one transient steps the gate sources through the codes, 120
-  ns a code with 100 ps edges, read 1 ns before each step ends. At 40 ns a code the reading was up to
-  52 nA (0.02 LSB) off the operating point from a slow tail; at 120 ns, 4.9 nA (tt, seed 1, working
-  tree of this change before the final source size).
-- **Compliance** (`compliance_deck`): above.
-
-## Monte Carlo of row.dnl and row.inl
-`make mc` (`python3 -m cells.array.mc run --jobs 3`): seeds 1..40 at tt, ss and ff, one ngspice process
-a corner, the corners on three cores; progress is printed as samples finish; the table, the verdict and
-`build/mc/worst_sample.png` (DNL and INL over codes of the sample with the largest of the two). The
-verdict (flow.rows) takes the limit, the corners and the sample count from the specification; a corner
-missing, a sample count other than 40, a corner outside the row's or corners run on different seeds each
-fail the row. row.dnl and row.inl are marked met in the specification: a miss fails the run and CI.
-`make mc-full N=<samples>` runs seeds 1..N with the same code, each corner's seeds split over `JOBS`
-processes; the verdict judges the specification's 40 and the table adds the worst of all N.
-
-Run: `python3 -m cells.array.mc run --jobs 3` on the working tree of this change (elements split into
-unit sources and switch cells, the floor plan's dummies in the netlist; M1 W2.945/L3.27, RB 6.045 um,
-loads 34.12 um), 538.9 s wall on three cores while other runs shared the machine:
-
-| row | corner | worst value (LSB) | code | seed | limit | verdict |
-|---|---|---|---|---|---|---|
-| row.dnl | tt | +0.2516 | 36 | 19 | 0.5 | PASS |
-| row.dnl | ss | +0.2498 | 36 | 19 | 0.5 | PASS |
-| row.dnl | ff | +0.2532 | 36 | 19 | 0.5 | PASS |
-| row.inl | tt | +0.3456 | 36 | 19 | 0.5 | PASS |
-| row.inl | ss | +0.3436 | 36 | 19 | 0.5 | PASS |
-| row.inl | ff | +0.3476 | 36 | 19 | 0.5 | PASS |
-
-Worst over the three corners: |DNL| 0.2532 LSB, |INL| 0.3476 LSB, both at ff. The same die is the worst
-at every corner: the mismatch is the same draw, and the corners move the transfer little. The sign-off's
-schematic view runs the same deck on the same seeds and gives the same worst values (below).
-
-Earlier runs on the netlist before the split (one unit cell of its weight an element, no dummies in the
-netlist): `make mc` at commit 87ebc8b gave worst |DNL| 0.2445 LSB (code 24, seed 11, ff) and |INL|
-0.2882 LSB (code 46, seed 9, ff); with the first sized source (W0.745/L3.355, since withdrawn for its
-headroom) 0.2744 and 0.3221 LSB. The split draws each unit's mismatch on devices of its own, in another
-order, so seed s is not the same die as before.
+The kit's netgen set-up gives the device a tolerance of 1 % on W and L, |a - b| / mean(a, b): at 2.945 um
+that leaves 2.91570 .. 2.97460 um; the test recomputes it from the setup file and reads the W the
+extraction wrote. The array's LVS reports cut inside the top cell's summary or pin table, or inside the
+net-mismatch listing of the drain-open case, are unreadable (exit 2); so is the clean report with one or
+50 rows cut out of the middle of the top pin table and the rest joined on, which the parser (flow/
+parse_netgen.py) took for a pass until this issue: it now holds the top cell's pin table to the ports
+of both netlists, each listed once. fault.guard_ring_deleted and the dummy ring with one dummy removed
+are the layout check's (above).
 
 ## Checks of the checks (tests/test_array.py)
 - The 40-sample run is made once for the CI run (`conftest.shared_run`); its table is recomputed from the
@@ -357,9 +401,14 @@ the table above, unchanged; over all 80 samples the worst DNL is the same (-0.24
 the worst INL is +0.3329 LSB (code 34, seed 44, ff), still inside 0.5 LSB.
 
 ## Not done
-- No layout of the array: no common-centroid placement, dummy ring or guard ring at array level, no DRC,
-  LVS or extraction of it; the DNL and INL rows are met on the schematic.
-- The gate levels are ideal bench sources (no switch drivers) and the reference current is an ideal
-  input (no bias loop); the unmet list says so under gen.array.
+- The gate levels are ideal bench sources (no switch drivers) and, in the array's own benches, the
+  reference current is an ideal input (in the DAC top it comes from the reference loop); the unmet list
+  says so under gen.array.
+- The drain wires are matched in length, not in every via and crossing; their capacitance still differs
+  (above, "Extracted wires"), and Magic's resistance extraction leaves them lumped, so their resistance
+  is the extraction's lumped estimate.
+- The 31 -> 32 step is taken with ideal 100 ps gate edges, nominal devices, at tt only: row.settling
+  waits for the switch drivers and its fifteen corners.
 - The Monte Carlo runs at 27 C with resistors at their nominal corner, as the rows ask; the static
   transfer is taken in phase a only (phase b's switches are the same size; not measured separately).
+- The array's layout is not yet placed in a DAC top; the reference loop is not laid out.
