@@ -126,12 +126,12 @@ blocks:
 # What exists for each id of the brief's item list. Every id here is printed by `make unmet`; the
 # not_applicable ids are printed with their reason and are not unmet.
 status:
-  row.dnl: "met: worst |DNL| 0.2532 LSB (code 36, seed 19, ff) on the array's schematic and 0.2577 LSB on its extracted layout, each over the 40 seeds at tt, ss and ff with the kit's mismatch (make signoff BLOCK=array and make mc, docs/array.md); gates CI on both views"
-  row.inl: "met: worst |INL| 0.3476 LSB endpoint, DEM off (code 36, seed 19, ff) on the schematic and 0.2592 LSB on the extracted layout, over the same samples (make signoff BLOCK=array and make mc, docs/array.md); gates CI on both views"
+  row.dnl: "met: worst |DNL| 0.2532 LSB (code 36, seed 19, ff) on the array's schematic and 0.2577 LSB (code 8, seed 2, ff) on its extracted layout, each over the 40 seeds at tt, ss and ff with the kit's mismatch (make signoff BLOCK=array, the clean-clone CI run at ddd8804; docs/array.md); gates CI on both views"
+  row.inl: "met: worst |INL| 0.3476 LSB endpoint, DEM off (code 36, seed 19, ff) on the schematic and 0.2592 LSB (code 15, seed 12, ff) on the extracted layout, over the same samples (make signoff BLOCK=array, the clean-clone CI run at ddd8804; docs/array.md); gates CI on both views"
   row.full_scale_error: "met: worst +0.464 % (ff_high) after the trim search at the nine corners tt, ss, ff x low, nominal, high resistors, 27 C, on the DAC's schematic top (reference loop and array; make fs at 94deace, docs/refloop.md); gates CI from now on. Over 40 Monte Carlo dice at tt the worst is -0.787 %, no die out of codes (printed). Not laid out, so not extracted"
-  row.settling: "unmet: the array is laid out and extracted, and its 31 -> 32 step settles to 0.5 LSB in 0.585 ns at tt with ideal 100 ps gate edges (nominal devices; make signoff BLOCK=array, docs/array.md), but the switch drivers do not exist and the row asks for all fifteen corners of the extracted DAC"
+  row.settling: "unmet: the array is laid out and extracted, and its 31 -> 32 step settles to 0.5 LSB in 0.565 ns at tt with ideal 100 ps gate edges (nominal devices; make signoff BLOCK=array, the clean-clone CI run at ddd8804, docs/array.md), but the switch drivers do not exist and the row asks for all fifteen corners of the extracted DAC"
   row.supply_current: "unmet: measured on the DAC top at its trimmed code, all 64 codes, 15 corners: 107.10 uA at most (fs_low, code 28; make fs at 94deace, docs/refloop.md), but the switch drivers are not built and their current is not in it"
-  row.area: "unmet: the array is laid out (guard ring outline 125.03 x 84.34 um, 0.010545 mm2; make signoff BLOCK=array) and so is the unit cell tile; the reference loop, the switch drivers and the DAC top are not"
+  row.area: "unmet: the array is laid out (guard ring outline 125.20 x 84.51 um, 0.010581 mm2, printed by make signoff BLOCK=array) and so is the unit cell tile; the reference loop, the switch drivers and the DAC top are not"
   stretch.hd2_isi: "not measured: taken on the transistor DAC (the array exists as a schematic with ideal gate drivers, not yet co-simulated; the RTL and the 18 bench cells co-simulate, docs/cosim.md); the reference model's behavioural HD2 with and without ISI scrambling is printed by make spectra as context only: 256 points, 10 dice, median HD2 -80.9 dBc with DEM on and -81.1 dBc with ISI scrambling at N_delay 16 (make spectra at commit 705bc24, docs/model.md)"
   stretch.sfdr: "not measured: the array and the DAC top exist as schematics but the co-simulation does not drive them yet"
   stretch.opamp_loop: "measured: loop gain 61.2..69.9 dB, unity gain 5.0..6.7 MHz, phase margin 63.5..66.4 deg, gain margin 11.2..13.9 dB over tt, ss, ff, sf, fs (Middlebrook double injection in the DAC top, make loop, docs/refloop.md); the op-amp alone (LC break, tt): 53.4 dB, unity gain 1.20 MHz. The project's block figure loop.phase_margin (>= 45 deg) gates"
@@ -173,16 +173,16 @@ status:
   api.python_drive: "partly built: inscram.cosim.run drives 18 transistor cells of the unit cell generator from Python; their bias, loads and gate drivers are bench elements (ideal 1.2 uA reference, 7.9 kohm loads, dac_bridge); the array and the DAC top with its reference loop exist but the co-simulation does not drive them yet"
   api.encoder_swap: "partly built: inscram.cosim.run(codes, encoder=...) drives the 18 bench cells from any inscram.model.Encoder through d_source; bench bias and loads: the co-simulation does not drive the array or the DAC top yet"
   fault.unary_w_plus20: "built: tests/cases/array/unary_w_plus20.patch widens u8's source devices by 20 % in a copy of the array generator; the 40 seeds at tt fail row.dnl at code 32 (tests/test_array.py)"
-  fault.unit_drain_open: "partly built: a drain opened in the unit cell layout fails LVS; the DNL half needs the array's layout (the array exists as a schematic with its DNL bench)"
+  fault.unit_drain_open: "built: one unit's drain opened in the array's layout (the via2 on u8_1's drain pad not drawn, tests/cases/array_faults/unit_drain_open.patch) fails LVS, and its extracted static transfer over the 40 seeds at tt fails row.dnl at code 32 (-1.17 LSB at worst); a drain opened in the unit cell tile fails LVS too (tests/test_array_signoff_faults.py, tests/test_lvs.py)"
   fault.trim_bits_swapped: "built: the planted patch (tests/cases/rtl/trim_bits_swapped.patch) fails the decoder's comparison with the model in Icarus, and through the decoder's table it fails row.full_scale_error at tt_low (-1.523 %, the search's code 6 lands on tap 5; make fs --rows-only on the patched copy, tests/test_dac_fs.py)"
   fault.encoder_frozen: "built: the planted patch (tests/cases/rtl/encoder_frozen.patch) fails the Icarus comparison and the co-simulation's invariant check (weights_sum)"
-  fault.guard_ring_deleted: "partly built: caught by the layout check on the unit cell tile; no array yet"
+  fault.guard_ring_deleted: "built: the guard ring deleted fails the layout check on the array and on the unit cell tile; a dummy ring with one dummy removed fails it too (tests/test_array_layout.py, tests/test_layout_drc.py)"
   fault.key_device_missized: "not built: row.dnl and row.inl now gate CI on the array's schematic, but no key-device mis-size other than fault.unary_w_plus20 is planted yet"
-  fault.layout_net_short: "partly built: caught by LVS on the unit cell tile; no array yet"
-  fault.layout_net_open: "partly built: caught by LVS on the unit cell tile; no array yet"
-  fault.spacing_cut: "partly built: caught by Magic and KLayout DRC on the unit cell tile; no array yet"
-  damage.lvs_wl_tolerance: "partly built: caught by LVS on the unit cell tile; no array yet"
-  damage.lvs_ports_swapped: "partly built: caught by LVS on the unit cell tile; no array yet"
+  fault.layout_net_short: "built: two nets shorted in the layout fail LVS on the array (two elements' drain tracks joined) and on the unit cell tile (tests/test_array_signoff_faults.py, tests/test_lvs.py)"
+  fault.layout_net_open: "built: a net opened in the layout fails LVS on the array (a row's vbn line cut from its spine; a unit's drain, fault.unit_drain_open) and on the unit cell tile (tests/test_array_signoff_faults.py, tests/test_lvs.py)"
+  fault.spacing_cut: "built: a spacing cut fails Magic and KLayout DRC on the array (two channel lines 0.25 um apart, met3.2) and on the unit cell tile (tests/test_array_signoff_faults.py, tests/test_layout_drc.py)"
+  damage.lvs_wl_tolerance: "built: a device's W just past the setup's 1 % tolerance fails LVS and just inside passes, on the array (the unit source's M1, 2.975 and 2.915 um fail, 2.970 and 2.920 pass) and on the unit cell tile (tests/test_array_signoff_faults.py, tests/test_lvs.py)"
+  damage.lvs_ports_swapped: "built: two ports swapped in a subcircuit line fail LVS alone: the array's top line (the parser's port-order compare), its unit source's and switch cell's lines (pin matching), and the unit cell tile's (tests/test_array_signoff_faults.py, tests/test_lvs.py)"
   p2.folded_cascode_tia: "not built (phase 2)"
   p2.min_switching_selection: "not built (phase 2)"
   p2.calibration_hd2: "not built (phase 2)"

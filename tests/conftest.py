@@ -123,3 +123,23 @@ def assert_signoff_passes(stdout: str, blk: dict) -> None:
             assert len(row) == 1 and row[0].endswith("PASS"), (fid, view)
     for step in blk["signoff"]:
         assert any(ln.startswith(f"step {step} ") and " PASS" in ln for ln in lines), step
+
+
+ARRAY_SIGNOFF_HANG_GUARD = 5400
+
+
+def array_signoff_run(tmp_path_factory):
+    """The array's full sign-off (`python3 -m flow.signoff --block array`), made once a session however
+    many test modules and xdist workers ask for it: (run folder, {"returncode", "stdout", "stderr"}). Its
+    schematic view's 40 seeds at tt, ss and ff are also the Monte Carlo that tests/test_array.py judges
+    with `make mc`'s verdict, so that the same simulation is not run twice."""
+    import subprocess
+    import sys
+
+    def make(run):
+        r = subprocess.run([sys.executable, "-m", "flow.signoff", "--block", "array", "--run", str(run),
+                            "--jobs", "6", "--sch", str(ROOT / "cells/array/inscram_array.spice")],
+                           cwd=ROOT, capture_output=True, text=True, timeout=ARRAY_SIGNOFF_HANG_GUARD)
+        (run / "signoff.stdout").write_text(r.stdout + r.stderr)
+        return {"returncode": r.returncode, "stdout": r.stdout, "stderr": r.stderr}
+    return shared_run(tmp_path_factory, "signoff_array_full", make)

@@ -15,7 +15,7 @@ import pytest
 from cells.array import bench as B
 from cells.array import design as D
 from cells.array import mc as MC
-from conftest import apply_planted_patch, resistances, shared_run
+from conftest import apply_planted_patch, array_signoff_run, resistances, shared_run
 from flow.ngspice_run import BenchError
 from flow.parse_ngspice import NgspiceOutputError
 from flow.rows import Entry, RowError, judge_max_abs, worst_entry
@@ -113,11 +113,28 @@ def test_resistor_figures_are_the_kits(tmp_path):
 
 @pytest.fixture(scope="module")
 def mc40(tmp_path_factory):
+    """The 40 seeds at tt, ss and ff on the schematic: the array sign-off's schematic view (made once a
+    session, conftest.array_signoff_run: each corner's transfers, the same deck and seeds as `make mc`),
+    judged here by `make mc`'s own verdict and table (cells.array.mc: verdicts, table, final_verdict)
+    and written in its output form (transfers.json, table.txt, worst_sample.png). `make mc`'s command
+    line itself runs in test_fault_unary_w_plus20_fails_dnl."""
+    run, signoff = array_signoff_run(tmp_path_factory)
+
     def make(out):
-        r = run_mc(out, "--jobs", "3")
-        (out / "stdout.txt").write_text(r.stdout + r.stderr)
-        return {"rc": r.returncode, "stdout": r.stdout, "stderr": r.stderr}
-    out, res = shared_run(tmp_path_factory, "array_mc40", make)
+        results = {}
+        for c in SPEC["corners"]["row.dnl"]["mos"]:
+            data = json.loads((run / "bench" / "schematic" / c / "transfers.json").read_text())[c]
+            results[c] = {int(k): B.Sample(int(k), np.array(v["idiff"]), {e: v[e] for e in B.EXTRAS})
+                          for k, v in data.items()}
+        MC.save_transfers(results, out / "transfers.json")
+        verd = MC.verdicts(results, SPEC)
+        lines = MC.table(verd, results)
+        rc, last = MC.final_verdict(verd)
+        MC.write_png(results, out / "worst_sample.png", MC.row_spec(SPEC, "row.dnl")[0])
+        stdout = "\n".join(lines + [last]) + "\n"
+        (out / "table.txt").write_text(stdout)
+        return {"rc": rc, "stdout": stdout, "stderr": "", "runs": str(run / "bench" / "schematic")}
+    out, res = shared_run(tmp_path_factory, "array_mc40_from_signoff", make)
     return out, res
 
 
@@ -226,60 +243,71 @@ def test_independent_transient_of_the_worst_tt_die(mc40, tmp_path):
 
 @pytest.fixture
 def chunk(mc40, tmp_path):
-    out, _ = mc40
+    """A copy of chunk0 of the sign-off's schematic tt run (its first seeds, however many processes
+    cells.array.rows split the 40 into; the tests below damage samples 2 to 9), with its seeds."""
+    _, res = mc40
     dst = tmp_path / "chunk"
-    shutil.copytree(out / "tt" / "chunk0", dst)
-    assert set(B.collect_static(dst, range(1, 41))) == set(range(1, 41))
-    return dst
+    shutil.copytree(Path(res["runs"]) / "tt" / "runs" / "tt" / "chunk0", dst)
+    seeds = sorted(int(f.name.split("_")[1]) for f in dst.glob("sample_*"))
+    assert seeds[:10] == list(range(1, 11)), seeds
+    assert set(B.collect_static(dst, seeds)) == set(seeds)
+    return dst, seeds
 
 
 def test_missing_sample_fails(chunk):
-    (chunk / "sample_7").unlink()
+    folder = chunk[0]
+    (folder / "sample_7").unlink()
     with pytest.raises(NgspiceOutputError, match="missing file"):
-        B.collect_static(chunk, range(1, 41))
+        B.collect_static(*chunk)
 
 
 def test_garbled_measurement_fails(chunk):
-    p = chunk / "sample_9"
+    folder = chunk[0]
+    p = folder / "sample_9"
     p.write_text(p.read_text().replace("c33 = ", "c33 = x", 1))
     with pytest.raises(NgspiceOutputError):
-        B.collect_static(chunk, range(1, 41))
+        B.collect_static(*chunk)
 
 
 def test_truncated_sample_fails(chunk):
-    p = chunk / "sample_3"
+    folder = chunk[0]
+    p = folder / "sample_3"
     p.write_text("\n".join(p.read_text().splitlines()[:-4]) + "\n")
     with pytest.raises(NgspiceOutputError):
-        B.collect_static(chunk, range(1, 41))
+        B.collect_static(*chunk)
 
 
 def test_seed_that_did_not_take_fails(chunk):
-    shutil.copy(chunk / "sample_4", chunk / "sample_5")
+    folder = chunk[0]
+    shutil.copy(folder / "sample_4", folder / "sample_5")
     with pytest.raises(NgspiceOutputError, match="did not take"):
-        B.collect_static(chunk, range(1, 41))
+        B.collect_static(*chunk)
 
 
 def test_unfinished_run_fails(chunk):
-    log = chunk / "ngspice.log"
+    folder = chunk[0]
+    log = folder / "ngspice.log"
     log.write_text(log.read_text().replace(B.DONE, "", 1))
     with pytest.raises(NgspiceOutputError, match="did not reach its end"):
-        B.collect_static(chunk, range(1, 41))
+        B.collect_static(*chunk)
 
 
 def test_warning_in_log_fails(chunk):
-    with open(chunk / "ngspice.log", "a") as fh:
+    folder = chunk[0]
+    with open(folder / "ngspice.log", "a") as fh:
         fh.write("Warning: Dynamic gmin stepping failed\n")
     with pytest.raises(NgspiceOutputError):
-        B.collect_static(chunk, range(1, 41))
+        B.collect_static(*chunk)
 
 
 def test_implausible_full_scale_fails(chunk):
-    p = chunk / "sample_2"
+    folder = chunk[0]
+    p = folder / "sample_2"
     text = p.read_text()
     ip = float(re.search(r"^ip63 = (\S+)$", text, re.M).group(1))
     p.write_text(re.sub(r"^ip63 = \S+$", f"ip63 = {ip * 0.5:.12e}", text, flags=re.M))
     with pytest.raises(NgspiceOutputError, match="full scale"):
-        B.collect_static(chunk, range(1, 41))
+        B.collect_static(*chunk)
 
 
 def test_missing_dut_fails(tmp_path):

@@ -4,35 +4,25 @@ extraction, then row.dnl and row.inl over the 40 seeds at tt, ss and ff on the s
 extracted array, one table; and the checks of what it reports.
 """
 import json
-import os
 import re
-import subprocess
-import sys
-
 import numpy as np
 import pytest
 
 from cells.array import bench as B
-from conftest import assert_signoff_passes, shared_run
+from conftest import array_signoff_run, assert_signoff_passes
 from flow.spec import ROOT, block, load_spec
 
 SPEC = load_spec()
 BLK = block(SPEC, "array")
-HANG_GUARD = 5400
+HANG_GUARD = 3600
 LIMIT = SPEC["binding"]["row.dnl"]["limit"]["max_abs_lsb"]
 
 
 @pytest.fixture(scope="module")
 def full(tmp_path_factory):
-    """The array's full sign-off, once for the session (conftest.shared_run); a sign-off that crashed or
-    did not finish fails every test that uses it."""
-    def make(run):
-        r = subprocess.run([sys.executable, "-m", "flow.signoff", "--block", "array", "--run", str(run),
-                            "--jobs", str(min(6, os.cpu_count() or 2)),
-                            "--sch", str(ROOT / "cells/array/inscram_array.spice")],
-                           cwd=ROOT, capture_output=True, text=True, timeout=HANG_GUARD)
-        return {"returncode": r.returncode, "stdout": r.stdout, "stderr": r.stderr}
-    run, res = shared_run(tmp_path_factory, "signoff_array_full", make)
+    """The array's full sign-off, once for the session (conftest.array_signoff_run); a sign-off that
+    crashed or did not finish fails every test that uses it."""
+    run, res = array_signoff_run(tmp_path_factory)
     print(res["stdout"])
     return run, res
 
@@ -71,15 +61,19 @@ def test_figures_are_recomputed_from_the_transfers(full):
 
 
 def test_independent_transient_of_the_worst_extracted_tt_die(full, tmp_path):
-    """The extracted array's worst tt die by |DNL| again, from a transient through codes 0, c-1, c and 63
+    """The extracted array's worst tt die by |DNL| again, from a transient through codes c-1, c, 0 and 63
     (the worst code c) with the loads' currents read by 0 V sources: the DNL at c agrees within 0.01 LSB
-    with the figure (a per-output LSB, a halved transfer or a swapped sign would not)."""
+    with the figure (a per-output LSB, a halved transfer or a swapped sign would not). The order matters:
+    the transient starts from the operating point of its first code and reaches c by a one-code step, as
+    the full sweep does; reached by a jump of seven codes from 0, c's reading came out 0.015 LSB off in
+    DNL at 120 ns a code (the clean-clone CI run at ddd8804), a slow tail after the large step."""
     run, _ = full
     fig = json.loads((run / "bench" / "extracted" / "tt" / "figures.json").read_text())
     det = fig["detail"]["row.dnl"]
     seed, code = det["seed"], det["code"]
+    codes = [code - 1, code] + [c for c in (0, 63) if c not in (code - 1, code)]
     got = B.run_tran(run / "pex" / "inscram_array.pex.spice", "tt", seed, tmp_path / "tran",
-                     timeout=HANG_GUARD, codes=[0, code - 1, code, 63])
+                     timeout=HANG_GUARD, codes=codes)
     lsb = (got[63] - got[0]) / 63
     dnl = (got[code] - got[code - 1]) / lsb - 1
     assert abs(dnl - det["value"]) < 0.01, (dnl, det)
@@ -121,3 +115,71 @@ def test_area_is_the_guard_rings_outline(full):
     assert m, line
     assert (float(m.group(1)), float(m.group(2))) == pytest.approx((w, h), abs=1e-3)
     assert float(m.group(3)) == pytest.approx(w * h / 1e6, rel=1e-4)
+
+
+def test_drain_wires_capacitance_by_an_ac_simulation(full, tmp_path):
+    """The printed drain-wire capacitance of the elements with the least and the most, again from an
+    ngspice AC analysis of the extracted netlist's own elements: every capacitor with a terminal on the
+    net (its other terminal grounded) and the net's resistors, driven at its landing by 1 V at 1 MHz; C is
+    |I| / (2 pi f). Within 1 % (a factor of 2, a lost coupling capacitor or another net's would not be)."""
+    from cells.array import wires as W
+    from flow.ngspice_run import run_ngspice
+    run, r = full
+    w = json.loads((run / "bench" / "extracted" / "tt" / "wires.json").read_text())
+    assert f"cm wires of the 18 elements: C" in r["stdout"]
+    pex = (run / "pex" / "inscram_array.pex.spice").read_text()
+    _, res, caps = W.parse(pex)
+    lo = min(w, key=lambda e: w[e]["c_f"])
+    hi = max(w, key=lambda e: w[e]["c_f"])
+    assert w[hi]["c_f"] > w[lo]["c_f"]
+    for e in (lo, hi):
+        net = w[e]["net"]
+        on = lambda n: W.net_of(n) == net          # noqa: E731
+        lines = ["* the drain wire of one element, its extracted R and C only", "Vin drive 0 dc 0 ac 1",
+                 f"Rdrive drive {w[e]['landing']} 1e-3"]
+        for k, (a, b, v) in enumerate(caps):
+            if on(a) or on(b):
+                lines.append(f"C{k} {a if on(a) else 0} {b if on(b) else 0} {v:.6e}")
+        for k, (a, b, v) in enumerate(res):
+            if on(a) and on(b):
+                lines.append(f"R{k} {a} {b} {v:.6e}")
+        lines += [".control", "set num_threads=1", "ac lin 1 1meg 1meg", "let c = abs(i(vin)) / (2 * pi * 1e6)",
+                  'echo "BEGIN inscram-bench wirec" > meas.txt', "print c >> meas.txt",
+                  'echo "END inscram-bench wirec" >> meas.txt', "quit", ".endc", ".end", ""]
+        d = tmp_path / e
+        run_ngspice("\n".join(lines), d, timeout=300, deck_name="wire.cir", label=f"wire C {e}")
+        from flow.parse_ngspice import parse_measurements
+        c = parse_measurements(d / "meas.txt", "wirec", ["c"])["c"]
+        assert c == pytest.approx(w[e]["c_f"], rel=0.01), (e, c, w[e]["c_f"])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_wire_summary_least_and_greatest_in_both_orders(order):
+    """The printed range of the drain wires is the least and the greatest of each figure, whatever the
+    elements' order."""
+    from cells.array import wires as W
+    w = {f"e{k}": {"c_f": c * 1e-15, "r_max_ohm": r, "r_kind": "lumped", "drains": ["x"]}
+         for k, (c, r) in enumerate([(30.0, 6.2), (55.5, 3.0), (41.0, 9.9)][::order])}
+    assert W.summary(w) == "cm wires of the 18 elements: C 30.00 .. 55.50 fF, R 3.00 .. 9.90 ohm (lumped)"
+    assert W.table(w)[-1] == "C 30.00 .. 55.50 fF (largest / smallest 1.85); R 3.00 .. 9.90 ohm"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_row_figures_take_the_largest_magnitude_in_both_orders(order):
+    """cells.array.rows.figures on constructed samples: one die with a DNL error of +0.2 LSB at code 10,
+    another of -0.3 LSB at code 40; the figure is 0.3 with its sign, code and seed kept, whichever
+    sample comes first (a min taken for the max, or a signed max, would give 0.2)."""
+    from cells.array import rows as R
+    lsb = 2.4e-6
+
+    def die(code, err):
+        steps = np.full(63, lsb)
+        steps[code - 1] += err * lsb
+        steps[code] -= err * lsb          # the endpoints stay where they were: the LSB is unchanged
+        return np.concatenate([[-75.6e-6], -75.6e-6 + np.cumsum(steps)])
+    samples = dict(list({3: B.Sample(3, die(10, 0.2), {}), 7: B.Sample(7, die(40, -0.3), {})}.items())[::order])
+    f = R.figures(samples)
+    assert f["figures"]["row.dnl"] == pytest.approx(0.3, abs=1e-9)
+    d = f["detail"]["row.dnl"]
+    assert (d["code"], d["seed"]) == (40, 7) and d["value"] == pytest.approx(-0.3, abs=1e-9)
+    assert f["figures"]["row.inl"] == pytest.approx(0.3, abs=1e-9) and f["detail"]["row.inl"]["seed"] == 7

@@ -2,6 +2,10 @@
 
     python3 -m cells.array.rows --dut NETLIST --view schematic|extracted --corner tt|ss|ff --out DIR [--jobs J]
 
+J (default 4) ngspice processes share the seeds; the sign-off runs its six view and corner jobs at once,
+so a machine of 8 cores is oversubscribed while they all run and none idles when the schematic's
+finish first (the extracted array's samples take about three times as long).
+
 Runs the static transfer (cells.array.bench, DEM off) of the given view at the corner over seeds
 1..N, N the specification's mc_samples_ci (40), split over J ngspice processes (one thread each), and
 writes DIR/figures.json in the sign-off's format (flow.signoff, flow.verdict): {"view", "corner",
@@ -10,7 +14,7 @@ writes DIR/figures.json in the sign-off's format (flow.signoff, flow.verdict): {
 binding rows (spec/inscram.yaml, `blocks.array`). The same seed draws the same numbers at every corner
 of one view; the schematic and the extracted netlist list their devices in different orders, so seed s
 is not the same die in the two views: the two are compared as sets of 40 dice, not die by die.
-On the extracted view at tt it also runs row.settling's step (31 -> 32, nominal devices, the cell
+On the extracted view at tt it also runs, beside the Monte Carlo, row.settling's step (31 -> 32, nominal devices, the cell
 benches' 100 ps gate edges from ideal sources; cells.array.bench.run_step) and writes its settling time
 under "info" (printed by the sign-off, judged by nothing: row.settling waits for the switch drivers and
 all its corners), with the elements' drain wires (cells.array.wires: C and R of each cm net from the
@@ -21,6 +25,7 @@ import argparse
 import json
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from cells.array import bench as B
@@ -54,7 +59,7 @@ def main(argv=None) -> int:
     ap.add_argument("--view", required=True)
     ap.add_argument("--corner", required=True)
     ap.add_argument("--out", required=True)
-    ap.add_argument("--jobs", type=int, default=2)
+    ap.add_argument("--jobs", type=int, default=4)
     a = ap.parse_args(argv)
     n = int(load_spec()["mc_samples_ci"])
     seeds = list(range(1, n + 1))
@@ -62,16 +67,20 @@ def main(argv=None) -> int:
     out.mkdir(parents=True, exist_ok=True)
     t0 = time.time()
     print(f"array rows: {a.view} at {a.corner}, seeds 1..{n}, {a.jobs} processes, DUT {a.dut}", flush=True)
+    step = None
     try:
-        res = MC.run_corners(Path(a.dut), [a.corner], seeds, out / "runs", a.jobs,
-                             progress=lambda m: print(m, flush=True))
+        with ThreadPoolExecutor(max_workers=1) as pool:
+            if a.view == "extracted" and a.corner == STEP_CORNER:   # beside the Monte Carlo, one process more
+                step = pool.submit(B.run_step, Path(a.dut), a.corner, out / "step", MC.HANG_GUARD_S)
+            res = MC.run_corners(Path(a.dut), [a.corner], seeds, out / "runs", a.jobs,
+                                 progress=lambda m: print(m, flush=True))
+            st = step.result() if step else None
         samples = res[a.corner]
         if sorted(samples) != seeds:
             raise BenchError(f"samples {sorted(samples)} are not seeds 1..{n}")
         MC.save_transfers(res, out / "transfers.json")
         data = {"view": a.view, "corner": a.corner, "samples": n, **figures(samples)}
-        if a.view == "extracted" and a.corner == STEP_CORNER:
-            st = B.run_step(Path(a.dut), a.corner, out / "step", timeout=MC.HANG_GUARD_S)
+        if st is not None:
             (out / "step.json").write_text(json.dumps(st))
             data["info"] = {"step": f"the {STEP_TEXT} step settles to +-{st['band_a'] * 1e6:.2f} uA "
                                     f"(0.5 LSB) in {st['settle_ns']:.3f} ns ({a.view}, {a.corner}, nominal "

@@ -321,7 +321,72 @@ misses by 10 times or more); and a missing or garbled position file, a unit with
 extra one each failing.
 
 ## Sign-off of the array
-SIGNOFF-PLACEHOLDER
+`make signoff BLOCK=array` (`python3 -m flow.signoff --block array`): the layout built by
+signoff/build_layout.sh, the layout check (`check_array`), Magic DRC (full style, flattened) and KLayout
+DRC (groups feol, beol, offgrid, floating_met, the SRAM exclusion off), LVS with netgen against
+cells/array/inscram_array.spice (hierarchical: inscram_usrc, inscram_sw and inscram_udummy match as cells,
+then the top; pins and pin order, no property errors), Magic RC extraction (flattened), then the block's
+bench `cells.array.rows` on each view and corner: the static transfer over seeds 1..40 with the kit's
+mismatch, its worst |DNL| and |INL| judged against row.dnl's and row.inl's 0.5 LSB (the block's figures
+take the binding rows' limits; both rows are met, so a miss on either view fails CI). The same run prints
+the 31 -> 32 step and the drain wires of the extracted array, judged by nothing, and the step times.
+
+Run: the array sign-off inside the clean-clone CI run at commit ddd8804 (8 cores shared with the rest
+of the tests, each view and corner in two ngspice processes; since then each takes four and the step runs
+beside the extracted tt Monte Carlo, which changes no figure):
+
+| figure | view | tt | ss | ff | worst: value, code, seed | limit | verdict |
+|---|---|---|---|---|---|---|---|
+| row.dnl | schematic | 0.2516 | 0.2498 | 0.2532 | +0.2532, code 36, seed 19 (ff) | 0.5 LSB | PASS |
+| row.dnl | extracted | 0.2558 | 0.2535 | 0.2577 | +0.2577, code 8, seed 2 (ff) | 0.5 LSB | PASS |
+| row.inl | schematic | 0.3456 | 0.3436 | 0.3476 | +0.3476, code 36, seed 19 (ff) | 0.5 LSB | PASS |
+| row.inl | extracted | 0.2589 | 0.2581 | 0.2592 | +0.2592, code 15, seed 12 (ff) | 0.5 LSB | PASS |
+
+The two views are different draws: the extraction lists the devices in another order, so seed s is
+another die there; the two are two sets of 40 dice, both inside the rows. The extracted array's figures
+were the same to four digits before and after the drain wires were matched in length (their
+capacitance does not enter the static transfer, and their resistance is lumped).
+
+| step | result | time |
+|---|---|---|
+| layout | guard ring outline 125.200 x 84.510 um, **0.010581 mm2** (cell box 125.280 x 84.590 um) | 8.5 s |
+| layout check | both rings, 19 groups at the centre (above) | 0.3 s |
+| Magic DRC | 0 errors | 2.8 s |
+| KLayout DRC | 0 errors, all five groups ran | 6.2 s |
+| LVS | match, pins and pin order, no property errors | 1.5 s |
+| RC extraction | 425 devices, 5383 resistors, 3713 capacitors | 1.8 s |
+| benches | schematic tt, ss, ff 634, 642, 632 s; extracted tt, ss, ff 1692, 1682, 1662 s (six at once) | 1692 s wall |
+
+The whole CI run took 35 min 30 s (247 CPU minutes on 8 cores); the array's sign-off is its longest
+single job. A static sample of the extracted array takes about 25 s on an idle core against 8 s on the
+schematic: its resistor networks, above all the vss net's (4676 of the 5383 resistors) through the
+rails, the guard ring and the source contacts, and ngspice's gmin stepping at every code (Benches).
+
+**The 31 -> 32 step** (extracted, tt, nominal devices, ideal 100 ps gate edges, `run_step`): Idiff goes
+from -1.1988 to +1.1987 uA and stays within 0.5 LSB (1.2 uA) of its final value **0.565 ns** after the
+edges start (the schematic's: 0.115 ns, working tree). A figure on the way to row.settling, which waits
+for the switch drivers and its fifteen corners; the test recomputes it from the waveform and holds the
+levels before and after to the extracted array's own operating points at codes 31 and 32.
+
+### Extracted wires
+Each element's drain net (cells/array/wires.py, from the same run): C is every capacitor on the net,
+substrate and coupling; Magic's resistance extraction left every cm net lumped (below its tolerance), so
+R is the net's lumped resistance from the .ext file.
+
+| element | units | C (fF) | R (ohm) |
+|---|---|---|---|
+| b0 | 1 | 33.01 | 3.02 |
+| b1 | 2 | 48.71 | 4.12 |
+| u1 .. u15, aux, least | 4 | 49.27 (u2) | 6.33 |
+| u1 .. u15, aux, greatest | 4 | 62.23 (u3) | 6.36 |
+
+The weight-4 elements span 49.27 to 62.23 fF (x 1.26); u3 and u11, the two on axis quads, have three
+column tracks where the others have two, and are the two largest (62.23, 61.96 fF). Before the lengths
+were matched (every track up to the top core row, every channel line across the whole channel) the
+weight-4 elements spanned 26.98 to 45.33 fF (x 1.68, working tree): the channel lines' lengths followed
+their switch cells' distance from the array. The cost of matching is about 15 fF more on every element.
+A test takes the elements with the least and the most C and measures each again by an ngspice AC
+analysis of the netlist's own elements on the net (within 1 %).
 
 ## Planted faults on the array's layout (tests/test_array_signoff_faults.py)
 Each a patch in tests/cases/array_faults/ applied to a copy; each caught by the step named, while the clean
@@ -350,8 +415,10 @@ of both netlists, each listed once. fault.guard_ring_deleted and the dummy ring 
 are the layout check's (above).
 
 ## Checks of the checks (tests/test_array.py)
-- The 40-sample run is made once for the CI run (`conftest.shared_run`); its table is recomputed from the
-  saved transfers with the definitions written out again (worst value, code and seed at each corner).
+- The 40-sample run at tt, ss and ff is the array sign-off's schematic view, made once for the CI run
+  (`conftest.array_signoff_run`), judged with `make mc`'s own verdict and table; `make mc`'s command line
+  runs in the fault.unary_w_plus20 test. The table is recomputed from the saved transfers with the
+  definitions written out again (worst value, code and seed at each corner).
 - The worst tt die by |INL| again, from the transient through the codes: DNL and INL agree within 0.01 LSB
   at every code, while the die's worst |DNL| and |INL| exceed twice that, so a per-output LSB (DNL twice
   as large plus one), a halved INL or a swapped sign would not agree. On the run above that die is seed
