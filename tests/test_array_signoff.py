@@ -65,8 +65,9 @@ def test_independent_transient_of_the_worst_extracted_tt_die(full, tmp_path):
     (the worst code c) with the loads' currents read by 0 V sources: the DNL at c agrees within 0.01 LSB
     with the figure (a per-output LSB, a halved transfer or a swapped sign would not). The order matters:
     the transient starts from the operating point of its first code and reaches c by a one-code step, as
-    the full sweep does; reached by a jump of seven codes from 0, c's reading came out 0.015 LSB off in
-    DNL at 120 ns a code (the clean-clone CI run at ddd8804), a slow tail after the large step."""
+    the full sweep does. With c - 1 reached from code 0 by a jump of seven codes the DNL came out 0.015 LSB
+    off at 120 ns a code (the clean-clone CI run at ddd8804); a slow tail after the large step is the
+    likely cause, not measured further."""
     run, _ = full
     fig = json.loads((run / "bench" / "extracted" / "tt" / "figures.json").read_text())
     det = fig["detail"]["row.dnl"]

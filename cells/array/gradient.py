@@ -4,7 +4,7 @@ and for a plain row-by-row placement.
 
     python3 -m cells.array.gradient run --out DIR [--jobs N] [--layout LAYDIR] [--gradient MV]
 
-Positions. Every live unit source (x<group>_<k>: the 17 elements' 67 units and the 4 units of the bias
+Positions. Every live unit source (x<group>_<k>: the 18 elements' 67 units and the 4 units of the bias
 replica) takes the centre of its placed cell in the built layout (LAYDIR/inscram_array.mag; without
 --layout, signoff/build_layout.sh builds it into DIR/layout): the `use` record of the same instance name
 (without the leading x), its `transform` applied to the centre of its `box`. The 121 records of the

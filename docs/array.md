@@ -332,8 +332,9 @@ take the binding rows' limits; both rows are met, so a miss on either view fails
 the 31 -> 32 step and the drain wires of the extracted array, judged by nothing, and the step times.
 
 Run: the array sign-off inside the clean-clone CI run at commit ddd8804 (8 cores shared with the rest
-of the tests, each view and corner in two ngspice processes; since then each takes four and the step runs
-beside the extracted tt Monte Carlo, which changes no figure):
+of the tests, each view and corner in two ngspice processes). The CI run at 7e091f0 (each view and corner
+in four processes, the step beside the extracted tt Monte Carlo) gave the same table, step and wires to
+the last printed digit, in 1360 s of benches against 1692 s:
 
 | figure | view | tt | ss | ff | worst: value, code, seed | limit | verdict |
 |---|---|---|---|---|---|---|---|
@@ -357,8 +358,10 @@ capacitance does not enter the static transfer, and their resistance is lumped).
 | RC extraction | 425 devices, 5383 resistors, 3713 capacitors | 1.8 s |
 | benches | schematic tt, ss, ff 634, 642, 632 s; extracted tt, ss, ff 1692, 1682, 1662 s (six at once) | 1692 s wall |
 
-The whole CI run took 35 min 30 s (247 CPU minutes on 8 cores); the array's sign-off is its longest
-single job. A static sample of the extracted array takes about 25 s on an idle core against 8 s on the
+The whole CI run took 35 min 30 s at ddd8804 (247 CPU minutes on 8 cores) and 36 min 34 s at 7e091f0
+(260 CPU minutes; the array's Monte Carlo no longer runs twice, its sign-off's benches took 23 min, and
+the DAC top's full-scale runs, which share the cores with them, finished last); the array's sign-off is
+its longest single job. A static sample of the extracted array takes about 25 s on an idle core against 8 s on the
 schematic: its resistor networks, above all the vss net's (4676 of the 5383 resistors) through the
 rails, the guard ring and the source contacts, and ngspice's gmin stepping at every code (Benches).
 
@@ -367,6 +370,27 @@ from -1.1988 to +1.1987 uA and stays within 0.5 LSB (1.2 uA) of its final value 
 edges start (the schematic's: 0.115 ns, working tree). A figure on the way to row.settling, which waits
 for the switch drivers and its fifteen corners; the test recomputes it from the waveform and holds the
 levels before and after to the extracted array's own operating points at codes 31 and 32.
+
+### Checks of the sign-off (tests/test_array_signoff.py, tests/test_verdict.py)
+- The whole sign-off runs once a session and must pass: every step, every figure on both views.
+- Each figure file is recomputed from its 40 transfers with the definitions written out again, seeds
+  1..40 checked; the printed table holds those values.
+- The extracted array's worst tt die by |DNL| again, from a transient through codes c - 1, c, 0 and 63
+  with the loads' currents read by 0 V sources: the DNL at c within 0.01 LSB. In the clean-clone CI run
+  at ddd8804 the test read the codes in the order 0, c - 1, c, 63 and missed by 0.015 LSB (0.2706
+  against 0.2558): c - 1 was reached from code 0 by a jump of seven codes. With c - 1 read at the
+  transient's own starting operating point and c reached by a one-code step, as the full sweep reaches
+  every code, the same die gave 0.2579 (working tree). A slow tail after the large step at 120 ns a code
+  is the likely cause; it was not measured further.
+- The step's settling time recomputed from its waveform; its levels before and after against the
+  extracted array's own operating points at codes 31 and 32 (within 0.02 LSB).
+- The guard ring's outline recomputed from the GDS's tap ring.
+- The drain wires' capacitance of the least and the most loaded element measured again by an AC
+  analysis, and the printed ranges on constructed inputs in both orders; the rows' worst-of on
+  constructed dice in both orders (0.3 against 0.2, sign, code and seed kept).
+- The array's block figures just past each side of their limits, and one view and corner just past
+  while the other five pass, for each figure, side, view and corner; a block figure stating a limit
+  other than its row's (eased or tightened), naming no row or a row without an |x| limit, is refused.
 
 ### Extracted wires
 Each element's drain net (cells/array/wires.py, from the same run): C is every capacitor on the net,
