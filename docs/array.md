@@ -85,13 +85,16 @@ change):
 V* = 2 ID / gm, the sizing's measure (the kit's vdsat is about 25 mV lower).
 
 ## Headroom
-`python3 -m cells.array.mc headroom` (a test runs it): one weight-4 cell of the array view on the
-array's own bias, nominal devices, its output forced to the floor 0.50 V, at the five MOS corners; then
+`python3 -m cells.array.mc headroom` (a test runs it): one weight-4 element of the array view (its four
+unit sources on one cm line and its switch cell) on the array's own bias (RB and the four replica units),
+nominal devices, its output forced to the floor 0.50 V, at the five MOS corners; then
 the output swept down to find the level where the cell current falls 0.1 % below its value at 1.0 V
 (compliance); and the nominal static transfer at the high resistor corner (hh, tt MOS) against tt. It
 passes when both devices stay saturated (Vds - V* >= 0) at every corner, the floor at hh lies above every
 corner's compliance level, and the full scale at hh is within 0.1 % of tt's. Run on the working tree of
-this change (M1 W2.945/L3.27, RB 6.045 um):
+the change that sized the source (M1 W2.945/L3.27, RB 6.045 um); after the elements were split into unit
+sources and switch cells it gave the same table to the printed digit (working tree of the layout's
+change):
 
 | corner | V(cm) (V) | M1 Vds - V* (mV) | M2 Vds - V* (mV) | compliance (V) |
 |---|---|---|---|---|
@@ -463,9 +466,10 @@ are the layout check's (above).
 - Damaged copies of a real run folder: a sample missing, garbled, truncated, a duplicated sample (a seed
   that did not take), a log without its end marker, a log with a warning, a full scale off by half.
 - **fault.unary_w_plus20**: the patch tests/cases/array/unary_w_plus20.patch, applied to a copy of the
-  generator, widens the four unit source devices of u8 by 20 % (0.895 x ... on the grid) under a cell
-  name of its own; the copy's netlist is run at tt over the 40 seeds and row.dnl fails there at code 32,
-  where u8 turns on, by more than the limit.
+  generator, widens the M1 of each of u8's four unit sources by 20 % (2.945 to 3.535 um on the 0.005 um
+  grid) under a cell name of its own (inscram_usrc_u8); the copy's netlist is run through `make mc`'s
+  command line at tt over the 40 seeds and row.dnl fails there at code 32, where u8 turns on, by more
+  than the limit.
 - The headroom judgement on constructed cases: one device at one corner just out of saturation, the
   full scale at hh just past 0.1 % either way, the floor at hh just under one corner's compliance, a
   corner missing.
