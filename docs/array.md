@@ -298,7 +298,8 @@ the four bias-replica units included. The project's static deck (tt, no mismatch
 of every unit at code 0 then run on that copy. The gradient is 1 mV per 100 um, a round die-level
 figure: the units respond linearly (gm dV, which a prediction from each unit's own gm matches within
 0.5 %), so the row-by-row figures scale with G and the centroid's second-order leftover with G^2 (a run
-at 2 mV per 100 um gave x2 and x4). Run on the working tree of this change (before its commit):
+at 2 mV per 100 um gave x2 and x4). Run: the study inside the clean-clone CI run at commit 7e091f0
+(tests/test_array_gradient.py; the working tree before the first commit gave the same table):
 
 | placement | direction | worst DNL (LSB), code | worst INL (LSB), code | largest element error (ppm) | spread (ppm) | vbn shift (uV) |
 |---|---|---|---|---|---|---|
