@@ -32,7 +32,7 @@ from cells.array import bench as B
 from cells.array import mc as MC
 from cells.array import wires as W
 from flow.ngspice_run import BenchError
-from flow.parse_ngspice import NgspiceOutputError
+from flow.parse_ngspice import NgspiceOutputError, check_distinct
 from flow.spec import load_spec
 from inscram.model.linearity import LinearityError
 
@@ -78,6 +78,11 @@ def main(argv=None) -> int:
         samples = res[a.corner]
         if sorted(samples) != seeds:
             raise BenchError(f"samples {sorted(samples)} are not seeds 1..{n}")
+        wrong = [s for s, smp in samples.items() if smp.seed != s]
+        if wrong:
+            raise BenchError(f"samples held under seeds {wrong} are the dice of seeds "
+                             f"{[samples[s].seed for s in wrong]}")
+        check_distinct({s: smp.idiff for s, smp in samples.items()})
         MC.save_transfers(res, out / "transfers.json")
         data = {"view": a.view, "corner": a.corner, "samples": n, **figures(samples)}
         if st is not None:
