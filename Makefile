@@ -9,7 +9,10 @@
 #   make unmet                 the one list of unmet items
 #   make spectra               the behavioural model's experiment: tables and PNG spectra (gate nothing)
 #   make rtl                   the controller RTL: Verilator lint -Wall, then Icarus against the model
-#   make cosim                 256 clocks of the RTL through d_cosim driving the 18 transistor cells
+#   make cosim [DIE=9]         256 clocks of the RTL through d_cosim driving the DAC's schematic top (nominal
+#                              devices, or one Monte Carlo die of the kit's mismatch)
+#   make hd2                   the HD2 study: 10 dice x DEM off, DEM on, ISI scrambling at N_delay 16 and 256,
+#                              a 256-point coherent FFT of each, the model beside it; table, PNG (gate nothing)
 #   make mc                    the array's Monte Carlo: 40 seeds at tt, ss, ff; row.dnl, row.inl table and PNG
 #   make mc-full N=<samples>   the same with N seeds, across all cores (JOBS)
 #   make mc-bench              seconds a sample: a seed loop in one ngspice against one process a sample
@@ -30,7 +33,7 @@ RUN     := $(BUILD)/$(BLOCK)
 
 N       ?= 200
 
-.PHONY: all signoff lvs drc netlist unmet spectra rtl cosim mc mc-full mc-bench fs loop sizing gradient test deps venv clean
+.PHONY: all signoff lvs drc netlist unmet spectra rtl cosim hd2 mc mc-full mc-bench fs loop sizing gradient test deps venv clean
 
 all: signoff
 
@@ -71,7 +74,10 @@ rtl: deps
 
 cosim: deps
 	mkdir -p $(BUILD)/cosim/runs
-	$(PYTHON) -m inscram.cosim run --cycles 256 --dem on --isi on
+	$(PYTHON) -m inscram.cosim run --cycles 256 --dem on --isi on $(if $(DIE),--die $(DIE))
+
+hd2: deps
+	$(PYTHON) -m inscram.cosim.study run --jobs $(JOBS) --out $(BUILD)/hd2
 
 mc: deps
 	$(PYTHON) -m cells.array.mc run --jobs 3 --out $(BUILD)/mc

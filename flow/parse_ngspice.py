@@ -260,10 +260,13 @@ COSIM_LOG_LINES = [
     rf"Doing analysis at TEMP = {_NUM_RE} and TNOM = {_NUM_RE}",
     r"Using SPARSE 1\.3 as Direct Linear Solver",
     r"Initial Transient Solution",
+    r"Operating point simulation skipped by 'uic',",   # the DAC top's benches start from zero (uic)
+    r"now using transient initial conditions\.",
     r"-+",
     r"Node\s+Voltage",
     rf"No\. of Data Rows : \d+",
     rf"[a-z]\w*\s+=\s+{_NUM_RE}",                          # a measurement
+    rf"[a-z]\w*\s+=\s+{_NUM_RE} from=\s+{_NUM_RE} to=\s+{_NUM_RE}",   # a measurement over an interval
     rf"(?:\s*Reference value :\s+{_NUM_RE})+",            # progress
     r"ngspice-\d+ done",
 ]

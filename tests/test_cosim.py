@@ -1,9 +1,11 @@
-"""The co-simulation: the controller RTL through d_cosim (Verilator) driving the 18 transistor cells in
-ngspice, its checks, its parsers and its interfaces.
+"""The co-simulation: the controller RTL through d_cosim (Verilator) driving the DAC's schematic top
+(cells/dac/inscram_dac.spice: the reference loop and the array) in ngspice, its checks, its parsers and
+its interfaces.
 
-ngspice runs here: `make cosim`'s command (256 clocks, DEM and scrambling on, d_cosim), 64 clocks with
-DEM off through d_cosim, and the same 64 DEM-on clocks through d_cosim and through the model's vectors
-(compared clock by clock). Planted faults and the fallback path are in test_cosim_faults.py.
+ngspice runs here: `make cosim`'s command (256 clocks, DEM and scrambling on, d_cosim, nominal devices),
+64 clocks with DEM off through d_cosim, and the same 64 DEM-on clocks through d_cosim and through the
+model's vectors (compared clock by clock). Runs on Monte Carlo dice are in test_cosim_die.py, planted
+faults and the fallback path in test_cosim_faults.py.
 """
 import re
 import subprocess
@@ -26,6 +28,9 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "bench"
 UNIT_A = 1.2e-6
 FULL_CURRENT = 67 * UNIT_A      # b0 + b1 + 15 x 4 + aux 4 = 67 units, always flowing (to outp, outn or vdda)
+# The DAC top's supply current at its trimmed code: 99.2 to 107.1 uA over fifteen corners (make fs,
+# docs/refloop.md): the array's cells and bias, the string current and its copy, the op-amp.
+IDD_RANGE = (99.2e-6, 107.1e-6)
 
 
 # ---------------------------------------------------------------------------------------------------
@@ -54,12 +59,17 @@ def test_make_cosim_256_clocks_through_d_cosim(tmp_path):
     assert (ref.aux_for >= 0).sum() >= 8 * 10, "fewer than ten scrambling episodes in 256 clocks"
     assert (ref.swap[1:] != ref.swap[:-1]).any()
     err = res.error_lsb
-    assert np.abs(err).max() < 0.05                       # docs/cosim.md: 0.0165 LSB at tt
+    assert np.abs(err).max() < 0.15                       # docs/cosim.md: 0.07 LSB at tt
     # The same clocks' differential current against arithmetic: Ip - In = (code - 31.5) x 2.4 uA.
-    assert np.allclose(res.idiff, (codes - 31.5) * LSB, atol=0.05 * LSB, rtol=0)
+    assert np.allclose(res.idiff, (codes - 31.5) * LSB, atol=0.15 * LSB, rtol=0)
     assert np.corrcoef(res.idiff, codes)[0, 1] > 0.999
-    # Every unit of current flows at every instant: 67 x 1.2 uA from vdda.
-    assert np.abs(res.idd - FULL_CURRENT).max() < 0.01 * FULL_CURRENT
+    # Every unit of current flows at every instant: the DAC top's supply current does not follow the
+    # code (within 1 %) and lies in the range make fs measured.
+    assert np.ptp(res.idd) < 0.01 * res.idd.mean()
+    assert IDD_RANGE[0] <= res.idd.mean() <= IDD_RANGE[1], res.idd.mean()
+    # The power-up before clock 0 settled, and the period averages were read for every clock.
+    assert res.checks["power_up"] is None and len(res.avg) == len(codes) and np.isfinite(res.avg).all()
+    assert np.corrcoef(res.avg, codes)[0, 1] > 0.99
 
 
 def test_dem_off_through_d_cosim_is_memoryless(tmp_path):
@@ -102,7 +112,7 @@ def _probes(tr, **change):
 
 def test_checks_pass_on_the_model_itself(ref):
     out = check(_probes(ref), ref, ref.gates(), ref.idiff_lsb() * LSB)
-    assert out == {k: None for k in CHECKS if k not in ("dem_off_memoryless", "trim_taps")}
+    assert out == {k: None for k in CHECKS if k not in ("dem_off_memoryless", "trim_taps", "power_up")}
 
 
 @pytest.mark.parametrize("delta,fails", [(BAND_LSB - 1e-6, False), (BAND_LSB + 1e-6, True),
@@ -159,6 +169,56 @@ def test_result_is_not_ok_with_a_check_missing(ref):
     assert res.ok
     del res.checks["idiff"]
     assert not res.ok
+
+
+# The band on a die: the expected current from the die's element currents (constructed here).
+DIE_CURRENTS = np.array([1.25, 2.3] + [4.9 + 0.01 * k for k in range(15)] + [4.9]) * 1e-6
+
+
+def test_expected_current_sums_the_elements_with_their_signs(ref):
+    want = np.array([sum((1 if ref.select[n, i] else -1) * DIE_CURRENTS[i] for i in range(18) if ref.online[n, i])
+                     for n in range(len(ref))])
+    got = cosim_run.expected_current(ref, DIE_CURRENTS)
+    assert np.allclose(got, want, rtol=0, atol=1e-15)
+    assert np.allclose(cosim_run.expected_current(ref), ref.idiff_lsb() * LSB)
+    assert not np.allclose(got, ref.idiff_lsb() * LSB, atol=0.1 * LSB)
+    for bad in (DIE_CURRENTS[:17], np.where(np.arange(18) == 4, 0.0, DIE_CURRENTS),
+                np.where(np.arange(18) == 4, np.nan, DIE_CURRENTS)):
+        with pytest.raises(cosim_run.CosimError, match="element currents"):
+            cosim_run.expected_current(ref, bad)
+
+
+@pytest.mark.parametrize("delta,fails", [(BAND_LSB - 1e-6, False), (BAND_LSB + 1e-6, True),
+                                         (-BAND_LSB + 1e-6, False), (-BAND_LSB - 1e-6, True)],
+                         ids=["at+limit", "past+limit", "at-limit", "past-limit"])
+def test_idiff_band_on_a_die_is_around_its_expected_current(ref, delta, fails):
+    want = cosim_run.expected_current(ref, DIE_CURRENTS)
+    idiff = want.copy()
+    idiff[23] += delta * LSB
+    msg = check(_probes(ref), ref, ref.gates(), idiff, want)["idiff"]
+    assert (msg is not None and msg.startswith("cycle 23:") and "the die's expected" in msg) if fails else msg is None
+    # the same currents against the ideal fail on some clock: the band is the die's, not widened
+    assert check(_probes(ref), ref, ref.gates(), want)["idiff"] is not None
+
+
+PU_GOOD = {"pu_early": -75.5e-6, "pu_late": -75.5e-6, "sense_end": 0.6e-3}
+
+
+@pytest.mark.parametrize("change,fails", [
+    ({"pu_late": -75.5e-6 + (cosim_run.SETTLED_LSB - 1e-4) * LSB}, None),
+    ({"pu_late": -75.5e-6 + (cosim_run.SETTLED_LSB + 1e-4) * LSB}, "still moved"),
+    ({"pu_late": -75.5e-6 - (cosim_run.SETTLED_LSB - 1e-4) * LSB}, None),
+    ({"pu_late": -75.5e-6 - (cosim_run.SETTLED_LSB + 1e-4) * LSB}, "still moved"),
+    ({"sense_end": cosim_run.SENSE_TOLERANCE - 1e-5}, None),
+    ({"sense_end": cosim_run.SENSE_TOLERANCE + 1e-5}, "does not regulate"),
+    ({"sense_end": -cosim_run.SENSE_TOLERANCE + 1e-5}, None),
+    ({"sense_end": -cosim_run.SENSE_TOLERANCE - 1e-5}, "does not regulate"),
+    ({"sense_end": float("nan")}, "does not regulate"),
+    ({"pu_late": float("nan")}, "still moved"),
+])
+def test_power_up_check_each_side_and_term(change, fails):
+    msg = cosim_run.check_power_up({**PU_GOOD, **change})
+    assert (msg is None) if fails is None else (msg.startswith("power_up: ") and fails in msg)
 
 
 # ---------------------------------------------------------------------------------------------------
@@ -311,8 +371,9 @@ def test_bench_values_are_the_specifications():
     assert PERIOD == pytest.approx(items["timing"]["clock_period_ns"] * 1e-9)
     assert PERIOD == pytest.approx(spec["timing"]["clock_period_ns"] * 1e-9)
     assert LSB == pytest.approx(items["lsb_ua"] * 1e-6)
-    assert deck.IREF == pytest.approx(items["lsb_half_ua"] * 1e-6)
+    assert deck.VREF == items["supplies"]["vref_v"] and deck.VDDD == items["supplies"]["vddd_v"]
     assert deck.VDDA == items["supplies"]["vdda_v"] and deck.VSWAP_HIGH == items["supplies"]["vddd_v"]
+    assert deck.VSW_HIGH == items["supplies"]["vdda_v"]
     assert 63 * LSB == pytest.approx(items["full_scale_ua"] * 1e-6)
 
 

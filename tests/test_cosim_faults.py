@@ -7,8 +7,9 @@
    one (ngspice's log says so), is truncated (ngspice crashes) or cannot be built (tests/cases/cosim/
    verilator_refuses.patch); with fallback=False each of these raises CosimError.
 3. The harness fails loudly on a damaged copy of a finished run folder (collect raises CosimError).
-4. A software encoder written here runs through the model-vectors path; an encoder that selects q + 1
-   elements raises the weights_sum InvariantError before any ngspice run.
+4. A software encoder written here runs through the model-vectors path on Monte Carlo die 9 (the
+   expected current from the die's element currents); an encoder that selects q + 1 elements raises the
+   weights_sum InvariantError before any ngspice run.
 
 The clean runs are shared by every xdist worker (made once by conftest.shared_run, in the session's
 shared temporary folder); every worker re-reads the finished folder with `collect`.
@@ -403,9 +404,10 @@ def _rotation(codes):
 def test_software_encoder_runs_through_model_vectors(tmp_path):
     enc = RotatingEncoder()
     enc.pointer = 7                                        # stale memory: reset() must clear it
-    res = run(SHORT, encoder=enc, isi_scrambling=True, seed=SEED, run_dir=tmp_path / "run")
+    res = run(SHORT, encoder=enc, isi_scrambling=True, seed=SEED, run_dir=tmp_path / "run", die=9)
     assert res.path == "model-vectors" and res.fallback_reason is None, res.summary()
     assert_all_pass(res)
+    assert res.die == 9 and res.elements.die == 9 and res.expected is not None
     assert res.trace.encoder == "RotatingEncoder"
     assert np.array_equal(res.trace.unary, _rotation(SHORT))
     assert np.array_equal(res.probes.unary, _rotation(SHORT))         # what ngspice recorded

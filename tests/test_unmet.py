@@ -23,7 +23,7 @@ def test_every_id_is_listed_now():
     assert met_ids == [r for r in spec["binding"] if spec["binding"][r]["met"] is True] == [
         "row.dnl", "row.inl", "row.full_scale_error"]
     assert measured_ids == [r for r in spec["stretch"] if spec["stretch"][r]["measured"] is True] == [
-        "stretch.opamp_loop", "stretch.fs_drift"]
+        "stretch.hd2_isi", "stretch.sfdr", "stretch.opamp_loop", "stretch.fs_drift"]
     assert all(spec["status"][i].startswith("measured:") for i in measured_ids)
     assert ids == [i for i in item_ids(items) if i not in built_ids + met_ids + measured_ids]
     assert all(spec["status"][i].startswith("built:") for i in built_ids)
@@ -55,6 +55,7 @@ def test_built_status_leaves_the_list_only_for_parts():
     s = copy.deepcopy(spec)
     s["status"]["view.lef"] = "built: a LEF view"
     s["status"]["row.area"] = "built: the top exists"
+    s["stretch"]["stretch.sfdr"]["measured"] = False        # a stretch row not measured, on this copy
     s["status"]["stretch.sfdr"] = "built: measured somewhere"
     s["status"]["rtl.lfsr"] = "partly built: not yet"
     built = []

@@ -1,10 +1,11 @@
 """Command line of the co-simulation.
 
-    python3 -m inscram.cosim run [--cycles 256] [--corner tt] [--dem on|off] [--isi on|off] [--seed 0xACE1]
-                                 [--n-delay 16] [--source rtl|model] [--run DIR]
-        A -1 dBFS sine at the coherent bin nearest 0.091 fs through the 18 transistor cells; prints the path
-        taken (d_cosim or the fallback), the run folder and each check's result over every clock. Exit 0
-        when every check holds, 1 when one fails, 2 when the run could not be made or read.
+    python3 -m inscram.cosim run [--cycles 256] [--corner tt] [--die N] [--dem on|off] [--isi on|off]
+                                 [--seed 0xACE1] [--n-delay 16] [--source rtl|model] [--run DIR]
+        A -1 dBFS sine at the coherent bin nearest 0.091 fs through the DAC's schematic top (nominal
+        devices, or Monte Carlo die N of the kit's mismatch); prints the path taken (d_cosim or the
+        fallback), the run folder and each check's result over every clock. Exit 0 when every check
+        holds, 1 when one fails, 2 when the run could not be made or read.
     python3 -m inscram.cosim rtl [--cycles 2048]
         Verilator lint -Wall, then the RTL in Icarus against the model bit for bit: DEM off/on x scrambling
         off/on x seeds 0xACE1, 0xFFFF, 0x0001 x the five sequences of inscram.cosim.sequences. Exit 0 when
@@ -29,10 +30,11 @@ def cmd_run(a) -> int:
     codes = sine_codes(a.cycles, coherent_bin(a.cycles, 0.091), -1.0)
     print(f"inscram co-simulation: {a.cycles} clocks of a -1 dBFS sine at bin {coherent_bin(a.cycles, 0.091)}, "
           f"DEM {'on' if a.dem else 'off'}, ISI scrambling {'on' if a.isi else 'off'}, seed {a.seed:#06x}, "
-          f"N_delay {a.n_delay}, corner {a.corner}, source {a.source}")
+          f"N_delay {a.n_delay}, corner {a.corner}, " + ("nominal devices" if a.die is None else f"die {a.die}")
+          + f", source {a.source}")
     try:
         res = run(codes, dem=a.dem, isi_scrambling=a.isi, seed=a.seed, n_delay=a.n_delay, corner=a.corner,
-                  source=a.source, run_dir=a.run, check_result=False)
+                  source=a.source, run_dir=a.run, check_result=False, die=a.die)
     except CosimError as e:
         print(f"FAIL: the co-simulation could not be run or read: {e}", file=sys.stderr)
         return 2
@@ -83,6 +85,7 @@ def main(argv=None) -> int:
     r = sub.add_parser("run")
     r.add_argument("--cycles", type=int, default=256)
     r.add_argument("--corner", default="tt")
+    r.add_argument("--die", type=int, default=None, help="Monte Carlo seed of the kit's mismatch (default: nominal)")
     r.add_argument("--dem", type=_onoff, default=True)
     r.add_argument("--isi", type=_onoff, default=True)
     r.add_argument("--seed", type=lambda s: int(s, 0), default=0xACE1)

@@ -1,18 +1,28 @@
-"""Co-simulation: a code sequence through the 18 transistor cells in ngspice, with the gate signals from
-the controller RTL (d_cosim with Verilator, or Icarus-written vectors as the fallback) or from any
-`inscram.model` encoder (d_source vectors: the encoder swapped in software).
+"""Co-simulation: a code sequence through the DAC's schematic top in ngspice (the reference loop, its
+trim string and the array of 18 elements with their bias and loads, cells/dac/inscram_dac.spice), with
+the gate signals from the controller RTL (d_cosim with Verilator, or Icarus-written vectors as the
+fallback) or from any `inscram.model` encoder (d_source vectors: the encoder swapped in software), on
+nominal devices or on one Monte Carlo die of the kit's mismatch.
 
-    res = run(codes)                                   # the RTL through d_cosim, DEM on
+    res = run(codes)                                   # the RTL through d_cosim, DEM on, nominal devices
+    res = run(codes, die=9)                            # the same on die 9 (the seed make mc draws as 9)
     res = run(codes, encoder=MyEncoder())              # any inscram.model.Encoder, through d_source
-    res.path, res.trace, res.probes, res.idiff, res.checks, res.run_dir
+    res.path, res.trace, res.probes, res.idiff, res.avg, res.expected, res.checks, res.run_dir
+
+The bench's only elements are the supplies and the external reference (Vdda, Vref, ramped up from 0 in
+the first of the RESET reset clocks), the gate and trim-line levels (dac_bridge) and two 0 V sources that
+read the load currents (inscram.cosim.deck).
 
 Every clock of every run is checked (`checks`, each None when it holds on every clock, else the message
 naming the first failing clock): the four invariants of `inscram.model.invariants` on the probes that
-ngspice recorded (select, swap and online of every element), the 144 gate nodes that drive the cells
-against the model's `Trace.gates()` in both halves of every clock, and the differential current Ip - In
-sampled `SAMPLE_BEFORE` before the end of every clock against the model's ideal (code - 31.5) x 2.4 uA
-within `BAND_LSB` (docs/cosim.md, "Where the current is sampled and its band"). `run` raises
-`CosimCheckError` (with the result attached) when any check fails, unless `check_result=False`.
+ngspice recorded (select, swap and online of every element), the 144 gate nodes against the model's
+`Trace.gates()` in both halves of every clock, the 32 trim taps, the power-up (the reset clocks' last
+readings settled and the loop regulating), and the differential current Ip - In sampled `SAMPLE_BEFORE`
+before the end of every clock within `BAND_LSB` of the expected current: on nominal devices the model's
+ideal (code - 31.5) x 2.4 uA; on a die, the sum of that die's element currents measured on the same
+bench (`inscram.cosim.elements`), each with the sign of its selection (docs/cosim.md, "Where the current
+is sampled and its band"). `run` raises `CosimCheckError` (with the result attached) when any check
+fails, unless `check_result=False`.
 
 Paths: "d_cosim" (the RTL built by vlnggen, one d_cosim instance); "icarus-vectors" (the RTL in Icarus,
 its outputs fed to d_source: taken when the d_cosim build or load fails, and `fallback_reason` says why);
@@ -39,19 +49,23 @@ from .probes import trace_from_probes
 ROOT = Path(__file__).resolve().parent.parent.parent
 RUNS_DIR = ROOT / "build" / "cosim" / "runs"
 PERIOD = 20e-9            # the specification's clock period (50 MS/s)
-RESET = 2                 # reset clocks before clock 0
+RESET = 60                # reset clocks before clock 0: the power-up (supplies ramped over 0.2 us; the
+                          # loop and the array settle within 1 us, docs/cosim.md)
 DELAY = 1e-9              # d_cosim's output delay; d_source vectors are shifted by the same
 LSB = 2.4e-6              # the specification's LSB (A)
 SAMPLE_BEFORE = 0.5e-9    # Ip - In is sampled this long before the end of each clock
 BAND_LSB = 0.5            # |Ip - In - ideal| limit at the sample, in LSB
 TSTEP = 0.2e-9            # transient step (gear integration); see docs/cosim.md
 NGSPICE_TIMEOUT = 7200    # hang guard of one ngspice run (s); its expiry is a failure
+SETTLED_LSB = 0.01        # power-up: |Ip - In| moves less than this over the last 8 reset clocks
+SENSE_TOLERANCE = 30e-3   # power-up: the loop's sense line within this of Vref (cells.dac.bench's)
 EPRVCD_MAX = 93           # eprvcd takes at most 93 nodes a call
 
 PROBE_PORTS = {"sel_probe": "sel", "swap_probe": "swap", "online_probe": "online"}
 PROBE_NODES = [f"{p}_{i}" for p in PROBE_PORTS.values() for i in range(N_ELEMENTS)]
 TAP_NODES = [f"tap_{t}" for t in range(TRIM_TAPS)]
-CHECKS = ("weights_sum", "model_bits", "dem_off_memoryless", "swap_as_reference", "gates", "trim_taps", "idiff")
+CHECKS = ("weights_sum", "model_bits", "dem_off_memoryless", "swap_as_reference", "gates", "trim_taps",
+          "power_up", "idiff")
 
 # Lines of a d_cosim load that failed: the fallback is taken.
 # Any message of the d_cosim instance (`Instance: actrl ...`) is one of these.
@@ -81,6 +95,11 @@ class CosimResult:
     idiff: np.ndarray                  # Ip - In of each clock (A), SAMPLE_BEFORE before its end
     ideal: np.ndarray                  # (code - 31.5) x LSB (A)
     idd: np.ndarray                    # total vdda current of each clock at the same instant (A)
+    avg: np.ndarray | None = None      # Ip - In averaged over each clock's own period (A)
+    expected: np.ndarray | None = None  # what idiff is checked against (A): ideal, or the die's elements
+    die: int | None = None
+    elements: object = None            # inscram.cosim.elements.ElementCurrents of the die (None: nominal)
+    power_up: dict = field(default_factory=dict)
     checks: dict = field(default_factory=dict)
     fallback_reason: str | None = None
     corner: str = "tt"
@@ -95,13 +114,18 @@ class CosimResult:
 
     @property
     def error_lsb(self) -> np.ndarray:
-        return (self.idiff - self.ideal) / LSB
+        """Ip - In less the expected current of each clock, in LSB."""
+        ref = self.ideal if self.expected is None else self.expected
+        return (self.idiff - ref) / LSB
 
     def summary(self) -> str:
         lines = [f"path: {self.path}" + (f" (fallback: {self.fallback_reason})" if self.fallback_reason else ""),
                  f"run folder: {self.run_dir}",
-                 f"clocks: {len(self.trace)}, corner {self.corner}, ngspice {self.seconds:.1f} s, "
-                 f"{self.points} time points"]
+                 f"clocks: {len(self.trace)}, corner {self.corner}, "
+                 + ("nominal devices" if self.die is None else f"die {self.die} (the kit's mismatch, seed {self.die})")
+                 + f", ngspice {self.seconds:.1f} s, {self.points} time points"]
+        if self.elements is not None:
+            lines.append(f"expected Ip - In: the die's element currents ({self.elements.summary()})")
         for k in CHECKS:
             if k not in self.checks:
                 v = "not applicable (DEM on)" if k == "dem_off_memoryless" and self.trace.dem else "not run"
@@ -111,7 +135,8 @@ class CosimResult:
         if len(self.idiff):
             e = self.error_lsb
             j = int(np.argmax(np.abs(e)))
-            lines.append(f"  worst |Ip - In - ideal| = {abs(e[j]):.4f} LSB at clock {j} (code {int(self.trace.codes[j])})")
+            what = "ideal" if self.expected is None else "expected"
+            lines.append(f"  worst |Ip - In - {what}| = {abs(e[j]):.4f} LSB at clock {j} (code {int(self.trace.codes[j])})")
             lines.append(f"  total vdda current {self.idd.min() * 1e6:.2f} .. {self.idd.max() * 1e6:.2f} uA")
         return "\n".join(lines)
 
@@ -308,8 +333,34 @@ def _first_gate_difference(got: dict, want: dict) -> str | None:
     return f"cycle {c}, half {'ab'[h]}: gate {g} of {NAMES[e]} is {int(v)}, the model's is {int(not v)}"
 
 
-def check(probes: Trace, reference: Trace, gates: dict, idiff: np.ndarray) -> dict:
-    """Every check on every clock; name -> None (holds) or the message."""
+def expected_current(reference: Trace, currents=None) -> np.ndarray:
+    """The current Ip - In of each clock that `idiff` is checked against (A): with `currents` None the
+    model's ideal (code - 31.5) x LSB; else the sum over the online elements of +I_i (selected) or -I_i,
+    I_i the die's measured element currents (18, A) in `NAMES` order."""
+    if currents is None:
+        return reference.idiff_lsb() * LSB
+    currents = np.asarray(currents, dtype=float)
+    if currents.shape != (N_ELEMENTS,) or not np.isfinite(currents).all() or (currents <= 0).any():
+        raise CosimError(f"element currents must be 18 positive numbers, got {currents}")
+    sign = np.where(reference.online, np.where(reference.select, 1.0, -1.0), 0.0)
+    return sign @ currents
+
+
+def check_power_up(pu: dict) -> str | None:
+    """The power-up before clock 0: Ip - In settled over the last reset clocks, and the loop regulating."""
+    move = abs(pu["pu_late"] - pu["pu_early"]) / LSB
+    if not move <= SETTLED_LSB:
+        return (f"power_up: Ip - In still moved {move:.4f} LSB over the last 8 reset clocks "
+                f"(limit {SETTLED_LSB} LSB): not settled at clock 0")
+    if not abs(pu["sense_end"]) <= SENSE_TOLERANCE:
+        return (f"power_up: the loop's sense line is {pu['sense_end'] * 1e3:+.2f} mV off Vref at clock 0 "
+                f"(limit {SENSE_TOLERANCE * 1e3:g} mV): the loop does not regulate")
+    return None
+
+
+def check(probes: Trace, reference: Trace, gates: dict, idiff: np.ndarray, expected=None) -> dict:
+    """Every check on every clock; name -> None (holds) or the message. `expected` (A a clock) is what
+    idiff is held to within BAND_LSB (default: the model's ideal)."""
     out = {}
     for name, fn in (("weights_sum", lambda: invariants.weights_sum(probes)),
                      ("model_bits", lambda: invariants.model_bits(probes, reference)),
@@ -323,10 +374,12 @@ def check(probes: Trace, reference: Trace, gates: dict, idiff: np.ndarray) -> di
         except invariants.InvariantError as e:
             out[name] = str(e)
     out["gates"] = _first_gate_difference(gates, reference.gates())
-    err = (np.asarray(idiff) - reference.idiff_lsb() * LSB) / LSB
-    bad = np.flatnonzero(np.abs(err) > BAND_LSB)
+    want = expected_current(reference) if expected is None else np.asarray(expected, dtype=float)
+    what = "the ideal" if expected is None else "the die's expected"
+    err = (np.asarray(idiff) - want) / LSB
+    bad = np.flatnonzero(~(np.abs(err) <= BAND_LSB))
     out["idiff"] = None if not bad.size else (
-        f"cycle {int(bad[0])}: Ip - In is {idiff[bad[0]] * 1e6:.3f} uA, the ideal {reference.idiff_lsb()[bad[0]] * LSB * 1e6:.3f} uA "
+        f"cycle {int(bad[0])}: Ip - In is {idiff[bad[0]] * 1e6:.3f} uA, {what} {want[bad[0]] * 1e6:.3f} uA "
         f"({err[bad[0]]:+.3f} LSB; the band is +-{BAND_LSB} LSB)")
     return out
 
@@ -339,13 +392,17 @@ def new_run_dir(parent=None) -> Path:
 
 def run(codes, *, encoder: Encoder | None = None, source: str | None = None, dem: bool = True,
         isi_scrambling: bool = False, seed: int = 0xACE1, n_delay: int = 16, trim: int = 16, trims=None,
-        corner: str = "tt", run_dir=None, reset: int = RESET, fallback: bool = True, rtl_dir=None,
-        so=None, tstep: float = TSTEP, check_result: bool = True,
-        timeout: int = NGSPICE_TIMEOUT) -> CosimResult:
-    """Run `codes` through the transistor cells. `source` is "rtl" (the default without an encoder) or
-    "model" (the default with one; without one the model's own tree or thermometer). `so` names a d_cosim
-    shared object to load instead of building one (a test hook for a missing or garbled build);
-    `rtl_dir` a folder holding the RTL to build (a patched copy in the fault tests)."""
+        corner: str = "tt", die: int | None = None, dut=None, run_dir=None, reset: int = RESET,
+        fallback: bool = True, rtl_dir=None, so=None, tstep: float = TSTEP, check_result: bool = True,
+        timeout: int = NGSPICE_TIMEOUT, elements=None) -> CosimResult:
+    """Run `codes` through the DAC top. `source` is "rtl" (the default without an encoder) or "model" (the
+    default with one; without one the model's own tree or thermometer). `die` is a Monte Carlo seed of the
+    kit's mismatch (None: nominal devices); `corner` a MOS corner. `dut` names a DAC netlist to run instead
+    of cells/dac/inscram_dac.spice (a planted copy). `elements` gives the die's element currents
+    (inscram.cosim.elements.ElementCurrents) when already measured; on a die without them they are
+    measured first (one more ngspice run, kept under build/cosim/elements/). `so` names a d_cosim shared
+    object to load instead of building one (a test hook for a missing or garbled build); `rtl_dir` a
+    folder holding the RTL to build (a patched copy in the fault tests)."""
     codes = check_codes(codes)
     n = len(codes)
     source = source or ("model" if encoder is not None else "rtl")
@@ -354,8 +411,10 @@ def run(codes, *, encoder: Encoder | None = None, source: str | None = None, dem
     if source == "rtl" and encoder is not None:
         raise ValueError("the RTL has its own encoders (DEM off: thermometer, on: tree); "
                          "pass source='model' to drive the cells from another encoder")
-    if not isinstance(reset, int) or reset < 2:
-        raise ValueError("reset must be at least 2 clocks (rst is high at the first two rising edges)")
+    if not isinstance(reset, int) or reset < 10:
+        raise ValueError("reset must be at least 10 clocks (the power-up is read over the last 8)")
+    if die is not None and (not isinstance(die, int) or isinstance(die, bool) or die < 1):
+        raise ValueError(f"die must be None (nominal devices) or a positive seed, got {die!r}")
     trims = np.full(n, trim, dtype=np.int64) if trims is None else np.asarray(trims, dtype=np.int64)
     if trims.shape != (n,) or ((trims < 0) | (trims >= TRIM_TAPS)).any():
         raise ValueError("trims must be one trim code 0..31 a clock")
@@ -363,11 +422,17 @@ def run(codes, *, encoder: Encoder | None = None, source: str | None = None, dem
     reference = Dac(encoder, dem=dem, isi_scrambling=isi_scrambling, seed=model_seed, n_delay=n_delay,
                     trim=int(trims[0])).run(codes)          # a bad selection raises InvariantError here
     rtl_dir = Path(rtl_dir) if rtl_dir else icarus.RTL_DIR
+    if die is not None and elements is None:
+        from .elements import measure
+        elements = measure(die, corner=corner, trim=int(trims[0]), dut=dut, timeout=timeout)
+    if elements is not None and (elements.die, elements.corner, elements.trim) != (die, corner, int(trims[0])):
+        raise ValueError(f"element currents of die {elements.die}, {elements.corner}, trim {elements.trim} "
+                         f"given for die {die}, {corner}, trim {int(trims[0])}")
     run_dir = (Path(run_dir) if run_dir else new_run_dir()).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     write_tick(run_dir / "tick.vec", reset + n)
-    kw = dict(cycles=n, corner=corner, period=PERIOD, offset=reset, tstep=tstep, before=(SAMPLE_BEFORE,),
-              extra_control=record_control(record_chunks()))
+    kw = dict(cycles=n, corner=corner, die=die, dut=dut, period=PERIOD, offset=reset, tstep=tstep,
+              before=(SAMPLE_BEFORE,), window=DELAY, extra_control=record_control(record_chunks()))
 
     path, reason = None, None
     if source == "rtl":
@@ -395,14 +460,7 @@ def run(codes, *, encoder: Encoder | None = None, source: str | None = None, dem
             rc, log, seconds = _run_ngspice(run_dir, timeout)
             path = "icarus-vectors"
     else:
-        g = reference.gates()
-        vectors.write_vectors(run_dir / "gates.vec", g, PERIOD, reset, delay=DELAY)
-        taps = np.array([trim_taps(int(t)) for t in trims])
-        rs = lambda a, fill: np.concatenate([np.broadcast_to(fill, (reset, a.shape[1])), a])
-        prim = np.ones(N_ELEMENTS, dtype=bool)
-        prim[-1] = False
-        write_probe_vectors(run_dir / "probes.vec", rs(reference.select, False), rs(reference.swap, False),
-                            rs(reference.online, prim), rs(taps, taps[0]), reset=reset)
+        write_model_vectors(run_dir, reference, trims, reset)
         deck.write_deck(run_dir, gate_source=vector_block(), **kw)
         rc, log, seconds = _run_ngspice(run_dir, timeout)
         path = "model-vectors"
@@ -410,15 +468,29 @@ def run(codes, *, encoder: Encoder | None = None, source: str | None = None, dem
     if rc != 0:
         raise CosimError(f"ngspice exited {rc} on the {path} path; see {run_dir / 'ngspice.log'}")
     result = collect(run_dir, reference, path=path, trims=trims, reset=reset, corner=corner,
-                     fallback_reason=reason, seconds=seconds)
+                     fallback_reason=reason, seconds=seconds, die=die, elements=elements)
     failed = {k: v for k, v in result.checks.items() if v is not None}
     if failed and check_result:
         raise CosimCheckError(result, failed)
     return result
 
 
+def write_model_vectors(run_dir, trace: Trace, trims, reset: int) -> None:
+    """gates.vec and probes.vec of a trace (the model's, or a bench's constructed one) for d_source: the
+    reset clocks' levels first (vectors.reset_levels(); probes: primaries online, nothing selected)."""
+    run_dir = Path(run_dir)
+    vectors.write_vectors(run_dir / "gates.vec", trace.gates(), PERIOD, reset, delay=DELAY)
+    taps = np.array([trim_taps(int(t)) for t in trims])
+    rs = lambda a, fill: np.concatenate([np.broadcast_to(fill, (reset, a.shape[1])), a])
+    prim = np.ones(N_ELEMENTS, dtype=bool)
+    prim[-1] = False
+    write_probe_vectors(run_dir / "probes.vec", rs(trace.select, False), rs(trace.swap, False),
+                        rs(trace.online, prim), rs(taps, taps[0]), reset=reset)
+
+
 def collect(run_dir, reference: Trace, *, path: str, trims=None, reset: int = RESET, corner: str = "tt",
-            fallback_reason: str | None = None, seconds: float = 0.0) -> CosimResult:
+            fallback_reason: str | None = None, seconds: float = 0.0, die: int | None = None,
+            elements=None) -> CosimResult:
     """Read a finished run folder (log, samples, recorded events) and make every check. Raises
     CosimError when anything cannot be read; the checks' verdicts are in the result."""
     run_dir = Path(run_dir)
@@ -435,11 +507,15 @@ def collect(run_dir, reference: Trace, *, path: str, trims=None, reset: int = RE
                                seed=reference.seed, n_delay=reference.n_delay, trim=int(trims[0]),
                                encoder=path)
     idiff = samples["id"][0]
+    expected = None if elements is None else expected_current(reference, elements.currents)
+    pu = {k: samples[k] for k in deck.POWER_UP}
     result = CosimResult(path=path, run_dir=run_dir, trace=reference, probes=probes, idiff=idiff,
-                         ideal=reference.idiff_lsb() * LSB, idd=samples["idd"][0],
+                         ideal=reference.idiff_lsb() * LSB, idd=samples["idd"][0], avg=samples["avg"],
+                         expected=expected, die=die, elements=elements, power_up=pu,
                          fallback_reason=fallback_reason, corner=corner, seconds=seconds,
                          points=samples["npts"])
-    result.checks = check(probes, reference, gates, idiff)
+    result.checks = check(probes, reference, gates, idiff, expected)
+    result.checks["power_up"] = check_power_up(pu)
     want_taps = np.array([trim_taps(int(t)) for t in trims])
     bad = np.argwhere(taps != want_taps)
     result.checks["trim_taps"] = None if not bad.size else (

@@ -79,6 +79,29 @@ class ErrorModel:
         if (self.tau_r < 0).any() or (self.tau_f < 0).any():
             raise ValueError(f"die {seed!r} drew a negative time constant: tau sigma {self.tau_sigma_pct} % is too large")
 
+    @classmethod
+    def measured(cls, currents, tau_r, tau_f, *, ts_ns=None, label="measured") -> "ErrorModel":
+        """A die of the error model from measured figures instead of draws: `currents` the 18 element
+        currents (A, `elements.NAMES` order), eps_i = I_i / (w_i x 1.2 uA) - 1 (an element of weight w
+        carries w x 1.2 uA nominally, LSB_A / 2 a unit); tau_r, tau_f (ns, 18 each, or one value for all;
+        0 is a step with no transient)."""
+        currents = np.asarray(currents, dtype=float)
+        if currents.shape != (N_ELEMENTS,) or not np.isfinite(currents).all() or (currents <= 0).any():
+            raise ValueError(f"currents must be {N_ELEMENTS} positive finite numbers")
+        self = cls.__new__(cls)
+        self.ts_ns = float(model_spec()["clock_period_ns"] if ts_ns is None else ts_ns)
+        self.seed = label
+        self.weights = WEIGHTS.astype(float)
+        self.msb_sigma_pct = self.tau_sigma_pct = float("nan")
+        self.eps = currents / (self.weights * LSB_A / 2) - 1
+        self.tau_r = np.broadcast_to(np.asarray(tau_r, dtype=float), (N_ELEMENTS,)).copy()
+        self.tau_f = np.broadcast_to(np.asarray(tau_f, dtype=float), (N_ELEMENTS,)).copy()
+        if (self.tau_r < 0).any() or (self.tau_f < 0).any() or not (np.isfinite(self.tau_r).all()
+                                                                   and np.isfinite(self.tau_f).all()):
+            raise ValueError("time constants must be finite and >= 0")
+        self.tau_ns = float(np.mean(np.concatenate([self.tau_r, self.tau_f])))
+        return self
+
     def levels(self, trace) -> np.ndarray:
         """L_i[n] in LSB, (cycles, 18)."""
         half = np.where(trace.select, 0.5, -0.5)
