@@ -44,8 +44,8 @@ binding:
   row.supply_current: {limit: {max_ua: 260}, met: false}
   row.area: {limit: {max_mm2: 0.025}, met: false}
 stretch:
-  stretch.hd2_isi: {fft_points: 256, measured: false}
-  stretch.sfdr: {measured: false}
+  stretch.hd2_isi: {fft_points: 256, measured: true}
+  stretch.sfdr: {measured: true}
   stretch.opamp_loop: {measured: true}
   stretch.fs_drift: {temp_c: [-40, 125], measured: true}
 
@@ -132,8 +132,8 @@ status:
   row.settling: "unmet: the array is laid out and extracted, and its 31 -> 32 step settles to 0.5 LSB in 0.565 ns at tt with ideal 100 ps gate edges (nominal devices; make signoff BLOCK=array, the clean-clone CI run at ddd8804, docs/array.md), but the switch drivers do not exist and the row asks for all fifteen corners of the extracted DAC"
   row.supply_current: "unmet: measured on the DAC top at its trimmed code, all 64 codes, 15 corners: 107.10 uA at most (fs_low, code 28; make fs at 94deace, docs/refloop.md), but the switch drivers are not built and their current is not in it"
   row.area: "unmet: the array is laid out (guard ring outline 125.20 x 84.51 um, 0.010581 mm2, printed by make signoff BLOCK=array) and so is the unit cell tile; the reference loop, the switch drivers and the DAC top are not"
-  stretch.hd2_isi: "not measured: taken on the transistor DAC (the array exists as a schematic with ideal gate drivers, not yet co-simulated; the RTL and the 18 bench cells co-simulate, docs/cosim.md); the reference model's behavioural HD2 with and without ISI scrambling is printed by make spectra as context only: 256 points, 10 dice, median HD2 -80.9 dBc with DEM on and -81.1 dBc with ISI scrambling at N_delay 16 (make spectra at commit 705bc24, docs/model.md)"
-  stretch.sfdr: "not measured: the array and the DAC top exist as schematics but the co-simulation does not drive them yet"
+  stretch.hd2_isi: "measured: on the transistors (make hd2, the RTL in d_cosim driving the DAC's schematic top, 10 Monte Carlo dice at tt, a -1 dBFS sine at bin 23, a coherent 256-point FFT of Ip - In averaged over each clock; docs/cosim.md, the run with the code of commit 5577750): median HD2 -59.7 dBc with DEM off (-78.1 .. -50.0 over the dice), -75.4 with DEM on (-97.3 .. -64.5), -71.3 with ISI scrambling at N_delay 16 (-82.3 .. -62.0) and -73.0 at N_delay 256 (-99.0 .. -62.8); the dynamic (ISI) part alone -73.6, -80.6, -77.4, -77.9 dBc; the reference model with each die's measured element currents and fitted time constants within 3 dB in 28 of the 40 figures. Printed, gating nothing"
+  stretch.sfdr: "measured: on the transistors with stretch.hd2_isi (make hd2, docs/cosim.md): median SFDR 47.0 dB with DEM off (46.9 .. 47.2), 46.8 with DEM on (45.7 .. 47.8), 46.9 with ISI scrambling at N_delay 16 and 256; at -1 dBFS and 256 points the 6-bit quantisation sets it (HD3 about -52 dBc, SNDR about 36.4 dB). Printed, gating nothing"
   stretch.opamp_loop: "measured: loop gain 61.2..69.9 dB, unity gain 5.0..6.7 MHz, phase margin 63.5..66.4 deg, gain margin 11.2..13.9 dB over tt, ss, ff, sf, fs (Middlebrook double injection in the DAC top, make loop, docs/refloop.md); the op-amp alone (LC break, tt): 53.4 dB, unity gain 1.20 MHz. The project's block figure loop.phase_margin (>= 45 deg) gates"
   stretch.fs_drift: "measured: at tt, trimmed at 27 C, the full scale moves -0.22 % at -40 C and +0.80 % at 125 C (make fs at 94deace, docs/refloop.md); the kit's res_xhigh_po model as ngspice-45 runs it holds its value within 0.1 % from -40 to 125 C (its temperature coefficient does not take effect on the model's expression-valued body resistor), so this is the drift of the MOS devices only and understates the silicon's"
   inv.weights_sum: "built: checked on every clock of every co-simulation on the probes ngspice recorded (inscram.cosim), and on the RTL's probes in Icarus; planted RTL patches fail it (docs/cosim.md)"
@@ -149,9 +149,9 @@ status:
   rtl.scrambler: "built: rtl/inscram_scrambler.v, offline/auxiliary protocol, N_delay a parameter (docs/rtl.md)"
   rtl.trim_register: "built: rtl/inscram_trim.v, 5-bit register and 32 one-hot tap selects (docs/rtl.md); its decoder's table, read from the RTL in Icarus (inscram.cosim.trim_table), sets the trim string's tap switches in the DAC top's benches (docs/refloop.md)"
   rtl.icarus_vs_model: "built: every output bit on every clock against the model in Icarus, DEM and scrambling off/on, three seeds, five sequences, a trim sweep (tests/test_rtl.py, make rtl)"
-  rtl.dcosim: "built: the RTL built by vlnggen in one d_cosim instance drives 18 transistor cells in ngspice, with an Icarus-vector fallback (make cosim, docs/cosim.md)"
-  gen.unit_cell: "partly built: Hdl21 generator of the weight-k cell (k unit source and cascode devices) and its ringed tile (cells/unitcell/gen.py); signed off at weight 1 only; weights 2 and 4 simulated in the co-simulation bench, not laid out"
-  gen.array: "partly built: Hdl21 generator cells/array/gen.py (18 elements in the model's order, each its weight's count of unit sources and one switch cell; a self-biased cascode reference from one current input with its replica units in the array; the floor plan's dummies; two res_high_po_1p41 loads), its plain-SPICE view, and its layout (cells/array/layout.py), signed off by make signoff BLOCK=array; no ideal element inside it. Still bench elements: the 144 switch and swap gate levels (ideal sources, until the switch drivers exist) and, in the array's own benches, the reference current into iref (in the DAC top it comes from the reference loop)"
+  rtl.dcosim: "built: the RTL built by vlnggen in one d_cosim instance drives the DAC's schematic top (the reference loop, its trim string and the array) in ngspice, on nominal devices or a Monte Carlo die, with an Icarus-vector fallback (make cosim, docs/cosim.md)"
+  gen.unit_cell: "partly built: Hdl21 generator of the weight-k cell (k unit source and cascode devices) and its ringed tile (cells/unitcell/gen.py); signed off at weight 1 only; the weight 2 and 4 views are the generator's, used by the sizing's checks, not laid out (the array is built of weight-1 unit sources)"
+  gen.array: "partly built: Hdl21 generator cells/array/gen.py (18 elements in the model's order, each its weight's count of unit sources and one switch cell; a self-biased cascode reference from one current input with its replica units in the array; the floor plan's dummies; two res_high_po_1p41 loads), its plain-SPICE view, and its layout (cells/array/layout.py), signed off by make signoff BLOCK=array; no ideal element inside it. Still bench elements: the 144 switch and swap gate levels (ideal sources in the array's and the DAC top's benches, dac_bridge levels in the co-simulation, until the switch drivers exist) and, in the array's own benches, the reference current into iref (in the DAC top and the co-simulation it comes from the reference loop, whose external 0.6 V reference and 1.2 V supply are the bench's)"
   gen.opamp_bias_loop: "built: Hdl21 generator cells/refloop/gen.py: the two-stage Miller op-amp (pfet_01v8_lvt pair at L = 0.5 um, cap_mim_m3_1 compensation with a res_xhigh_po nulling resistor, a resistor-set bias), the pass and copy devices and the loop forcing the external 0.6 V across the selected tap; the DAC's schematic top cells/dac/gen.py joins it to the array; both plain-SPICE views committed and held equal; no ideal element inside (docs/refloop.md). Not laid out"
   gen.trim_string: "built: the res_xhigh_po_1p41 string with 32 force/sense (Kelvin) taps and their nfet_01v8 switches on the decoder's one-hot lines, in cells/refloop/gen.py; its range and step sized from code (cells/refloop/sizing.py) from the resistor corners, the MOS corners and the Monte Carlo spread, 2 codes spare at each end (docs/refloop.md). Not laid out"
   gen.gmid_sizing: "partly built: by gm/ID from code: the unit cell's current source (cells/unitcell/sizing.py) and the reference loop's op-amp and pass devices (cells/refloop/sizing.py, tables of the kit's lvt devices at the five MOS corners); the unit cell's cascode, switches and swap devices are still fixed parameters"
@@ -170,8 +170,8 @@ status:
   view.veriloga: "not built"
   view.datasheet: "not built"
   ci.mc_full: "built: make mc-full N=<samples> runs seeds 1..N at tt, ss and ff with the same code as make mc, each corner's seeds split over the cores; CI runs the 40 (tests/test_array.py)"
-  api.python_drive: "partly built: inscram.cosim.run drives 18 transistor cells of the unit cell generator from Python; their bias, loads and gate drivers are bench elements (ideal 1.2 uA reference, 7.9 kohm loads, dac_bridge); the array and the DAC top with its reference loop exist but the co-simulation does not drive them yet"
-  api.encoder_swap: "partly built: inscram.cosim.run(codes, encoder=...) drives the 18 bench cells from any inscram.model.Encoder through d_source; bench bias and loads: the co-simulation does not drive the array or the DAC top yet"
+  api.python_drive: "built: inscram.cosim.run(codes, die=N) drives the DAC's schematic top (reference loop, trim string, array with its bias and res_high_po loads) from Python through the RTL in d_cosim, on nominal devices or on Monte Carlo die N of the kit's mismatch on every device (the die make mc draws as seed N: die 9's levels are make mc's seed-9 transfer within 0.05 LSB, tests/test_cosim_die.py), every check on every clock (docs/cosim.md). Bench elements named: the 1.2 V supply and the external 0.6 V reference (ideal sources, ramped up), the 144 gate levels and 32 trim lines (dac_bridge, until the switch drivers exist), two 0 V sources reading the load currents"
+  api.encoder_swap: "built: inscram.cosim.run(codes, encoder=..., die=N) drives the DAC's schematic top from any inscram.model.Encoder through d_source, on nominal devices or a Monte Carlo die (tests/test_cosim_faults.py runs a data-weighted-averaging encoder written in the test on die 9); the bench elements are those of api.python_drive"
   fault.unary_w_plus20: "built: tests/cases/array/unary_w_plus20.patch widens u8's source devices by 20 % in a copy of the array generator; the 40 seeds at tt fail row.dnl at code 32 (tests/test_array.py)"
   fault.unit_drain_open: "built: one unit's drain opened in the array's layout (the via2 on u8_1's drain pad not drawn, tests/cases/array_faults/unit_drain_open.patch) fails LVS, and its extracted static transfer over the 40 seeds at tt fails row.dnl at code 32 (-1.17 LSB at worst); a drain opened in the unit cell tile fails LVS too (tests/test_array_signoff_faults.py, tests/test_lvs.py)"
   fault.trim_bits_swapped: "built: the planted patch (tests/cases/rtl/trim_bits_swapped.patch) fails the decoder's comparison with the model in Icarus, and through the decoder's table it fails row.full_scale_error at tt_low (-1.523 %, the search's code 6 lands on tap 5; make fs --rows-only on the patched copy, tests/test_dac_fs.py)"

@@ -30,8 +30,8 @@ t = (offset + n + 1) T - before[j] the currents ip = i(vsp), in = i(vsn), id = i
 supply current idd = -i(vdda) (the DAC top and its loads); and `avg_n`, the average of id over clock n's
 own period, from (offset + n) T + window to (offset + n + 1) T + window (window: the gate source's delay
 after the rising edge, so that the period runs from one gate change to the next). The power-up is
-measured too: pu_early and pu_late (id at the end of reset clocks offset - 9 and offset - 1) and
-sense_end (the loop's sense line less Vref at the end of the last reset clock). `samples.txt`:
+measured too: pu_early and pu_late (id at t = (offset - 9) T and (offset - 1) T, 8 reset clocks apart) and
+sense_end (the loop's sense line less Vref before[0] before clock 0). `samples.txt`:
 
     BEGIN inscram-bench cosim
     cycles = 256

@@ -5,7 +5,8 @@ trimmed bias loop, for studying how DEM encoders and ISI turn 1-bit DAC errors i
 exists now: the Python reference model of the DAC's digital part with its behavioural error model
 (`inscram.model`); the controller RTL (LFSR, encoder, ISI scrambler, trim register), bit for bit with the
 model in Icarus; the co-simulation (`inscram.cosim`), where the RTL runs inside ngspice through d_cosim
-(or any model encoder through d_source) and drives 18 transistor cells; and one block, the
+(or any model encoder through d_source) and drives the DAC's schematic top (the reference loop and the
+array) on nominal devices or on one Monte Carlo die, with the HD2 study on it (`make hd2`); and one block, the
 current-steering unit cell, from its Hdl21 generator through layout, DRC, LVS, RC extraction and
 re-simulation; and the array (18 elements of unit sources in common centroid with a dummy ring, their
 switch cells, its bias from one reference current input and its res_high_po loads) from its Hdl21
@@ -34,8 +35,9 @@ for the tools, then runs `make test`. HOME must name an existing folder (Magic c
 | `make spectra` | the reference model's experiment (DEM off / on / on with ISI scrambling, 10 dice): HD2, HD3, SFDR, SNDR table and PNG spectra in `build/spectra` |
 | `python3 -m inscram.model --help` | the model's command line: `spectra`, `bench` (cycles a second of `Dac.run`) |
 | `make rtl` | the controller RTL: Verilator lint `-Wall`, then Icarus against the model bit for bit (60 runs of 2048 clocks) |
-| `make cosim` | 256 clocks (a -1 dBFS sine) of the RTL through d_cosim driving the 18 transistor cells, DEM and scrambling on; prints the path taken, the run folder and every check; non-zero exit on any violation |
-| `python3 -m inscram.cosim run --help` | the same with other corners, seeds, enables, lengths, or `--source model` |
+| `make cosim [DIE=9]` | 256 clocks (a -1 dBFS sine) of the RTL through d_cosim driving the DAC's schematic top (nominal devices, or Monte Carlo die 9 of the kit's mismatch, the die `make mc` draws as seed 9), DEM and scrambling on; prints the path taken, the run folder and every check; non-zero exit on any violation |
+| `python3 -m inscram.cosim run --help` | the same with other corners, dice, seeds, enables, lengths, or `--source model` |
+| `make hd2` | the HD2 study on the transistors: 10 dice x DEM off, DEM on, ISI scrambling at N_delay 16 and 256; a -1 dBFS sine, 256-point coherent FFT of Ip - In per die and state; HD2, HD3, SFDR, SNDR with median and spread, the reference model beside it (the die's element currents and fitted time constants), the static and dynamic parts; progress, `build/hd2/table.txt`, `build/hd2/spectra.png`; stretch figures, gating nothing (docs/cosim.md) |
 | `make mc` | the array's Monte Carlo: 40 seeds (the same dice) at tt, ss and ff, one ngspice process a corner; prints progress, the table of row.dnl and row.inl (worst value, code, seed, corner) and the verdict; writes `build/mc/worst_sample.png` |
 | `make mc-full N=<samples>` | the same with seeds 1..N, each corner's seeds split over the cores (`JOBS`) |
 | `make mc-bench` | seconds a sample: a seed loop in one ngspice process against one process a sample, in one run |
@@ -55,9 +57,9 @@ Run outputs go under `build/` and are never committed.
   elements, LFSR, encoders (thermometer, tree, or the researcher's own), ISI scrambler, the four
   invariants, the behavioural error model and the spectra. `docs/model.md` holds every choice.
 - `rtl/`: the controller's Verilog (one file a block) and its Icarus testbench (`rtl/tb/`); docs/rtl.md.
-- `inscram/cosim/`: the co-simulation, `inscram.cosim.run(codes, encoder=...)`: the Verilator build for
-  d_cosim, the Icarus harness, the 18-cell ngspice bench, the d_source vectors and every check;
-  docs/cosim.md.
+- `inscram/cosim/`: the co-simulation, `inscram.cosim.run(codes, encoder=..., die=...)`: the Verilator
+  build for d_cosim, the Icarus harness, the ngspice bench around the DAC top, the element bench of a die,
+  the d_source vectors and every check; the HD2 study (`study.py`); docs/cosim.md.
 - `spec/inscram.yaml`: the specification; every verdict reads it, and a test holds it against the brief's
   item list (`../shared/spec/items.yaml`).
 - `cells/unitcell/`: the unit cell: `gen.py` (Hdl21 generator), `unitcell.spice`, `unitcell_w2.spice`,
