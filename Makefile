@@ -101,7 +101,7 @@ gradient: deps
 	$(PYTHON) -m cells.array.gradient run --out $(BUILD)/gradient --jobs 3
 
 test: deps venv
-	@rc=0; $(PYTHON) -m pytest -q -n $(JOBS) tests || rc=$$?; \
+	@rc=0; $(PYTHON) -m pytest -q -n $(JOBS) --dist worksteal tests || rc=$$?; \
 	  $(MAKE) --no-print-directory unmet || rc=1; \
 	  [ $$rc -eq 0 ] || rc=1; exit $$rc
 
