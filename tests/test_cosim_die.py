@@ -19,7 +19,7 @@ from cells.array import bench as AB
 from inscram.cosim import elements as E
 from inscram.cosim import harness
 from inscram.model.dac import Dac
-from inscram.model.elements import NAMES
+from inscram.model.elements import NAMES, WEIGHTS
 from conftest import shared_run
 
 LSB = harness.LSB
@@ -78,7 +78,7 @@ def test_die_9_is_make_mc_s_seed_9(ramp9, mc_transfers):
 
 def test_element_currents_of_die_9(ramp9):
     ec = ramp9.elements
-    units = ec.currents / (np.array([1, 2] + [4] * 16) * 1.2e-6)
+    units = ec.currents / (WEIGHTS * LSB / 2)
     assert np.all(np.abs(units - 1) < 0.1), dict(zip(NAMES, units.round(4)))
     assert abs(ec.closure_lsb) < 0.02 and abs(ec.offset_lsb) < 0.02
     # the levels of the ramp from the element currents, computed here from the selection of each code

@@ -19,6 +19,7 @@ import pytest
 from inscram.cosim import study as S
 from inscram.model import fit
 from inscram.model.dac import Dac
+from inscram.model.elements import WEIGHTS
 from inscram.model.errors import LSB_A, ErrorModel
 from inscram.model.spectra import coherent_bin, metrics, sine_codes
 from conftest import apply_planted_patch, shared_run
@@ -154,7 +155,7 @@ def _damage(kind):
 
 
 @pytest.mark.parametrize("kind,match", [
-    ("die_did_not_take", "the same element currents: a die that did not take"),
+    ("die_did_not_take", r"seeds 1 and 2 gave the same figures.*a die that did not take"),
     ("missing_state", "die 2 has no run in state dem-on"),
     ("truncated_recording", "15 samples, 16 expected"),
     ("garbled_sample", "not a number"),
@@ -201,7 +202,7 @@ def test_check_fit_catches_factor_two_log_and_bin():
 def test_time_constants_come_back_from_model_records():
     """Records made by the error model with known time constants (a different tau for every element and
     direction): the fit gives them back."""
-    currents = np.array([1, 2] + [4] * 16) * 1.2e-6 * (1 + 0.01 * np.sin(np.arange(18)))
+    currents = WEIGHTS * LSB_A / 2 * (1 + 0.01 * np.sin(np.arange(18)))
     tau_r = 0.4 + 0.02 * np.arange(18)
     tau_f = 0.6 - 0.015 * np.arange(18)
     em = ErrorModel.measured(currents, tau_r, tau_f, ts_ns=20)
@@ -245,7 +246,7 @@ def test_planted_unary_error_moves_the_spurs_with_dem_off_and_spreads_with_dem_o
     u8 = 2 + 7
     print("element currents planted / clean - 1:", np.round(cur, 4))
     assert 0.15 < cur[u8] < 0.35 and np.abs(np.delete(cur, u8)).max() < 0.002
-    fold = lambda k: (k * b) % n if (k * b) % n <= n // 2 else n - (k * b) % n
+    fold = lambda k: fit.tone_bin(k, b, n)
     h = {}
     for s in ("dem-off", "dem-on"):
         diff = np.array(pdata["runs"][f"9/{s}"]["avg"]) - np.array(clean["runs"][f"9/{s}"]["avg"])

@@ -29,7 +29,7 @@ import numpy as np
 
 from flow.parse_ngspice import NgspiceOutputError, check_cosim_log
 from inscram.model.dac import Trace
-from inscram.model.elements import AUX, N_ELEMENTS, NAMES
+from inscram.model.elements import AUX, N_ELEMENTS, NAMES, WEIGHTS
 from . import deck, harness
 
 HOLD = 6                  # clocks a state
@@ -56,7 +56,7 @@ class ElementCurrents:
     seconds: float = 0.0
 
     def summary(self) -> str:
-        unit = self.currents / (np.array([1, 2] + [4] * 16) * 1.2e-6) - 1
+        unit = self.currents / (WEIGHTS * harness.LSB / 2) - 1
         return (f"die {self.die}, {self.corner}, trim {self.trim}: each element's current a unit "
                 f"{unit.min():+.3%} .. {unit.max():+.3%} from 1.2 uA; closure {self.closure_lsb:+.4f} LSB, "
                 f"offset {self.offset_lsb:+.4f} LSB")

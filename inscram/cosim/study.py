@@ -36,6 +36,7 @@ from pathlib import Path
 
 import numpy as np
 
+from flow.parse_ngspice import NgspiceOutputError, check_distinct
 from inscram.model import fit
 from inscram.model.dac import Dac
 from inscram.model.errors import LSB_A, ErrorModel, model_spec
@@ -222,22 +223,22 @@ def check_results(data: dict) -> None:
         runs, elems = data["runs"], data["elements"]
     except (KeyError, TypeError, ValueError) as e:
         raise StudyError(f"results: missing or unreadable field: {e}") from None
-    seen = {}
+    currents = {}
     for d in dice:
         cur = elems.get(str(d))
         if cur is None:
             raise StudyError(f"results: die {d} has no element currents")
-        cur = _numbers(cur, 18, f"die {d}'s element currents")
-        key = tuple(np.round(cur, 15))
-        if key in seen:
-            raise StudyError(f"dice {seen[key]} and {d} have the same element currents: a die that did not take")
-        seen[key] = d
+        currents[d] = _numbers(cur, 18, f"die {d}'s element currents")
         for s in names:
             r = runs.get(f"{d}/{s}")
             if r is None:
                 raise StudyError(f"results: die {d} has no run in state {s}")
             for q in ("avg", "end"):
                 _numbers(r.get(q), points, f"die {d} {s} record {q}")
+    try:
+        check_distinct(currents)
+    except NgspiceOutputError as e:
+        raise StudyError(f"element currents: {e} (a die that did not take)") from None
 
 
 def _numbers(v, n: int, what: str) -> np.ndarray:
