@@ -51,7 +51,7 @@ from pathlib import Path
 
 import numpy as np
 
-from cells.dac.bench import with_dac_load_ports
+from cells.dac.bench import SENSE, with_dac_load_ports
 from cells.dac.design import DAC_PORTS, NAME as DAC_NAME
 from cells.refloop.design import TAP_PORTS, VDDA, VDDD, VREF
 from cells.unitcell.bench import EDGE, VSW_HIGH, VSWAP_HIGH
@@ -63,7 +63,6 @@ from inscram.model.elements import NAMES, N_ELEMENTS, TRIM_TAPS
 ROOT = Path(__file__).resolve().parents[2]
 DAC_VIEW = ROOT / "cells" / "dac" / "inscram_dac.spice"
 RAMP = 0.2e-6             # the supplies' ramp from 0 (s)
-SENSE = "v(xdut.xloop.sense)"
 BENCH_PORTS = DAC_PORTS + ["rtp", "rtn"]
 
 QUANTITIES = ("ip", "in", "id", "idd")

@@ -38,6 +38,7 @@ from pathlib import Path
 
 import numpy as np
 
+from cells.dac.bench import SENSE_TOLERANCE   # power-up: the loop's sense line within this of Vref
 from flow.parse_ngspice import NgspiceOutputError, check_cosim_log, read_eprvcd, value_at
 from inscram.model import invariants
 from inscram.model.dac import GATES, Dac, Trace, check_codes, trim_taps
@@ -58,7 +59,6 @@ BAND_LSB = 0.5            # |Ip - In - ideal| limit at the sample, in LSB
 TSTEP = 0.2e-9            # transient step (gear integration); see docs/cosim.md
 NGSPICE_TIMEOUT = 7200    # hang guard of one ngspice run (s); its expiry is a failure
 SETTLED_LSB = 0.01        # power-up: |Ip - In| moves less than this over the last 8 reset clocks
-SENSE_TOLERANCE = 30e-3   # power-up: the loop's sense line within this of Vref (cells.dac.bench's)
 EPRVCD_MAX = 93           # eprvcd takes at most 93 nodes a call
 
 PROBE_PORTS = {"sel_probe": "sel", "swap_probe": "swap", "online_probe": "online"}

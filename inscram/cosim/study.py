@@ -39,7 +39,7 @@ import numpy as np
 from flow.parse_ngspice import NgspiceOutputError, check_distinct
 from inscram.model import fit
 from inscram.model.dac import Dac
-from inscram.model.errors import LSB_A, ErrorModel, model_spec
+from inscram.model.errors import LSB_A, ErrorModel, model_spec, settle_fraction
 from inscram.model.spectra import coherent_bin, lfsr_seed, metrics, sine_codes, summarize
 from . import elements as E
 from . import harness
@@ -99,7 +99,7 @@ def inverse_settle_fraction(a: float, ts_ns: float) -> float:
     if a >= 0.999:
         raise StudyError(f"settle fraction {a:.4f}: a step that does not settle within a clock")
     lo, hi = 0.0, ts_ns
-    f = lambda t: (t / ts_ns) * -math.expm1(-ts_ns / t) if t > 0 else 0.0
+    f = lambda t: float(settle_fraction(t, ts_ns))
     while f(hi) < a:
         hi *= 2
     for _ in range(200):
