@@ -268,3 +268,20 @@ def test_planted_unary_error_moves_the_spurs_with_dem_off_and_spreads_with_dem_o
               f"largest spur at bin {h[s]['spur']}")
     assert h["dem-off"]["h2"] < -80 and h["dem-off"]["h3"] > -50 and h["dem-off"]["spur"] == fold(3)
     assert h["dem-on"]["h3"] < h["dem-off"]["h3"] - 3 and h["dem-on"]["h2"] > -70
+
+
+@pytest.mark.parametrize("key", ["hd2", "sfdr"])
+@pytest.mark.parametrize("delta,fails", [(S.FIT_TOLERANCE_DB - 0.01, False), (S.FIT_TOLERANCE_DB + 0.01, True),
+                                         (-S.FIT_TOLERANCE_DB + 0.01, False), (-S.FIT_TOLERANCE_DB - 0.01, True)],
+                         ids=["inside+", "past+", "inside-", "past-"])
+def test_check_fit_tolerance_each_side(key, delta, fails):
+    rec = _record(-60.0)
+    m = metrics(rec, 23)
+    f = fit.fit_harmonics(rec, 23, k_max=3)
+    want = f["hd2"] if key == "hd2" else fit.fit_spur_db(rec, 23, m["spur_bin"])
+    changed = {**m, key: want + delta}
+    if fails:
+        with pytest.raises(S.StudyError):
+            S.check_fit(rec, 23, changed)
+    else:
+        S.check_fit(rec, 23, changed)
