@@ -26,11 +26,12 @@ This module holds only what every bench uses:
         kit's units (below); returns what it found (units read, devices, whether it rewrote).
     fresh_run_dir(run_dir) -> Path
         removes `run_dir` if it exists and makes it empty.
-    run_ngspice(deck_text, run_dir, *, timeout, deck_name="deck.cir", label=None) -> Path
+    run_ngspice(deck_text, run_dir, *, timeout, deck_name="deck.cir", label=None, progress=None) -> Path
         writes `deck_text` to run_dir/deck_name and the kit's .spiceinit beside it, then runs
         `ngspice -b deck_name` in run_dir with HOME set to run_dir and one thread (num_threads=1,
-        OMP_NUM_THREADS=1), its output to run_dir/ngspice.log (returned). The hang guard `timeout` (s)
-        expiring is a BenchError, and so is a non-zero exit; ngspice missing on PATH is a BenchError
+        OMP_NUM_THREADS=1), its output to run_dir/ngspice.log (returned). The hang guard `timeout` (s),
+        on the time since the run's `progress` count last changed (flow.watch; without one, since the
+        start), expiring is a BenchError, and so is a non-zero exit; ngspice missing on PATH is a BenchError
         before anything is written. `label` names the run in messages (default: the deck's name).
         Whatever else the deck needs (a DUT copy) is put in run_dir by the caller first.
     run_measured(deck_text, run_dir, *, bench, names, timeout, deck_name=None) -> dict
@@ -50,10 +51,10 @@ import math
 import os
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 from flow.parse_ngspice import parse_run
+from flow.watch import HangError, run_watched
 
 
 class BenchError(Exception):
@@ -303,9 +304,11 @@ def fresh_run_dir(run_dir) -> Path:
 
 
 def run_ngspice(deck_text: str, run_dir, *, timeout: float, deck_name: str = "deck.cir",
-                label: str | None = None) -> Path:
-    """Runs one deck by `ngspice -b` in run_dir (HOME = run_dir, one thread, hang guard `timeout` s);
-    returns the log. A time-out or a non-zero exit raises BenchError."""
+                label: str | None = None, progress=None) -> Path:
+    """Runs one deck by `ngspice -b` in run_dir (HOME = run_dir, one thread); returns the log. The hang
+    guard `timeout` (s) is on progress (flow.watch): with `progress` (a count the run makes, such as the
+    seeds a loop has finished) on the time since that count last changed, without it on the time since the
+    start (the run is one step). Its expiry or a non-zero exit raises BenchError."""
     exe = ngspice_path()
     label = label or deck_name
     run_dir = Path(run_dir)
@@ -314,14 +317,13 @@ def run_ngspice(deck_text: str, run_dir, *, timeout: float, deck_name: str = "de
     (run_dir / deck_name).write_text(deck_text)
     env = dict(os.environ, HOME=str(run_dir), OMP_NUM_THREADS="1")
     log = run_dir / "ngspice.log"
-    with open(log, "w") as fh:
-        try:
-            proc = subprocess.run([exe, "-b", deck_name], cwd=run_dir, env=env, stdout=fh,
-                                  stderr=subprocess.STDOUT, timeout=timeout)
-        except subprocess.TimeoutExpired as e:
-            raise BenchError(f"{label}: ngspice still running after the {timeout:g} s hang guard") from e
-    if proc.returncode != 0:
-        raise BenchError(f"{label}: ngspice exited {proc.returncode} (log {log})")
+    try:
+        rc = run_watched([exe, "-b", deck_name], log=log, stall_s=timeout, progress=progress, cwd=run_dir,
+                         env=env, label=f"{label}: ngspice")
+    except HangError as e:
+        raise BenchError(str(e)) from e
+    if rc != 0:
+        raise BenchError(f"{label}: ngspice exited {rc} (log {log})")
     return log
 
 

@@ -13,7 +13,14 @@ A comparison passes only if all of these hold:
      log hold `Cannot compare`, `Cannot find cell`, `No such file` or a line starting `Error`;
   6. the top subcircuit's port list in the layout netlist equals the schematic's, in order. Netgen
      matches top-level pins by name, so a swap in the top `.subckt` line passes netgen; this check
-     catches it.
+     catches it;
+  7. no subcircuit of either netlist has a dangling net: a net that is not one of its ports and reaches
+     one terminal of one device or instance only. Netgen's parallel merge (the kit's set-up merges
+     parallel MOS whatever their W and L) hides one: in the array's dummy cell, M1 and M2 both lie
+     between its cs node and vss with their gates on vss; with M1's drain moved from cs to a new net, cs
+     and the new net each reach one device, netgen takes both devices as parallel between vss and an
+     unconnected node, merges them as it merges the layout's pair, and prints a unique match
+     (`dangling_nets`).
 
 `NetgenParseError` is raised (exit status 2) when an input is missing or empty, when the report has no
 `Final result:` or ends inside a table, when a report line fits none of the forms below, when the JSON
@@ -368,6 +375,73 @@ def subckt_ports(spice_text: str, cell: str) -> list[str]:
     return found
 
 
+def _logical(spice_text: str) -> list[str]:
+    out: list[str] = []
+    for raw in spice_text.splitlines():
+        s = raw.strip()
+        if not s or s.startswith("*"):
+            continue
+        if s.startswith("+"):
+            if not out:
+                raise NetgenParseError("netlist starts with a continuation line")
+            out[-1] += " " + s[1:]
+        else:
+            out.append(s)
+    return out
+
+
+_TWO_TERMINAL = "rcld"     # R, C, L and D lines: two nodes, then a value or model
+
+
+def dangling_nets(spice_text: str) -> dict[str, list[str]]:
+    """{subckt: [nets]} of each subcircuit's nets that are not ports and reach exactly one terminal of one
+    device (X or M line: the nodes between its name and its model or subcircuit name; R, C, L, D: its
+    first two nodes). A device line with no node, or a subcircuit without .ends, raises
+    NetgenParseError."""
+    out: dict[str, list[str]] = {}
+    cur = None
+    for ln in _logical(spice_text):
+        toks = ln.split()
+        head = toks[0].lower()
+        if head == ".subckt":
+            if cur is not None:
+                raise NetgenParseError(f".subckt {toks[1] if len(toks) > 1 else '?'} inside .subckt {cur[0]}")
+            if len(toks) < 2:
+                raise NetgenParseError(f"unreadable .subckt line: {ln[:80]}")
+            cur = (toks[1], {x.lower() for x in toks[2:] if "=" not in x and x.lower() != "params:"}, {})
+            continue
+        if head == ".ends":
+            if cur is None:
+                raise NetgenParseError(".ends outside a .subckt")
+            name, ports, count = cur
+            bad = sorted(n for n, c in count.items() if c == 1 and n not in ports)
+            if bad:
+                out[name] = bad
+            cur = None
+            continue
+        if cur is None or head.startswith("."):
+            continue
+        words = []
+        for x in toks:
+            if x.lower() == "params:":
+                break
+            if "=" not in x:
+                words.append(x)
+        if head[0] in "xm":
+            nodes = words[1:-1]
+        elif head[0] in _TWO_TERMINAL:
+            nodes = words[1:3]
+        else:
+            raise NetgenParseError(f"device line of an unknown kind in .subckt {cur[0]}: {ln[:80]}")
+        if not nodes:
+            raise NetgenParseError(f"device line without nodes in .subckt {cur[0]}: {ln[:80]}")
+        for n in nodes:
+            cur[2][n.lower()] = cur[2].get(n.lower(), 0) + 1
+    if cur is not None:
+        raise NetgenParseError(f".subckt {cur[0]} has no .ends")
+    return out
+
+
 # ---------------------------------------------------------------------------------------------------
 # Verdict
 # ---------------------------------------------------------------------------------------------------
@@ -395,8 +469,10 @@ def evaluate(report: str, json_path: str, log: str, layout: str, schematic: str,
     rep = parse_report(_read(report, "netgen report"))
     js = parse_json(_read(json_path, "netgen JSON output"), top)
     lg = parse_log(_read(log, "netgen log"))
-    lay_ports = subckt_ports(_read(layout, "layout netlist"), top)
-    sch_ports = subckt_ports(_read(schematic, "schematic netlist"), top)
+    lay_text, sch_text = _read(layout, "layout netlist"), _read(schematic, "schematic netlist")
+    lay_ports = subckt_ports(lay_text, top)
+    sch_ports = subckt_ports(sch_text, top)
+    dangling = {"layout": dangling_nets(lay_text), "schematic": dangling_nets(sch_text)}
     if not any(c1.lower() == top.lower() for c1, _ in rep.compared):
         raise NetgenParseError(f"report has no comparison summary of the top cell {top}")
 
@@ -435,8 +511,13 @@ def evaluate(report: str, json_path: str, log: str, layout: str, schematic: str,
     if [p.lower() for p in lay_ports] != [p.lower() for p in sch_ports]:
         reasons.append(f"top-level port order differs: layout {' '.join(lay_ports)} | "
                        f"schematic {' '.join(sch_ports)}")
+    for side, cells in dangling.items():
+        for cell, nets in sorted(cells.items()):
+            reasons.append(f"dangling nets in the {side}'s {cell} (one device terminal each, not ports): "
+                           + ", ".join(nets))
     _check_top_pin_table(rep, top, lay_ports, sch_ports)
     facts = {
+        "dangling_nets": dangling,
         "final_result": last,
         "compared": [c for c, _ in rep.compared],
         "outcomes": rep.outcomes,

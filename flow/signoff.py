@@ -11,7 +11,6 @@ step passed and every figure is inside its limit at every corner and view.
 """
 import argparse
 import json
-import subprocess
 import sys
 import time
 import traceback
@@ -19,30 +18,39 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from flow import verdict
+from flow.watch import HangError, lines_of, run_watched
 from flow.spec import ROOT, SpecError, block as spec_block, load_spec
 
 SIGNOFF = ROOT / "signoff"
-HANG_GUARD_S = 1800      # guards against a hang only; reaching it is a failure
+HANG_GUARD_S = 1800      # a step without a progress count: s since it started; reaching it is a failure
+BENCH_STALL_S = 3600     # a bench: s since it last printed progress (a sample or a deck finished; one takes
+                         # 1 to 30 s on an idle machine, a deck of the unit cell up to a few minutes)
+PROGRESS = "progress"    # the start of a bench's progress lines, relayed by the sign-off
 
 
 class StepError(Exception):
     pass
 
 
-def sh(cmd, log: Path, cwd: Path | None = None, timeout: int = HANG_GUARD_S):
-    """Runs a command, its output to `log`; a non-zero exit or a time-out raises StepError."""
-    log.parent.mkdir(parents=True, exist_ok=True)
-    with open(log, "w") as f:
-        try:
-            r = subprocess.run([str(c) for c in cmd], stdout=f, stderr=subprocess.STDOUT,
-                               cwd=cwd or ROOT, timeout=timeout)
-        except subprocess.TimeoutExpired:
-            raise StepError(f"time-out after {timeout} s: {' '.join(map(str, cmd))}") from None
-        except OSError as e:
-            raise StepError(f"cannot run {cmd[0]}: {e}") from None
-    if r.returncode != 0:
+def sh(cmd, log: Path, cwd: Path | None = None, timeout: float = HANG_GUARD_S, progress=None, on_progress=None):
+    """Runs a command, its output to `log`, under the hang guard (flow.watch): `timeout` seconds since the
+    run's `progress` count last changed (a bench: the progress lines it printed), or since the start for
+    a step without one. A non-zero exit or the guard's expiry raises StepError."""
+    try:
+        rc = run_watched(cmd, log=log, stall_s=timeout, progress=progress, on_progress=on_progress,
+                         cwd=cwd or ROOT, label=" ".join(map(str, cmd)))
+    except HangError as e:
+        raise StepError(f"time-out: {e}") from None
+    except OSError as e:
+        raise StepError(f"cannot run {cmd[0]}: {e}") from None
+    if rc != 0:
         tail = log.read_text(errors="replace").splitlines()[-15:]
-        raise StepError(f"exit {r.returncode}: {' '.join(map(str, cmd))}\n  " + "\n  ".join(tail))
+        raise StepError(f"exit {rc}: {' '.join(map(str, cmd))}\n  " + "\n  ".join(tail))
+
+
+def say(text: str) -> None:
+    """A progress line of the sign-off, printed as it happens (the summary table comes at the end)."""
+    print(f"progress [{time.strftime('%H:%M:%S')}] {text}", flush=True)
 
 
 def step_layout(run: Path, block: str, top: str, gds: str | None):
@@ -133,12 +141,30 @@ def step_pex(run: Path, gds: Path, top: str):
 
 def bench(run: Path, module: str, dut: Path, view: str, corner: str) -> Path:
     """Runs the block's bench module (its `bench` entry in the specification) on one view and corner:
-    `python3 -m MODULE --dut DUT --view VIEW --corner CORNER --out DIR`, which writes DIR/figures.json."""
+    `python3 -m MODULE --dut DUT --view VIEW --corner CORNER --out DIR`, which writes DIR/figures.json. Its
+    hang guard is on its progress lines (lines starting with `progress`: a sample or a deck finished),
+    each relayed as it comes."""
     if not isinstance(module, str) or not module:
         raise StepError("the block names no bench module (its 'bench' entry in the specification)")
     out = run / "bench" / view / corner
-    sh([sys.executable, "-m", module, "--dut", dut, "--view", view, "--corner", corner,
-        "--out", out], run / "logs" / f"bench_{view}_{corner}.log")
+    log = run / "logs" / f"bench_{view}_{corner}.log"
+    count = lines_of(log, PROGRESS)
+
+    relayed = [0]
+
+    def relay(_=None):
+        try:
+            lines = [ln for ln in log.read_text(errors="replace").splitlines() if ln.startswith(PROGRESS)]
+        except FileNotFoundError:
+            return
+        for ln in lines[relayed[0]:]:
+            say(f"bench {view}/{corner}: {ln[len(PROGRESS):].lstrip(': ')}")
+        relayed[0] = len(lines)
+    try:
+        sh([sys.executable, "-m", module, "--dut", dut, "--view", view, "--corner", corner, "--out", out], log,
+           timeout=BENCH_STALL_S, progress=count, on_progress=relay)
+    finally:
+        relay()
     f = out / "figures.json"
     if not f.is_file():
         raise StepError(f"bench wrote no {f}")
@@ -171,6 +197,7 @@ def main(argv=None) -> int:
 
     def do(name, fn, *args):
         t0 = time.time()
+        say(f"step {name} started")
         try:
             detail = fn(*args)
             steps[name] = {"pass": True, "detail": detail if isinstance(detail, str) else ""}
@@ -181,6 +208,7 @@ def main(argv=None) -> int:
             return None
         finally:
             steps[name]["seconds"] = round(time.time() - t0, 1)
+            say(f"step {name} {'PASS' if steps[name]['pass'] else 'FAIL'} in {steps[name]['seconds']:.1f} s")
 
     laid = do("layout", step_layout, run, a.block, top, a.gds)
     gds = laid[0] if laid else None
@@ -215,12 +243,19 @@ def main(argv=None) -> int:
 
     def timed(view, dut, c):
         t0 = time.time()
+        say(f"bench {view}/{c} started")
+        ok = False
         try:
-            return bench(run, module, dut, view, c)
+            f = bench(run, module, dut, view, c)
+            ok = True
+            return f
         finally:
             took[(view, c)] = time.time() - t0
+            say(f"bench {view}/{c} {'done' if ok else 'FAILED'} in {took[(view, c)]:.1f} s; "
+                f"benches done {len(took)}/{len(jobs)}")
 
     t_benches = time.time()
+    say(f"benches: {len(jobs)} runs ({', '.join(f'{v}/{c}' for v, _, c in jobs)}), {a.jobs} at once")
     with ThreadPoolExecutor(max_workers=max(1, a.jobs)) as ex:
         futs = {ex.submit(timed, view, dut, c): (view, c) for view, dut, c in jobs}
         for fut, (view, c) in futs.items():

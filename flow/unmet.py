@@ -7,6 +7,7 @@ when its status begins with "built:", and is then printed under the built items.
 their reason and are not unmet. An id of the item list that the specification does not carry is an
 error: the list is never printed short.
 """
+import argparse
 import sys
 
 from flow.spec import SpecError, item_ids, load_items, load_spec
@@ -47,7 +48,9 @@ def unmet_lines(spec: dict, items: dict, built: list | None = None,
     return unmet, na
 
 
-def main() -> int:
+def main(argv=None) -> int:
+    argparse.ArgumentParser(prog="python3 -m flow.unmet", description="the one list of unmet items (make unmet), "
+                            "then the met, measured, built and not-applicable ids").parse_args(argv)
     try:
         built: list[str] = []
         met: list[str] = []

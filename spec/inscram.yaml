@@ -147,7 +147,7 @@ status:
   rtl.encoder: "built: rtl/inscram_encoder.v, the thermometer and the model's tree bit for bit (docs/rtl.md)"
   rtl.lfsr: "built: rtl/inscram_lfsr.v, 128 steps a clock, eight words as the model uses them (docs/rtl.md)"
   rtl.scrambler: "built: rtl/inscram_scrambler.v, offline/auxiliary protocol, N_delay a parameter (docs/rtl.md)"
-  rtl.trim_register: "built: rtl/inscram_trim.v, 5-bit register and 32 one-hot tap selects (docs/rtl.md); its decoder's table, read from the RTL in Icarus (inscram.cosim.trim_table), sets the trim string's tap switches in the DAC top's benches (docs/refloop.md)"
+  rtl.trim_register: "built: rtl/inscram_trim.v, 5-bit register and 32 one-hot tap selects (docs/rtl.md); its decoder's table, read from the RTL in Icarus (inscram.rtl.trim_table), sets the trim string's tap switches in the DAC top's benches (docs/refloop.md)"
   rtl.icarus_vs_model: "built: every output bit on every clock against the model in Icarus, DEM and scrambling off/on, three seeds, five sequences, a trim sweep (tests/test_rtl.py, make rtl)"
   rtl.dcosim: "built: the RTL built by vlnggen in one d_cosim instance drives the DAC's schematic top (the reference loop, its trim string and the array) in ngspice, on nominal devices or a Monte Carlo die, with an Icarus-vector fallback (make cosim, docs/cosim.md)"
   gen.unit_cell: "partly built: Hdl21 generator of the weight-k cell (k unit source and cascode devices) and its ringed tile (cells/unitcell/gen.py); signed off at weight 1 only; the weight 2 and 4 views are the generator's, used by the sizing's checks, not laid out (the array is built of weight-1 unit sources)"

@@ -1,9 +1,13 @@
 import fcntl
 import json
 import os
+import resource
 import sys
+import time
 import traceback
 from pathlib import Path
+
+import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -73,12 +77,16 @@ def shared_run_in(root, name, make):
                     raise SharedRunError(f"shared run {name!r}: {folder} exists with no completion record "
                                          f"({done.name}); a run died half-way and is not taken as a result")
                 folder.mkdir()
+                t0, c0 = time.monotonic(), cpu_seconds()
                 try:
                     text = json.dumps({"ok": True, "result": make(folder)})
                 except BaseException as e:  # recorded for the other callers, then raised here
                     _write_record(done, json.dumps({"ok": False,
                                                     "error": "".join(traceback.format_exception(e))}))
                     raise
+                finally:
+                    _timing_line(root, "shared", {"name": name, "wall_s": round(time.monotonic() - t0, 1),
+                                                  "cpu_s": round(cpu_seconds() - c0, 1)})
                 _write_record(done, text)
             record = json.loads(done.read_text())
         finally:
@@ -86,6 +94,73 @@ def shared_run_in(root, name, make):
     if record.get("ok") is not True:
         raise SharedRunError(f"shared run {name!r} crashed; its first caller raised:\n{record.get('error')}")
     return folder, record["result"]
+
+
+def cpu_seconds() -> float:
+    """CPU seconds (user + system) of this process and of every child it has waited for, their own
+    children included: a shared run's or a test's CPU is the difference across it (an xdist worker runs
+    one test at a time)."""
+    s, c = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return s.ru_utime + s.ru_stime + c.ru_utime + c.ru_stime
+
+
+def _timing_root(config) -> Path:
+    base = config._tmp_path_factory.getbasetemp()
+    return base.parent if os.environ.get("PYTEST_XDIST_WORKER") else base
+
+
+def _timing_line(root, kind: str, record: dict) -> None:
+    """One line of the session's timing table (tests/conftest.py, pytest_terminal_summary)."""
+    d = Path(root) / "timing"
+    d.mkdir(parents=True, exist_ok=True)
+    worker = os.environ.get("PYTEST_XDIST_WORKER", "main")
+    with open(d / f"{kind}-{worker}.jsonl", "a") as f:
+        f.write(json.dumps(record) + "\n")
+
+
+@pytest.hookimpl(hookwrapper=True)
+def pytest_runtest_protocol(item, nextitem):
+    """Wall and CPU time of each test (setup, call and teardown, a shared run it makes included)."""
+    t0, c0 = time.monotonic(), cpu_seconds()
+    yield
+    _timing_line(_timing_root(item.config), "tests",
+                 {"module": item.nodeid.split("::")[0], "wall_s": round(time.monotonic() - t0, 2),
+                  "cpu_s": round(cpu_seconds() - c0, 2)})
+
+
+
+def timing_tables(root) -> list[str]:
+    """The session's table: each test module's tests, wall and CPU time (summed over its tests), then each
+    shared run's wall and CPU time (its own timer), largest CPU first."""
+    d = Path(root) / "timing"
+    mods: dict = {}
+    shared = []
+    for f in sorted(d.glob("*.jsonl")) if d.is_dir() else []:
+        for line in f.read_text().splitlines():
+            r = json.loads(line)
+            if f.name.startswith("shared-"):
+                shared.append(r)
+            else:
+                m = mods.setdefault(r["module"], [0, 0.0, 0.0])
+                m[0] += 1
+                m[1] += r["wall_s"]
+                m[2] += r["cpu_s"]
+    out = ["timing: test module                                   tests    wall s     CPU s"]
+    for name, (n, w, c) in sorted(mods.items(), key=lambda kv: -kv[1][2]):
+        out.append(f"timing: {name:<48} {n:5d} {w:9.1f} {c:9.1f}")
+    tw, tc = sum(m[1] for m in mods.values()), sum(m[2] for m in mods.values())
+    out.append(f"timing: {'all modules':<48} {sum(m[0] for m in mods.values()):5d} {tw:9.1f} {tc:9.1f}")
+    out.append("timing: shared run (its own timer)                          wall s     CPU s")
+    for r in sorted(shared, key=lambda r: -r["cpu_s"]):
+        out.append(f"timing: {r['name']:<54} {r['wall_s']:9.1f} {r['cpu_s']:9.1f}")
+    return out
+
+
+def pytest_terminal_summary(terminalreporter, exitstatus, config):
+    if os.environ.get("PYTEST_XDIST_WORKER"):
+        return
+    for line in timing_tables(_timing_root(config)):
+        terminalreporter.write_line(line)
 
 
 def _write_record(done: Path, text: str) -> None:

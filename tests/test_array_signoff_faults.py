@@ -33,6 +33,11 @@ spec/ for a layout patch; cells/array/inscram_array.spice alone for a schematic 
   (1.0239 %): LVS fails on a property error of inscram_usrc; the last values inside are 2.970 um
   (0.8453 %) and 2.920 um (0.8525 %): LVS passes. test_w_damage_sits_at_the_grid_edges recomputes this
   from the setup file; each LVS test reads the W that the extraction wrote.
+- damage.lvs_dummy_drain_moved (lvs_dummy_drain_moved.patch, on a copy of the schematic): M1's drain in
+  `inscram_udummy` moved from cs to a new net. Netgen merges the dummy's two devices as parallel on both
+  sides (they lie between cs and vss with their gates on vss; moved, between vss and a net of their own)
+  and prints a unique match; flow/parse_netgen.py's dangling-net check fails it (cs and the new net reach
+  one device each).
 - damage.lvs_ports_swapped (lvs_ports_swapped_{top,usrc,sw}.patch, on a copy of the schematic): outp and
   outn swapped in the `.SUBCKT inscram_array` line: netgen matches top-level pins by name and prints a
   unique match, and only flow/parse_netgen.py's top-level port-order compare fails it; vbn and vcas
@@ -95,10 +100,12 @@ NET_FAULTS = {"unit_drain_open": +1, "layout_net_short": -1, "layout_net_open": 
 W_CASES = {"lvs_w_above_past": 2.975, "lvs_w_above_inside": 2.970,
            "lvs_w_below_past": 2.915, "lvs_w_below_inside": 2.920}                 # M1's W drawn, um
 SWAP_CASES = ["lvs_ports_swapped_top", "lvs_ports_swapped_usrc", "lvs_ports_swapped_sw"]
+SCH_CASES = SWAP_CASES + ["lvs_dummy_drain_moved"]                               # patches of the schematic
 PATCH_IDS = {"unit_drain_open": "fault.unit_drain_open", "layout_net_short": "fault.layout_net_short",
              "layout_net_open": "fault.layout_net_open", "spacing_cut": "fault.spacing_cut",
              **{k: "damage.lvs_wl_tolerance" for k in W_CASES},
-             **{k: "damage.lvs_ports_swapped" for k in SWAP_CASES}}
+             **{k: "damage.lvs_ports_swapped" for k in SWAP_CASES},
+             "lvs_dummy_drain_moved": "damage.lvs_dummy_drain_moved"}
 
 
 class ToolRunError(Exception):
@@ -485,6 +492,27 @@ def test_subcell_port_swap_fails_pin_matching(clean, pool, tmp_path, name):
     assert v["facts"]["final_result"] == "Top level cell failed pin matching."
 
 
+# ======================================================================================= damage.lvs_dummy_drain_moved
+
+def test_dummy_drain_moved_fails_lvs_on_its_dangling_nets(clean, pool, tmp_path):
+    """M1's drain in the dummy cell moved to a new net: netgen merges the dummy's two devices as parallel on
+    both sides and prints a unique match; the parser's dangling-net check fails it, and nothing else."""
+    sch = damaged_schematic("lvs_dummy_drain_moved", tmp_path)
+    rpt = tmp_path / "lvs.txt"
+    r = pool.run([SIGNOFF / "lvs.sh", clean["lvs"]["layout"], sch, TOP, rpt])
+    assert r.returncode == 1, r.stdout + r.stderr
+    v = pn.judge(rpt, clean["lvs"]["layout"], sch, TOP)
+    assert v["facts"]["final_result"] == "Circuits match uniquely."
+    assert v["reasons"] == ["dangling nets in the schematic's inscram_udummy (one device terminal each, not "
+                            "ports): cs, cs_moved"], v["reasons"]
+    assert v["facts"]["dangling_nets"] == {"layout": {}, "schematic": {"inscram_udummy": ["cs", "cs_moved"]}}
+
+
+def test_clean_array_netlists_have_no_dangling_net(clean):
+    for path in (SCH, Path(clean["lvs"]["layout"])):
+        assert pn.dangling_nets(path.read_text()) == {}, path
+
+
 # ======================================================================================= the patches
 
 def test_patches_say_they_are_test_bugs():
@@ -494,7 +522,7 @@ def test_patches_say_they_are_test_bugs():
         head = text.split("\n--- ", 1)[0]
         assert head.startswith(f"DELIBERATE TEST BUG ({ident}): "), name
         assert "+++ " not in head and "\n@@" not in head, name
-        target = "cells/array/inscram_array.spice" if name in SWAP_CASES else "cells/array/layout.py"
+        target = "cells/array/inscram_array.spice" if name in SCH_CASES else "cells/array/layout.py"
         assert f"\n--- a/{target}\n+++ b/{target}\n" in text, name
 
 

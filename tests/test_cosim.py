@@ -17,8 +17,8 @@ import pytest
 
 from flow.parse_ngspice import NgspiceOutputError, check_cosim_log, read_eprvcd, value_at
 from flow.spec import load_items, load_spec
-from inscram.cosim import build, deck, harness as cosim_run, sequences, vectors
-from inscram.cosim.probes import trace_from_probes
+from inscram.cosim import build, deck, harness as cosim_run, runner, sequences, vectors
+from inscram.rtl.probes import trace_from_probes
 from inscram.cosim.harness import (BAND_LSB, CHECKS, LSB, PERIOD, RESET, CosimResult, check, collect,
                                input_nodes, output_nodes, write_inputs)
 from inscram.model.dac import Dac
@@ -74,7 +74,7 @@ def test_make_cosim_256_clocks_through_d_cosim(tmp_path):
 
 def test_dem_off_through_d_cosim_is_memoryless(tmp_path):
     codes = sequences.all_codes(64)
-    res = cosim_run.run(codes, dem=False, isi_scrambling=False, seed=0xFFFF, run_dir=tmp_path)
+    res = runner.run(codes, dem=False, isi_scrambling=False, seed=0xFFFF, run_dir=tmp_path)
     assert res.path == "d_cosim" and res.ok
     assert res.checks["dem_off_memoryless"] is None
     assert np.array_equal(res.probes.unary, np.arange(15)[None, :] < (codes >> 2)[:, None])
@@ -84,8 +84,8 @@ def test_d_cosim_and_model_vectors_agree_clock_by_clock(tmp_path):
     """Two independent paths to the same cells: the RTL in d_cosim, and the model's gates in d_source."""
     codes = sequences.random_codes(64, seed=11)
     kw = dict(dem=True, isi_scrambling=True, seed=0x1D0F, n_delay=16)
-    a = cosim_run.run(codes, run_dir=tmp_path / "rtl", **kw)
-    b = cosim_run.run(codes, source="model", run_dir=tmp_path / "model", **kw)
+    a = runner.run(codes, run_dir=tmp_path / "rtl", **kw)
+    b = runner.run(codes, source="model", run_dir=tmp_path / "model", **kw)
     assert a.path == "d_cosim" and b.path == "model-vectors" and a.ok and b.ok
     for f in ("select", "swap", "online"):
         assert np.array_equal(getattr(a.probes, f), getattr(b.probes, f)), f

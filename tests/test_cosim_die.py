@@ -17,7 +17,7 @@ import pytest
 
 from cells.array import bench as AB
 from inscram.cosim import elements as E
-from inscram.cosim import harness
+from inscram.cosim import harness, runner
 from inscram.model.dac import Dac
 from inscram.model.elements import NAMES, WEIGHTS
 from conftest import shared_run
@@ -34,7 +34,7 @@ def ramp9(tmp_path_factory):
     codes = np.arange(64)
 
     def make(run_dir):
-        res = harness.run(codes, dem=False, isi_scrambling=False, die=DIE, run_dir=run_dir, check_result=False)
+        res = runner.run(codes, dem=False, isi_scrambling=False, die=DIE, run_dir=run_dir, check_result=False)
         return {"path": res.path}
     run_dir, info = shared_run(tmp_path_factory, "cosim_die9_ramp", make)
     ref = Dac(dem=False, isi_scrambling=False, seed=0xACE1, n_delay=16, trim=16).run(codes)
@@ -93,7 +93,7 @@ def test_element_currents_of_die_9(ramp9):
 def test_run_refuses_a_bad_die():
     for bad in (0, -3, 2.5, True, "9"):
         with pytest.raises(ValueError, match="die must be"):
-            harness.run(np.arange(16), die=bad)
+            runner.run(np.arange(16), die=bad)
 
 
 def test_element_bench_readings_are_checked():

@@ -26,7 +26,8 @@ import numpy as np
 import pytest
 
 from flow.parse_ngspice import read_eprvcd
-from inscram.cosim import CHECKS, CosimCheckError, CosimError, build, harness, icarus, run, sequences
+from inscram.cosim import CHECKS, CosimCheckError, CosimError, build, harness, run, sequences
+from inscram.rtl import icarus
 from inscram.model import Encoder, InvariantError
 from inscram.model.dac import Dac
 from inscram.model.elements import N_UNARY

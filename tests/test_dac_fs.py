@@ -24,7 +24,7 @@ from flow.corners import lib_line, write_corner_lib
 from flow.ngspice_run import BenchError
 from flow.parse_ngspice import NgspiceOutputError
 from flow.spec import load_spec
-from inscram.cosim.trim_table import decoder_table
+from inscram.rtl.trim_table import decoder_table
 from conftest import patched_rtl, shared_run
 
 ROOT = Path(__file__).resolve().parent.parent

@@ -630,3 +630,66 @@ def test_rc_extraction_that_loses_node_capacitance_fails(built, tmp_path):
     apply_patch(patch, tree)
     r = run([tree / "signoff" / "extract_rc.sh", c["gds"], TOP, tmp_path / "pex" / "out.spice", SCH])
     assert r.returncode == 1 and "capacitance lost" in r.stderr, r.stderr
+
+
+# --------------------------------------------------------------------------------------- dangling nets (check 7)
+
+DANGLE_OK = """* two devices in series and one in parallel, a resistor, a subcircuit instance with params:
+.subckt cell a b vss
+xm1 a g mid vss sky130_fd_pr__nfet_01v8_lvt w='1' l='1' m='1'
+xm2 mid g b vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1
++ mult=1
+M3 a g b vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1
+R1 g vss 10k
+xsub a b vss other params: w=1
+.ends
+"""
+
+
+def test_dangling_nets_none_in_a_connected_cell():
+    assert pn.dangling_nets(DANGLE_OK) == {}
+
+
+@pytest.mark.parametrize("old,new,want", [
+    ("xm2 mid g b vss", "xm2 b g b vss", {"cell": ["mid"]}),           # mid left with one terminal
+    ("xm1 a g mid vss", "xm1 a g mid2 vss", {"cell": ["mid", "mid2"]}),  # a terminal moved: both ends
+    ("R1 g vss 10k", "R1 g2 vss 10k", {"cell": ["g2"]}),
+    ("xsub a b vss other", "xsub a b vss2 other", {"cell": ["vss2"]}),
+])
+def test_dangling_nets_found(old, new, want):
+    assert old in DANGLE_OK
+    assert pn.dangling_nets(DANGLE_OK.replace(old, new)) == want
+
+
+def test_a_port_with_one_connection_is_not_dangling():
+    assert pn.dangling_nets(".subckt c a b\nxm1 a g g b nfet\nR1 g b 1\n.ends\n") == {}
+
+
+@pytest.mark.parametrize("text", [".subckt c a\nxm1 a b a nfet\n",               # no .ends
+                                  ".subckt c a\nxm1\n.ends\n",                    # a device without nodes
+                                  ".subckt c a\nq1 a b c npn\n.ends\n",           # a kind it does not read
+                                  ".ends\n"])
+def test_dangling_nets_reader_refuses_what_it_cannot_read(text):
+    with pytest.raises(pn.NetgenParseError):
+        pn.dangling_nets(text)
+
+
+@pytest.mark.parametrize("side", ["layout", "schematic"])
+def test_a_dangling_net_on_one_side_fails_the_clean_tile(clean_report, tmp_path, side):
+    """The clean tile's report, JSON and log, with one netlist given a device whose drain is a net of its
+    own: netgen's report still says a unique match; the verdict fails on that side's net alone."""
+    _, _, rpt, lay = clean_report
+    src = Path(lay) if side == "layout" else SCH
+    lines = src.read_text().splitlines()
+    start = next(i for i, ln in enumerate(lines) if ln.lower().startswith(".subckt") and ln.split()[1] == TOP)
+    end = next(i for i in range(start, len(lines)) if lines[i].lower().startswith(".ends"))
+    lines.insert(end, "Xdangle nowhere vss vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1")
+    copy = tmp_path / f"{side}.spice"
+    copy.write_text("\n".join(lines) + "\n")
+    v = pn.judge(_variant(tmp_path, rpt), copy if side == "layout" else lay, copy if side == "schematic" else SCH,
+                 TOP)
+    assert not v["pass"]
+    assert v["reasons"] == [f"dangling nets in the {side}'s {TOP} (one device terminal each, not ports): nowhere"]
+    assert v["facts"]["dangling_nets"][side] == {TOP: ["nowhere"]}
+    other = "schematic" if side == "layout" else "layout"
+    assert v["facts"]["dangling_nets"][other] == {}

@@ -64,7 +64,7 @@ from conftest import shared_run
 from flow.ngspice_run import BenchError, logical_lines, run_ngspice, spice_number
 from flow.parse_ngspice import NgspiceOutputError, check_log, parse_measurements
 from flow.spec import SpecError, load_spec
-from inscram.cosim.trim_table import decoder_table
+from inscram.rtl.trim_table import decoder_table
 
 TIMEOUT = 600
 SPEC = load_spec()

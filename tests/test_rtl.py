@@ -13,8 +13,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from inscram.cosim import build, icarus, sequences
-from inscram.cosim.probes import pack
+from inscram.cosim import build, sequences
+from inscram.rtl import icarus
+from inscram.rtl.probes import pack
 from inscram.model import invariants
 from inscram.model.dac import Dac
 from conftest import patched_rtl

@@ -1,4 +1,4 @@
-"""The trim decoder's truth table read from the RTL in Icarus (inscram.cosim.trim_table, rtl/tb/tb_trim.v).
+"""The trim decoder's truth table read from the RTL in Icarus (inscram.rtl.trim_table, rtl/tb/tb_trim.v).
 
 Runs tb_trim.v on the clean rtl/inscram_trim.v and on a copy with the planted fault
 tests/cases/rtl/trim_bits_swapped.patch (bits 0 and 1 of the code swapped in the decoder); the parser on
@@ -11,8 +11,8 @@ from pathlib import Path
 
 import pytest
 
-from inscram.cosim import trim_table
-from inscram.cosim.icarus import IcarusError
+from inscram.rtl import trim_table
+from inscram.rtl.icarus import IcarusError
 from conftest import patched_rtl
 
 ROOT = Path(__file__).resolve().parent.parent

@@ -27,7 +27,11 @@ options are `klu noopiter`: KLU is about three times as fast as the default solv
 array's resistor networks, and noopiter goes straight to ngspice's gmin stepping, which every code but
 code 0 needed anyway after 100 failed plain Newton iterations (on the schematic as on the extracted
 view; a DC sweep of the codes needed it at every point too), about 40 % fewer iterations for the same
-solution (the same levels to 7 digits on the extracted array). Idiff(code) = I(outp) - I(outn) is the current through the two loads,
+solution (the same levels to 7 digits on the extracted array). GMIN_FACTOR sets the step of ngspice's
+dynamic gmin stepping (its `gminfactor`, 10 by default): at 4 an extracted sample at tt took 4139
+iterations instead of 9632 (18.6 s of CPU instead of 27.7 s; a schematic sample 9.8 s instead of 12.0 s),
+every code's Idiff within 4.4e-8 LSB of the default's (5e-11 LSB on the schematic): the same solution
+reached in fewer steps (docs/array.md, "Benches"). Idiff(code) = I(outp) - I(outn) is the current through the two loads,
 read as the current of each load's body resistor (`@r.xdut.<load>.x0.rbody[i]`, vdda to the output;
 `view_parts` finds the two loads and vbn in the schematic or the extracted view). Each sample writes `sample_<seed>` in
 the project's measurement format (bench `array_static`): c0..c63 (Idiff, A), ip63 and in63 (the two load
@@ -71,6 +75,8 @@ STEP_NS = 120.0                # transient: one code a step (the slowest tail se
 SAMPLE_BEFORE_NS = 1.0         # transient: read this long before each step ends
 EDGE_NS = 0.1
 DONE = "INSCRAM-MC DONE"
+GMIN_FACTOR = 4                # ngspice's dynamic gmin stepping factor (module text)
+STATIC_OPTIONS = f"klu noopiter gminfactor={GMIN_FACTOR}"
 SAMPLE_MARK = re.compile(r"^INSCRAM-MC SAMPLE (\d+)$")
 
 # Plausibility of every sample (a garbled or mis-wired reading fails here, not in the verdict): the two
@@ -188,7 +194,7 @@ def static_deck(corner: str, seeds, mismatch: bool = True, parts: dict | None = 
             *["  " + ln for ln in body],
             "end", f'echo "{DONE}"', "quit"]
     return (_bench_head(corner, f"static transfer, DEM off, Monte Carlo at {corner}", ports, mismatch) + "\n"
-            + "\n".join(src) + "\n.options klu noopiter\n.control\n" + "\n".join(ctrl) + "\n.endc\n.end\n")
+            + "\n".join(src) + f"\n.options {STATIC_OPTIONS}\n.control\n" + "\n".join(ctrl) + "\n.endc\n.end\n")
 
 
 def _pwl(levels: list[float]) -> str:
@@ -338,13 +344,13 @@ def collect_static(run_dir: Path, seeds) -> dict[int, Sample]:
 
 def run_static(dut, corner: str, seeds, run_dir, timeout: float, mismatch: bool = True) -> dict[int, Sample]:
     """The static deck run and collected. mismatch=False runs the kit section without mismatch (one seed
-    then gives the nominal transfer)."""
+    then gives the nominal transfer). The hang guard `timeout` is on the time since the last seed finished."""
     seeds = _check_seeds(seeds)
     run_dir = Path(run_dir)
     _prepare(dut, run_dir)
     parts = view_parts((run_dir / "dut.spice").read_text())
     run_ngspice(static_deck(corner, seeds, mismatch, parts), run_dir, timeout=timeout, deck_name="static.cir",
-                label=f"array static {corner}")
+                label=f"array static {corner}", progress=lambda: len(samples_done(run_dir / "ngspice.log")))
     return collect_static(run_dir, seeds)
 
 

@@ -372,7 +372,7 @@ def units_deck(units, corner: str = CORNER) -> str:
             "quit"]
     head = B._bench_head(corner, "every unit's current and small-signal figures at code 0", ports,
                          mismatch=False)
-    return head + "\n" + "\n".join(src) + "\n.options klu noopiter\n.control\n" + "\n".join(ctrl) + \
+    return head + "\n" + "\n".join(src) + f"\n.options {B.STATIC_OPTIONS}\n.control\n" + "\n".join(ctrl) + \
         "\n.endc\n.end\n"
 
 

@@ -33,7 +33,7 @@ from flow.spec import load_spec
 from inscram.model.linearity import LinearityError, dnl, inl, worst_dnl, worst_inl
 
 ROWS = ("row.dnl", "row.inl")
-HANG_GUARD_S = 7200       # a whole corner's loop; reaching it is a failure
+HANG_GUARD_S = 1800       # s since the last seed of a loop finished (flow.watch; a seed takes 1 to 30 s); reaching it is a failure
 
 
 def chunks(seeds: list[int], n: int) -> list[list[int]]:

@@ -73,8 +73,10 @@ def main(argv=None) -> int:
             if a.view == "extracted" and a.corner == STEP_CORNER:   # beside the Monte Carlo, one process more
                 step = pool.submit(B.run_step, Path(a.dut), a.corner, out / "step", MC.HANG_GUARD_S)
             res = MC.run_corners(Path(a.dut), [a.corner], seeds, out / "runs", a.jobs,
-                                 progress=lambda m: print(m, flush=True))
+                                 progress=lambda m: print(f"progress: seeds done {m.split(': ', 1)[-1]}", flush=True))
             st = step.result() if step else None
+            if st is not None:
+                print(f"progress: the {STEP_TEXT} step done", flush=True)
         samples = res[a.corner]
         if sorted(samples) != seeds:
             raise BenchError(f"samples {sorted(samples)} are not seeds 1..{n}")

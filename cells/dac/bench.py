@@ -11,7 +11,7 @@ The bench around `inscram_dac` (cells/dac/inscram_dac.spice): a library section 
 library (flow/corners.py: a MOS corner crossed with a resistor corner, or a MOS corner with mismatch), 27 C
 unless told; Vdda 1.2 V and Vref 0.6 V (the external reference), ideal sources of the bench; the 32 trim
 lines t0..t31 at 0 / 1.8 V as the RTL's own decoder gives them for the trim code (the decoder table Icarus
-gave, inscram.cosim.trim_table: a patched decoder reaches the analog bench); the 144 gate levels of the
+gave, inscram.rtl.trim_table: a patched decoder reaches the analog bench); the 144 gate levels of the
 array at the data code, DEM off, phase a (cells.array.bench.gate_levels: ideal bench sources until the
 switch drivers exist).
 
@@ -55,7 +55,7 @@ from flow.ngspice_run import (BenchError, fresh_run_dir, instance_line, logical_
 from flow.parse_ngspice import (NgspiceOutputError, check_distinct, check_log, check_seed_loop,
                                 parse_measurements)
 from flow.parse_ngspice import samples_done as seed_loop_done
-from inscram.cosim.trim_table import tap_lines
+from inscram.rtl.trim_table import tap_lines
 
 ROOT = Path(__file__).resolve().parents[2]
 VIEW = ROOT / "cells" / "dac" / "inscram_dac.spice"
@@ -279,7 +279,8 @@ def run_states(dut, lib_line: str, seeds, table, codes, trims, run_dir, timeout:
     run_dir = Path(run_dir)
     prepare(dut, run_dir)
     run_ngspice(states_deck(lib_line, seeds, table, codes, trims, mismatch, temp_c, label), run_dir,
-                timeout=timeout, deck_name="states.cir", label=f"DAC {label} {run_dir.name}")
+                timeout=timeout, deck_name="states.cir", label=f"DAC {label} {run_dir.name}",
+                progress=lambda: len(seed_loop_done(run_dir / "ngspice.log", SAMPLE_MARK)))
     return collect_states(run_dir, list(seeds), len(codes))
 
 

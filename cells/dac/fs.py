@@ -5,7 +5,7 @@ the trim over the Monte Carlo dice and the full scale's drift (stretch.fs_drift)
 
 The search, as a production tester runs it on one die: a successive-approximation search over the 5-bit
 trim code on the measured full scale FS = Idiff(63) - Idiff(0), each code applied through the RTL's own
-decoder (the decoder table Icarus gave for `--rtl`, inscram.cosim.trim_table): bits 4..0 in turn, a bit
+decoder (the decoder table Icarus gave for `--rtl`, inscram.rtl.trim_table): bits 4..0 in turn, a bit
 kept when FS at the trial code is at most the target (151.2 uA), then the better of the code found and
 the next one up (the smaller |FS - target|). It reads FS only at the codes it visits, from the corner's
 curve (cells.dac.bench's curve deck, which measures every code once); the chosen code is then measured
@@ -45,14 +45,14 @@ from flow.corners import lib_line, write_corner_lib
 from flow.ngspice_run import BenchError
 from flow.parse_ngspice import NgspiceOutputError
 from flow.spec import load_spec
-from inscram.cosim.icarus import IcarusError
-from inscram.cosim.trim_table import decoder_table
+from inscram.rtl.icarus import IcarusError
+from inscram.rtl.trim_table import decoder_table
 
 ROOT = Path(__file__).resolve().parents[2]
 N_CODES = 32
 N_BITS = 5
 REMEASURE_TOLERANCE = 1e-3     # relative: the re-measured FS against the search's reading at that code
-HANG_GUARD_S = 7200
+HANG_GUARD_S = 7200             # s since the last seed of a state loop finished (flow.watch); a failure
 MC_CHUNK = 3
 DRIFT_TEMPS = (-40.0, 125.0)
 ROW_FS, ROW_SUPPLY = "row.full_scale_error", "row.supply_current"

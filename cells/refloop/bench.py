@@ -36,7 +36,7 @@ The circuit is the one the DAC top's benches build (cells/dac/bench.py): `inscra
 (cells/dac/inscram_dac.spice, copied by flow.ngspice_run.prepare_dut), a section `<mos>_<res>` of the
 project's corner library (flow/corners.py, written into each run folder), 27 C, Vdda 1.2 V, Vref 0.6 V
 (ideal), the trim lines t0..t31 set for the trim code from the decoder table the RTL's own decoder gives
-in Icarus (inscram.cosim.trim_table.decoder_table), the 144 gate levels of the array at data code 63 (DEM
+in Icarus (inscram.rtl.trim_table.decoder_table), the 144 gate levels of the array at data code 63 (DEM
 off, phase a: cells.array.bench.gate_levels).
 
 Operating point: from the circuit's power-up, not from the DC solver alone. The kit's res_xhigh_po model
@@ -175,7 +175,7 @@ from flow.ngspice_run import (BenchError, fresh_run_dir, instance_line, logical_
                               subckt_span)
 from flow.parse_ngspice import NgspiceOutputError, check_log, parse_float, parse_measurements
 from flow.spec import SpecError, block, load_spec
-from inscram.cosim.trim_table import decoder_table
+from inscram.rtl.trim_table import decoder_table
 
 ROOT = Path(__file__).resolve().parents[2]
 DAC_VIEW = ROOT / "cells" / "dac" / "inscram_dac.spice"

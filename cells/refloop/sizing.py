@@ -282,7 +282,11 @@ def opamp_size() -> dict:
             "w_pass": p["w_pass"], "l_pass": L_PASS, "m_pass": 1}
 
 
-def main() -> int:
+def main(argv=None) -> int:
+    import argparse
+    argparse.ArgumentParser(prog="python3 -m cells.refloop.sizing",
+                            description="the reference loop's sizing (make sizing): the trim string's range and "
+                                        "step, the op-amp's devices by gm/ID, every step printed").parse_args(argv)
     plan = string_plan()
     print("String sizing (cells/refloop/sizing.py):")
     print(f"  full scale per string current K at the MOS corners: "

@@ -50,7 +50,8 @@ def cmd_run(a) -> int:
 
 
 def cmd_rtl(a) -> int:
-    from . import build, icarus, sequences
+    from inscram.rtl import icarus
+    from . import build, sequences
     try:
         for nd in (1, 16, 256, 65536):
             build.lint(n_delay=nd)

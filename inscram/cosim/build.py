@@ -20,7 +20,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from inscram.model.scrambler import check_n_delay
-from .icarus import RTL_DIR, RTL_SOURCES, need
+from inscram.rtl.icarus import RTL_DIR, RTL_SOURCES, need
 
 TOP = "inscram_ctrl"
 LINT_TIMEOUT = 300        # hang guard (s); its expiry is a failure

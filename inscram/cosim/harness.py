@@ -1,13 +1,9 @@
-"""Co-simulation: a code sequence through the DAC's schematic top in ngspice (the reference loop, its
-trim string and the array of 18 elements with their bias and loads, cells/dac/inscram_dac.spice), with
-the gate signals from the controller RTL (d_cosim with Verilator, or Icarus-written vectors as the
-fallback) or from any `inscram.model` encoder (d_source vectors: the encoder swapped in software), on
-nominal devices or on one Monte Carlo die of the kit's mismatch.
-
-    res = run(codes)                                   # the RTL through d_cosim, DEM on, nominal devices
-    res = run(codes, die=9)                            # the same on die 9 (the seed make mc draws as 9)
-    res = run(codes, encoder=MyEncoder())              # any inscram.model.Encoder, through d_source
-    res.path, res.trace, res.probes, res.idiff, res.avg, res.expected, res.checks, res.run_dir
+"""The co-simulation's bench around the DAC's schematic top (the reference loop, its trim string and the
+array of 18 elements with their bias and loads, cells/dac/inscram_dac.spice): its constants, the vector
+files and d_cosim block that drive the gates, the ngspice run, and the reading of a finished run folder
+with every check (`collect`, `check`, `check_power_up`). The run itself, `run`, is in
+`inscram.cosim.runner` (exported as `inscram.cosim.run`); the element bench of a die,
+`inscram.cosim.elements`, uses these same pieces, so both sit above this module.
 
 The bench's only elements are the supplies and the external reference (Vdda, Vref, ramped up from 0 in
 the first of the RESET reset clocks), the gate and trim-line levels (dac_bridge) and two 0 V sources that
@@ -21,17 +17,10 @@ readings settled and the loop regulating), and the differential current Ip - In 
 before the end of every clock within `BAND_LSB` of the expected current: on nominal devices the model's
 ideal (code - 31.5) x 2.4 uA; on a die, the sum of that die's element currents measured on the same
 bench (`inscram.cosim.elements`), each with the sign of its selection (docs/cosim.md, "Where the current
-is sampled and its band"). `run` raises `CosimCheckError` (with the result attached) when any check
-fails, unless `check_result=False`.
-
-Paths: "d_cosim" (the RTL built by vlnggen, one d_cosim instance); "icarus-vectors" (the RTL in Icarus,
-its outputs fed to d_source: taken when the d_cosim build or load fails, and `fallback_reason` says why);
-"model-vectors" (an encoder of the model). ngspice exits 0 when d_cosim fails to load, so its log is read:
-a load failure takes the fallback, any other unexpected log line fails the run.
+is sampled and its band").
 """
 import os
 import subprocess
-import tempfile
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -41,14 +30,12 @@ import numpy as np
 from cells.dac.bench import SENSE_TOLERANCE   # power-up: the loop's sense line within this of Vref
 from flow.parse_ngspice import NgspiceOutputError, check_cosim_log, read_eprvcd, value_at
 from inscram.model import invariants
-from inscram.model.dac import GATES, Dac, Trace, check_codes, trim_taps
+from inscram.model.dac import GATES, Trace, trim_taps
 from inscram.model.elements import N_ELEMENTS, TRIM_TAPS
-from inscram.model.encoders import Encoder
-from . import build, deck, icarus, vectors
-from .probes import trace_from_probes
+from inscram.rtl.probes import trace_from_probes
+from . import build, deck, vectors
 
 ROOT = Path(__file__).resolve().parent.parent.parent
-RUNS_DIR = ROOT / "build" / "cosim" / "runs"
 PERIOD = 20e-9            # the specification's clock period (50 MS/s)
 RESET = 60                # reset clocks before clock 0: the power-up (supplies ramped over 0.2 us; the
                           # loop and the array settle within 1 us, docs/cosim.md)
@@ -66,12 +53,6 @@ PROBE_NODES = [f"{p}_{i}" for p in PROBE_PORTS.values() for i in range(N_ELEMENT
 TAP_NODES = [f"tap_{t}" for t in range(TRIM_TAPS)]
 CHECKS = ("weights_sum", "model_bits", "dem_off_memoryless", "swap_as_reference", "gates", "trim_taps",
           "power_up", "idiff")
-
-# Lines of a d_cosim load that failed: the fallback is taken.
-# Any message of the d_cosim instance (`Instance: actrl ...`) is one of these.
-LOAD_FAILURES = ("failed to load simulation binary", "Cannot open shared library",
-                 "mismatched XSPICE/co-simulator", "no entry function", "Instance: actrl",
-                 "bus error", "Segmentation fault")
 
 
 class CosimError(RuntimeError):
@@ -282,15 +263,6 @@ def _run_ngspice(run_dir: Path, timeout: int) -> tuple[int, str, float]:
     return p.returncode, (run_dir / "ngspice.log").read_text(errors="replace"), seconds
 
 
-def _load_failure(rc: int, log: str) -> str | None:
-    for line in log.splitlines():
-        if any(s in line for s in LOAD_FAILURES):
-            return line.strip()
-    if rc != 0:
-        return f"ngspice exited {rc} with the d_cosim instance"
-    return None
-
-
 def _read_recording(run_dir: Path, cycles: int, reset: int, period: float):
     """(select, swap, online (cycles, 18) at half a; gates {gate: (cycles, 2, 18)}; taps (cycles, 32))."""
     events = {}
@@ -384,97 +356,6 @@ def check(probes: Trace, reference: Trace, gates: dict, idiff: np.ndarray, expec
     return out
 
 
-def new_run_dir(parent=None) -> Path:
-    parent = Path(parent) if parent else RUNS_DIR
-    parent.mkdir(parents=True, exist_ok=True)
-    return Path(tempfile.mkdtemp(prefix="run_", dir=parent))
-
-
-def run(codes, *, encoder: Encoder | None = None, source: str | None = None, dem: bool = True,
-        isi_scrambling: bool = False, seed: int = 0xACE1, n_delay: int = 16, trim: int = 16, trims=None,
-        corner: str = "tt", die: int | None = None, dut=None, run_dir=None, reset: int = RESET,
-        fallback: bool = True, rtl_dir=None, so=None, tstep: float = TSTEP, check_result: bool = True,
-        timeout: int = NGSPICE_TIMEOUT, elements=None) -> CosimResult:
-    """Run `codes` through the DAC top. `source` is "rtl" (the default without an encoder) or "model" (the
-    default with one; without one the model's own tree or thermometer). `die` is a Monte Carlo seed of the
-    kit's mismatch (None: nominal devices); `corner` a MOS corner. `dut` names a DAC netlist to run instead
-    of cells/dac/inscram_dac.spice (a planted copy). `elements` gives the die's element currents
-    (inscram.cosim.elements.ElementCurrents) when already measured; on a die without them they are
-    measured first (one more ngspice run, kept under build/cosim/elements/). `so` names a d_cosim shared
-    object to load instead of building one (a test hook for a missing or garbled build); `rtl_dir` a
-    folder holding the RTL to build (a patched copy in the fault tests)."""
-    codes = check_codes(codes)
-    n = len(codes)
-    source = source or ("model" if encoder is not None else "rtl")
-    if source not in ("rtl", "model"):
-        raise ValueError(f"source must be 'rtl' or 'model', got {source!r}")
-    if source == "rtl" and encoder is not None:
-        raise ValueError("the RTL has its own encoders (DEM off: thermometer, on: tree); "
-                         "pass source='model' to drive the cells from another encoder")
-    if not isinstance(reset, int) or reset < 10:
-        raise ValueError("reset must be at least 10 clocks (the power-up is read over the last 8)")
-    if die is not None and (not isinstance(die, int) or isinstance(die, bool) or die < 1):
-        raise ValueError(f"die must be None (nominal devices) or a positive seed, got {die!r}")
-    trims = np.full(n, trim, dtype=np.int64) if trims is None else np.asarray(trims, dtype=np.int64)
-    if trims.shape != (n,) or ((trims < 0) | (trims >= TRIM_TAPS)).any():
-        raise ValueError("trims must be one trim code 0..31 a clock")
-    model_seed = 1 if (source == "rtl" and seed == 0) else seed
-    reference = Dac(encoder, dem=dem, isi_scrambling=isi_scrambling, seed=model_seed, n_delay=n_delay,
-                    trim=int(trims[0])).run(codes)          # a bad selection raises InvariantError here
-    rtl_dir = Path(rtl_dir) if rtl_dir else icarus.RTL_DIR
-    if die is not None and elements is None:
-        from .elements import measure
-        elements = measure(die, corner=corner, trim=int(trims[0]), dut=dut, timeout=timeout)
-    if elements is not None and (elements.die, elements.corner, elements.trim) != (die, corner, int(trims[0])):
-        raise ValueError(f"element currents of die {elements.die}, {elements.corner}, trim {elements.trim} "
-                         f"given for die {die}, {corner}, trim {int(trims[0])}")
-    run_dir = (Path(run_dir) if run_dir else new_run_dir()).resolve()
-    run_dir.mkdir(parents=True, exist_ok=True)
-    write_tick(run_dir / "tick.vec", reset + n)
-    kw = dict(cycles=n, corner=corner, die=die, dut=dut, period=PERIOD, offset=reset, tstep=tstep,
-              before=(SAMPLE_BEFORE,), window=DELAY, extra_control=record_control(record_chunks()))
-
-    path, reason = None, None
-    if source == "rtl":
-        try:
-            lib_so = Path(so) if so is not None else build.build_so(n_delay, rtl_dir).so
-            _check_elf(lib_so)
-            write_inputs(run_dir / "inputs.vec", codes, trims, seed=seed, dem=dem, isi=isi_scrambling,
-                         reset=reset)
-            write_por(run_dir / "por.vec")
-            deck.write_deck(run_dir, gate_source=dcosim_block(lib_so), **kw)
-            rc, log, seconds = _run_ngspice(run_dir, timeout)
-            reason = _load_failure(rc, log)
-            path = "d_cosim" if reason is None else None
-        except build.BuildError as e:
-            reason = f"d_cosim build failed: {e}"
-        except SharedObjectError as e:
-            reason = f"d_cosim load refused before the run: {e}"
-        if path is None:
-            if not fallback:
-                raise CosimError(f"d_cosim failed and the fallback is off: {reason}")
-            _set_aside(run_dir)
-            (run_dir / "fallback.txt").write_text(reason + "\n")
-            _icarus_vectors(run_dir, codes, trims, reference, seed, n_delay, rtl_dir, reset)
-            deck.write_deck(run_dir, gate_source=vector_block(), **kw)
-            rc, log, seconds = _run_ngspice(run_dir, timeout)
-            path = "icarus-vectors"
-    else:
-        write_model_vectors(run_dir, reference, trims, reset)
-        deck.write_deck(run_dir, gate_source=vector_block(), **kw)
-        rc, log, seconds = _run_ngspice(run_dir, timeout)
-        path = "model-vectors"
-
-    if rc != 0:
-        raise CosimError(f"ngspice exited {rc} on the {path} path; see {run_dir / 'ngspice.log'}")
-    result = collect(run_dir, reference, path=path, trims=trims, reset=reset, corner=corner,
-                     fallback_reason=reason, seconds=seconds, die=die, elements=elements)
-    failed = {k: v for k, v in result.checks.items() if v is not None}
-    if failed and check_result:
-        raise CosimCheckError(result, failed)
-    return result
-
-
 def write_model_vectors(run_dir, trace: Trace, trims, reset: int) -> None:
     """gates.vec and probes.vec of a trace (the model's, or a bench's constructed one) for d_source: the
     reset clocks' levels first (vectors.reset_levels(); probes: primaries online, nothing selected)."""
@@ -522,50 +403,3 @@ def collect(run_dir, reference: Trace, *, path: str, trims=None, reset: int = RE
         f"cycle {int(bad[0][0])}: tap {int(bad[0][1])} is {int(taps[tuple(bad[0])])}, the model's is "
         f"{int(want_taps[tuple(bad[0])])}")
     return result
-
-
-class SharedObjectError(RuntimeError):
-    pass
-
-
-def _check_elf(so: Path) -> None:
-    """A .so that is missing or not an ELF file would only fail inside ngspice after a whole transient:
-    refuse it before. Any other load failure is read from the log."""
-    try:
-        with open(so, "rb") as f:
-            magic = f.read(4)
-    except OSError as e:
-        raise SharedObjectError(f"cannot open {so}: {e.strerror}") from None
-    if magic != b"\x7fELF":
-        raise SharedObjectError(f"{so} is not an ELF shared object")
-
-
-def _set_aside(run_dir: Path) -> None:
-    """Move what a failed d_cosim attempt wrote into dcosim_attempt/, so that nothing of it is read as the
-    fallback's output."""
-    names = ["deck.cir", "ngspice.log", "samples.txt", "inputs.vec", "por.vec"] + [
-        f"rec_{j}.vcd" for j in range(len(record_chunks()))]
-    present = [n for n in names if (run_dir / n).exists()]
-    if not present:
-        return
-    aside = run_dir / "dcosim_attempt"
-    aside.mkdir(exist_ok=True)
-    for n in present:
-        (run_dir / n).replace(aside / n)
-
-
-def _icarus_vectors(run_dir, codes, trims, reference, seed, n_delay, rtl_dir, reset) -> None:
-    """The RTL in Icarus on the same inputs; its outputs of every half clock written as the gate and probe
-    vector files. The Icarus comparison with the model is not judged here: the checks on what ngspice
-    recorded judge the run."""
-    ic_dir = run_dir / "icarus"
-    vvp = icarus.compile_tb(ic_dir, n_delay, rtl_dir)
-    res = icarus.run_tb(vvp, ic_dir, codes, reference, trims=trims, hw_seed=seed, reset=reset,
-                        trim0=int(trims[0]))
-    out = res.outputs
-    gates = {g: out[g][reset:] for g in GATES}
-    vectors.write_vectors(run_dir / "gates.vec", gates, PERIOD, reset, delay=DELAY)
-    # The reset clocks' gate levels come from vectors.reset_levels(), which is what the RTL gives in reset
-    # (checked by the RTL tests); the probes of every clock come from Icarus.
-    write_probe_vectors(run_dir / "probes.vec", out["sel_probe"][:, 0], out["swap_probe"][:, 0],
-                        out["online_probe"][:, 0], out["trim_tap"][:, 0], reset=reset)

@@ -42,7 +42,7 @@ from inscram.model.dac import Dac
 from inscram.model.errors import LSB_A, ErrorModel, model_spec, settle_fraction
 from inscram.model.spectra import coherent_bin, lfsr_seed, metrics, sine_codes, summarize
 from . import elements as E
-from . import harness
+from . import harness, runner
 
 METRICS = ("hd2", "hd3", "sfdr", "sndr")
 LEAD = 16                   # clocks before the record (the sine's last codes)
@@ -65,7 +65,7 @@ def experiment() -> dict:
 
 
 def states(n_delays=None) -> dict:
-    """name -> run options of harness.run."""
+    """name -> run options of runner.run."""
     n_delays = experiment()["n_delay"] if n_delays is None else n_delays
     out = {"dem-off": dict(dem=False, isi_scrambling=False, n_delay=16),
            "dem-on": dict(dem=True, isi_scrambling=False, n_delay=16)}
@@ -280,7 +280,7 @@ def run_study(dice, points: int, names, out: Path, jobs: int, dut=None, lead: in
 
     def cosim(d, s, ec):
         st = all_states[s]
-        res = harness.run(codes, dem=st["dem"], isi_scrambling=st["isi_scrambling"], seed=lfsr_seed(d),
+        res = runner.run(codes, dem=st["dem"], isi_scrambling=st["isi_scrambling"], seed=lfsr_seed(d),
                           n_delay=st["n_delay"], trim=TRIM, corner="tt", die=d, dut=dut, elements=ec,
                           run_dir=out / "runs" / f"die{d}_{s}", check_result=False, tstep=TSTEP)
         return d, s, res

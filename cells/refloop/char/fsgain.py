@@ -8,7 +8,7 @@ trimmed deck at data codes 0 and 63) at trim code REF_CODE, times the nominal dr
 string and the outputs (the op-amp's offset, the pass devices' copy, the array's bias and mirror) and not
 the string's corner factor, which the sizing applies on its own. Runs: the five MOS corners with nominal
 resistors (the project's corner library, flow/corners.py), and seeds 1..MC_SEEDS at tt with the kit's
-mismatch (tt_nominal_mm), the trim lines from the RTL decoder (inscram.cosim.trim_table). Writes
+mismatch (tt_nominal_mm), the trim lines from the RTL decoder (inscram.rtl.trim_table). Writes
 cells/refloop/fs_gain.csv (kind,name,k_fs_per_i), a header naming the command.
 """
 from __future__ import annotations
@@ -23,7 +23,7 @@ from cells.dac import bench as B
 from cells.refloop import sizing
 from cells.refloop.design import VREF
 from flow.corners import lib_line, write_corner_lib
-from inscram.cosim.trim_table import decoder_table
+from inscram.rtl.trim_table import decoder_table
 
 ROOT = Path(__file__).resolve().parents[3]
 LOOP_VIEW = ROOT / "cells" / "refloop" / "inscram_refloop.spice"

@@ -288,12 +288,17 @@ def run_corners(dut, view: str, corners, out: Path, benches=BENCHES, jobs: int =
     dirs = {c: (out if single else out / c) for c in corners}
     tasks = [(c, b) for c in corners for b in benches]
 
+    finished = []
+
     def one(task):
         c, b = task
         try:
             return task, run_bench(b, dut, c, dirs[c] / b, timeout, spec_file), None
         except (BenchError, NgspiceOutputError, OSError) as e:
             return task, None, f"{type(e).__name__}: {e}"
+        finally:
+            finished.append(task)
+            print(f"progress: {view} {c} {b} deck ended, decks done {len(finished)}/{len(tasks)}", flush=True)
 
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         done = list(pool.map(one, tasks))

@@ -53,13 +53,17 @@ for the tools, then runs `make test`. HOME must name an existing folder (Magic c
 Run outputs go under `build/` and are never committed.
 
 ## Tree (the signal path)
+Imports run one way, down these layers (tests/test_imports.py reads every module's imports and fails on
+a cycle or an import into a higher layer): `flow` (the specification, one parser per tool, the runners)
+-> `inscram.model` (the reference model) -> `inscram.rtl` (the RTL's tools) -> `cells` (the blocks and
+their benches) -> `inscram.cosim` (the co-simulation and the HD2 study, which drive the DAC top).
 - `inscram/model/`: the reference model, a Python package (`from inscram.model import Dac, TreeEncoder`):
   elements, LFSR, encoders (thermometer, tree, or the researcher's own), ISI scrambler, the four
   invariants, the behavioural error model and the spectra. `docs/model.md` holds every choice.
 - `rtl/`: the controller's Verilog (one file a block) and its Icarus testbench (`rtl/tb/`); docs/rtl.md.
-- `inscram/cosim/`: the co-simulation, `inscram.cosim.run(codes, encoder=..., die=...)`: the Verilator
-  build for d_cosim, the Icarus harness, the ngspice bench around the DAC top, the element bench of a die,
-  the d_source vectors and every check; the HD2 study (`study.py`); docs/cosim.md.
+- `inscram/rtl/`: the RTL's tools, below the cells: the Icarus runner and its bit-for-bit check against
+  the model (`icarus`), the probe bits as a model trace (`probes`), and the trim decoder's table read
+  from the RTL (`trim_table`), which the DAC top's benches apply to the trim string.
 - `spec/inscram.yaml`: the specification; every verdict reads it, and a test holds it against the brief's
   item list (`../shared/spec/items.yaml`).
 - `cells/unitcell/`: the unit cell: `gen.py` (Hdl21 generator), `unitcell.spice`, `unitcell_w2.spice`,
@@ -77,6 +81,9 @@ Run outputs go under `build/` and are never committed.
   gm/ID tables and the full-scale gain table it reads), `bench.py` (the loop-gain probe); docs/refloop.md.
 - `cells/dac/`: the DAC's schematic top (`gen.py`, `inscram_dac.spice`: the loop and the array),
   `bench.py` (its state-sequence benches and the independent transient) and `fs.py` (`make fs`).
+- `inscram/cosim/`: the co-simulation, `inscram.cosim.run(codes, encoder=..., die=...)` (`runner.py`): the
+  Verilator build for d_cosim, the ngspice bench around the DAC top and every check (`harness.py`), the
+  element bench of a die, the d_source vectors; the HD2 study (`study.py`); docs/cosim.md.
 - `signoff/`: one small script per sign-off step (Magic and KLayout DRC, extraction, LVS, RC extraction).
 - `flow/`: Python glue: the project's corner library crossing MOS and resistor corners (`flow/corners.py`), one parser per tool, the layout check, the ngspice runner every block's bench
   uses (`flow.ngspice_run`), the verdict, the unmet list, the sign-off sequence (it finds a block's

@@ -132,7 +132,12 @@ element has ga1 high (to node x, then outp), an unselected one ga2 high (node y,
   a shunt conductance or other gmin settings did not help), on the schematic as on the extracted array;
   noopiter goes to it at once (about 40 % fewer iterations, the same levels to 7 digits), and KLU solves
   the extracted array's resistor networks about three times as fast as the default solver. On the
-  schematic both gave the same Idiff to 1e-11 relative. A sample takes about 8 s on the schematic and
+  schematic both gave the same Idiff to 1e-11 relative. The gmin stepping's factor is 4 (`gminfactor`, ngspice's default
+  10; cells/array/bench.py GMIN_FACTOR): one extracted sample at tt (seed 1) took 4139 iterations instead
+  of 9632 and 18.6 s of CPU instead of 27.7 s, one schematic sample 9.8 s instead of 12.0 s, with every
+  code's Idiff within 4.4e-8 LSB (extracted) and 5e-11 LSB (schematic) of the default's (scratch runs of
+  the sign-off's own decks, the machine idle; factors 3 and 5 gave 4832 and 6356 iterations, 100 and 1000
+  more than 10). A sample takes about 8 s on the schematic and
   25 s on the extracted array, the machine otherwise idle. The same seed draws the same numbers at every corner, so
   seeds 1..40 are the same 40 dice at tt, ss and ff. Each sample is written at once to its own file in
   the project's measurement format and parsed by the project's one parser; a sample file missing,

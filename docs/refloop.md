@@ -203,7 +203,7 @@ sense line within 30 mV of Vref. The op-amp's offset moves it a few mV on a die;
 - then the nearer of the code found and the next one up.
 
 Each trim code is applied through the RTL's own decoder: Icarus runs rtl/inscram_trim.v over the 32 codes
-(`inscram.cosim.trim_table`, testbench rtl/tb/tb_trim.v), and the bench sets the 32 tap lines from that
+(`inscram.rtl.trim_table`, testbench rtl/tb/tb_trim.v), and the bench sets the 32 tap lines from that
 table. The search reads FS only at the codes it visits. The chosen code is then measured again in a run of
 its own, and that figure is the one judged. If it differs from the search's reading by more than 0.1 %,
 the search is undecided and the run fails.

@@ -10,7 +10,7 @@ Verilog 2005 in `rtl/`, one file a block, the top `inscram_ctrl`:
 | `inscram_trim.v` | the 5-bit trim register and its decoder to 32 one-hot tap selects |
 | `inscram_ctrl.v` | the top: the blocks above, the selection register, and the switch-gate outputs of every cell |
 | `tb/tb_ctrl.v` | the Icarus testbench that compares every output bit with the model |
-| `tb/tb_trim.v` | the trim register and decoder alone, codes 0..31: the decoder's table that the DAC top's benches apply to the trim string (`inscram.cosim.trim_table`, docs/refloop.md) |
+| `tb/tb_trim.v` | the trim register and decoder alone, codes 0..31: the decoder's table that the DAC top's benches apply to the trim string (`inscram.rtl.trim_table`, docs/refloop.md) |
 
 Each block does exactly what the reference model (`inscram.model`, docs/model.md) defines; the model is
 the specification of the bits, and the RTL is compared with it bit for bit.
