@@ -184,3 +184,18 @@ def test_row_figures_take_the_largest_magnitude_in_both_orders(order):
     d = f["detail"]["row.dnl"]
     assert (d["code"], d["seed"]) == (40, 7) and d["value"] == pytest.approx(-0.3, abs=1e-9)
     assert f["figures"]["row.inl"] == pytest.approx(0.3, abs=1e-9) and f["detail"]["row.inl"]["seed"] == 7
+
+
+def test_each_bench_prints_its_seeds_done_of_its_seeds(full):
+    """make signoff BLOCK=array's progress: each view's and corner's bench relays its count of seeds done
+    (the count its hang guard is on) up to all 40, and the steps print their start and end."""
+    _, r = full
+    lines = [ln for ln in r["stdout"].splitlines() if ln.startswith("progress [")]
+    n = int(SPEC["mc_samples_ci"])
+    for view in BLK["views"]:
+        for c in BLK["corners"]:
+            assert any(ln.endswith(f"bench {view}/{c}: seeds done {c} {n}/{n}") for ln in lines), (view, c)
+    assert any(ln.endswith("bench extracted/tt: the 31 -> 32 step done") for ln in lines)
+    for step in ("layout", "layout_check", "magic_drc", "klayout_drc", "lvs", "pex"):
+        assert any(ln.endswith(f"step {step} started") for ln in lines), step
+        assert any(f"step {step} PASS in " in ln for ln in lines), step

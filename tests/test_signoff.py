@@ -6,6 +6,7 @@ Magic and KLayout DRC, LVS, RC extraction, the three benches at tt, ss and ff on
 the extracted tile, one table.
 """
 import json
+import re
 import os
 import shutil
 import subprocess
@@ -135,3 +136,23 @@ def test_missing_or_unknown_bench_module_fails(tmp_path, module):
     from flow.signoff import StepError, bench
     with pytest.raises(StepError):
         bench(tmp_path, module, ROOT / "cells/unitcell/unitcell.spice", "schematic", "tt")
+
+
+def test_each_step_and_bench_prints_its_start_and_its_end_with_its_time(full):
+    """make signoff's progress: every step prints a line as it starts and one as it ends with its time, each
+    bench of each view and corner its start, its progress lines (decks done of decks) and its end."""
+    _, r = full
+    lines = [ln for ln in r.stdout.splitlines() if ln.startswith("progress [")]
+    for step in ["layout", *BLK["signoff"], "pex"]:
+        if step in ("resim",):
+            continue
+        assert any(ln.endswith(f"step {step} started") for ln in lines), step
+        assert any(re.search(rf"step {step} PASS in \d+\.\d s$", ln) for ln in lines), step
+    n = len(BLK["views"]) * len(BLK["corners"])
+    for view in BLK["views"]:
+        for c in BLK["corners"]:
+            assert any(ln.endswith(f"bench {view}/{c} started") for ln in lines), (view, c)
+            assert any(f"bench {view}/{c}: {view} {c} " in ln and "decks done 3/3" in ln for ln in lines), (view, c)
+            assert any(re.search(rf"bench {view}/{c} done in \d+\.\d s; benches done \d+/{n}$", ln)
+                       for ln in lines), (view, c)
+    assert any(ln.endswith(f"benches done {n}/{n}") for ln in lines)

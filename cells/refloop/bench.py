@@ -693,11 +693,16 @@ def main(argv=None) -> int:
         jobs["lc"] = pool.submit(open_loop, args.dut, out / "open_loop_tt", args.timeout, "tt",
                                  trim_code=args.trim, table=table)
         results, errors = {}, {}
-        for k, fut in jobs.items():
+        names = {fut: k for k, fut in jobs.items()}
+        for n, fut in enumerate(concurrent.futures.as_completed(names), 1):
+            k = names[fut]
             try:
                 results[k] = fut.result()
             except Exception as e:             # every run is reported; the exit code says one failed
                 errors[k] = e
+            what = "the tt open loop" if k == "lc" else f"corner {k}"
+            print(f"loop progress: {n}/{len(jobs)} runs done ({what}{' FAILED' if k in errors else ''})",
+                  flush=True)
     print(f"reference loop in the DAC top, data code {DATA_CODE}, trim code {args.trim}, nominal resistors, "
           f"{TEMP_C} C (Middlebrook, break sense -> op-amp vinp)")
     for c in corners:

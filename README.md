@@ -91,6 +91,15 @@ their benches) -> `inscram.cosim` (the co-simulation and the HD2 study, which dr
 - `tests/`: pytest; `tests/cases/` holds inputs the project wrote (planted-fault patches, report
   snippets), `tests/fixtures/` files taken from elsewhere. An expensive run (the full sign-off, the
   clean co-simulations) is made once a session however many xdist workers use it (`shared_run`).
+  `make test` ends its pytest output with the timing table: each test module's tests, wall and CPU time,
+  and each shared run's own (tests/conftest.py); docs/ci.md holds the tables of the clean-clone runs.
+  tests/test_entry_points.py starts every command this page and the Makefile name in a fresh interpreter
+  and a clean folder, and imports every module alone; tests/test_imports.py holds the layers above.
+- Long runs guard against a hang on progress, not on their whole time (flow/watch.py): a sign-off bench
+  fails when it has printed no progress (a sample or a deck finished) for an hour, the array's seed loop
+  when no seed has finished for 30 minutes (the DAC top's for two hours), a sign-off step without a count
+  (DRC, LVS, extraction) when it has run for 30 minutes; reaching a guard is a failure. `make signoff` prints each step and bench as it starts and ends, with its time, and relays each
+  bench's progress (seeds done of seeds, decks done of decks).
 - `docs/model.md`: the reference model, its choices and the experiment's table.
 - `docs/rtl.md`, `docs/cosim.md`: the RTL, and the co-simulation: what runs where, the checks and their
   band, the measured figures.

@@ -437,6 +437,25 @@ change (before the drain wires were matched; the cases' outcomes do not depend o
 | | the same at 2.970 / 2.920 um (0.8453 % / 0.8525 %) | LVS | passes |
 | damage.lvs_ports_swapped | outp and outn swapped in the schematic's `.SUBCKT inscram_array` line | LVS | fails on the parser's top-level port-order compare (netgen matches top pins by name and prints a unique match) |
 | | vbn and vcas swapped in `.SUBCKT inscram_usrc`; outp and outn in `.SUBCKT inscram_sw` | LVS | each fails pin matching |
+| damage.lvs_dummy_drain_moved | M1's drain in the schematic's `.SUBCKT inscram_udummy` moved from cs to a new net | LVS | fails on the parser's dangling-net check: cs and the new net reach one device each (netgen alone prints a unique match, below) |
+
+The dummy's drain. A random draw of schematic damages (a device's W, L or multiplier, a terminal moved to
+another net, gate and drain swapped, two ports swapped) found one that netgen passes: M1's drain in the
+dummy cell moved from cs to a new net. M1 and M2 of `inscram_udummy` both lie between cs and vss with
+their gates on vss, so the kit's netgen set-up merges them as parallel devices (it merges parallel MOS
+whatever their W and L: the report's `Merged 1 parallel devices`, `(2->1)` on both sides). Moved, M1 lies
+between vss and a net of its own and M2 between vss and cs, which now reaches M2 alone: netgen takes the
+two as parallel again (each between vss and a net of one connection), merges them the same way and prints
+a unique match. Read on this array's layout netlist with the damaged schematic (scratch run): turning the
+kit's parallel merge off for sky130_fd_pr__nfet_01v8_lvt makes netgen see it (the dummy cell's nets 2
+against 3), and the clean array still matches, but it also stops a schematic device with m=2 from
+matching two drawn devices (checked on a two-device cell), which the reference loop's and the unit cell's
+weight-2 and weight-4 views hold; so the kit's set-up is kept, and the LVS judge (flow/parse_netgen.py,
+check 7) fails any net of either netlist that is not a port of its subcircuit and reaches one device
+terminal only. The project's netlists have none: the array's schematic and layout netlists, the unit cell
+tile's, the reference loop's and the DAC top's (tests/test_array_signoff_faults.py reads both of the
+array's; tests/test_lvs.py plants one such net on each side of the unit cell tile and in constructed
+netlists).
 
 The kit's netgen set-up gives the device a tolerance of 1 % on W and L, |a - b| / mean(a, b): at 2.945 um
 that leaves 2.91570 .. 2.97460 um; the test recomputes it from the setup file and reads the W the
