@@ -12,6 +12,7 @@ step passed and every figure is inside its limit at every corner and view.
 import argparse
 import json
 import sys
+import threading
 import time
 import traceback
 from concurrent.futures import ThreadPoolExecutor
@@ -48,9 +49,15 @@ def sh(cmd, log: Path, cwd: Path | None = None, timeout: float = HANG_GUARD_S, p
         raise StepError(f"exit {rc}: {' '.join(map(str, cmd))}\n  " + "\n  ".join(tail))
 
 
+_SAY = threading.Lock()
+
+
 def say(text: str) -> None:
-    """A progress line of the sign-off, printed as it happens (the summary table comes at the end)."""
-    print(f"progress [{time.strftime('%H:%M:%S')}] {text}", flush=True)
+    """A progress line of the sign-off, printed whole as it happens (the benches' threads print them too;
+    the summary table comes at the end)."""
+    with _SAY:
+        sys.stdout.write(f"progress [{time.strftime('%H:%M:%S')}] {text}\n")
+        sys.stdout.flush()
 
 
 def step_layout(run: Path, block: str, top: str, gds: str | None):

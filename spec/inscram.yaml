@@ -174,7 +174,7 @@ status:
   api.encoder_swap: "built: inscram.cosim.run(codes, encoder=..., die=N) drives the DAC's schematic top from any inscram.model.Encoder through d_source, on nominal devices or a Monte Carlo die (tests/test_cosim_faults.py runs a data-weighted-averaging encoder written in the test on die 9); the bench elements are those of api.python_drive"
   fault.unary_w_plus20: "built: tests/cases/array/unary_w_plus20.patch widens u8's source devices by 20 % in a copy of the array generator; the 40 seeds at tt fail row.dnl at code 32 (tests/test_array.py)"
   fault.unit_drain_open: "built: one unit's drain opened in the array's layout (the via2 on u8_1's drain pad not drawn, tests/cases/array_faults/unit_drain_open.patch) fails LVS, and its extracted static transfer over the 40 seeds at tt fails row.dnl at code 32 (-1.17 LSB at worst); a drain opened in the unit cell tile fails LVS too (tests/test_array_signoff_faults.py, tests/test_lvs.py)"
-  fault.trim_bits_swapped: "built: the planted patch (tests/cases/rtl/trim_bits_swapped.patch) fails the decoder's comparison with the model in Icarus, and through the decoder's table it fails row.full_scale_error at tt_low (-1.523 %, the search's code 6 lands on tap 5; make fs --rows-only on the patched copy, tests/test_dac_fs.py)"
+  fault.trim_bits_swapped: "built: the planted patch (tests/cases/rtl/trim_bits_swapped.patch) fails the decoder's comparison with the model in Icarus, and through the decoder's table it fails row.full_scale_error at tt_low (-1.582 %, the search's code 6 lands on tap 5, in the clean-clone CI run of 600f333 and in the run of this change alike; make fs --rows-only on the patched copy, tests/test_dac_fs.py)"
   fault.encoder_frozen: "built: the planted patch (tests/cases/rtl/encoder_frozen.patch) fails the Icarus comparison and the co-simulation's invariant check (weights_sum)"
   fault.guard_ring_deleted: "built: the guard ring deleted fails the layout check on the array and on the unit cell tile; a dummy ring with one dummy removed fails it too (tests/test_array_layout.py, tests/test_layout_drc.py)"
   fault.key_device_missized: "not built: row.dnl and row.inl now gate CI on the array's schematic, but no key-device mis-size other than fault.unary_w_plus20 is planted yet"

@@ -172,6 +172,56 @@ def check(root: Path, packages=PACKAGES) -> None:
         raise ImportGraphError("imports into a higher layer: " + "; ".join(up))
 
 
+def defined_names(path: Path) -> set[str]:
+    """The names a module binds at its top level (defs, classes, assignments, imports), read by ast."""
+    names = set()
+    for node in ast.parse(path.read_text(), str(path)).body:
+        if isinstance(node, (ast.FunctionDef, ast.AsyncFunctionDef, ast.ClassDef)):
+            names.add(node.name)
+        elif isinstance(node, (ast.Assign, ast.AnnAssign, ast.AugAssign)):
+            for tgt in (node.targets if isinstance(node, ast.Assign) else [node.target]):
+                for n in ast.walk(tgt):
+                    if isinstance(n, ast.Name):
+                        names.add(n.id)
+        elif isinstance(node, ast.Import):
+            names |= {(a.asname or a.name).split(".")[0] for a in node.names}
+        elif isinstance(node, ast.ImportFrom):
+            names |= {a.asname or a.name for a in node.names}
+        elif isinstance(node, (ast.If, ast.Try)):
+            for sub in ast.walk(node):
+                if isinstance(sub, (ast.FunctionDef, ast.ClassDef)):
+                    names.add(sub.name)
+                elif isinstance(sub, ast.Assign):
+                    names |= {n.id for t_ in sub.targets for n in ast.walk(t_) if isinstance(n, ast.Name)}
+                elif isinstance(sub, (ast.Import, ast.ImportFrom)):
+                    names |= {(a.asname or a.name).split(".")[0] for a in sub.names}
+    return names
+
+
+def unresolved(root: Path, packages=PACKAGES) -> list[str]:
+    """Each `from M import n` (anywhere in a module, inside functions too) of a project module M that binds
+    no n and has no submodule n: an import that fails only when that line runs."""
+    mods = modules(root, packages)
+    bound = {m: defined_names(p) for m, p in mods.items()}
+    out = []
+    for name, path in sorted(mods.items()):
+        pkg = name if path.name == "__init__.py" else name.rpartition(".")[0]
+        for node in ast.walk(ast.parse(path.read_text(), str(path))):
+            if not isinstance(node, ast.ImportFrom):
+                continue
+            if node.level:
+                base = pkg.split(".")[:len(pkg.split(".")) - (node.level - 1)]
+                mod = ".".join(base + ([node.module] if node.module else []))
+            else:
+                mod = node.module
+            if mod not in mods:
+                continue
+            for a in node.names:
+                if a.name != "*" and a.name not in bound[mod] and f"{mod}.{a.name}" not in mods:
+                    out.append(f"{name}:{node.lineno} imports {a.name} from {mod}, which has no such name")
+    return out
+
+
 # ------------------------------------------------------------------------------ constructed cases
 
 def _tree(tmp_path, files: dict) -> Path:
@@ -252,6 +302,23 @@ def test_a_folder_without_init_fails(tmp_path):
     root = _tree(tmp_path, {"flow/__init__.py": "", "flow/sub/a.py": "X = 1\n"})
     with pytest.raises(ImportGraphError, match="has no __init__.py"):
         check(root, ("flow",))
+
+
+def test_an_import_of_a_name_the_module_lacks_is_found_inside_a_function(tmp_path):
+    """The shape that stopped `make cosim` once: a command's function imported `run` from the module it had
+    moved out of; nothing imports that line until the command runs."""
+    root = _tree(tmp_path, {"inscram/__init__.py": "", "inscram/cosim/__init__.py": "",
+                            "inscram/cosim/harness.py": "X = 1\ndef collect():\n    pass\n",
+                            "inscram/cosim/runner.py": "def run():\n    pass\n",
+                            "inscram/cosim/__main__.py": "def cmd():\n    from .harness import X, run\n"})
+    assert unresolved(root, ("inscram",)) == ["inscram.cosim.__main__:2 imports run from inscram.cosim.harness, "
+                                              "which has no such name"]
+    (root / "inscram/cosim/__main__.py").write_text("def cmd():\n    from .harness import X\n    from .runner import run\n")
+    assert unresolved(root, ("inscram",)) == []
+
+
+def test_every_from_import_of_a_project_module_names_what_it_defines():
+    assert unresolved(ROOT) == []
 
 
 def test_a_module_in_no_layer_fails():

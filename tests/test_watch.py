@@ -16,8 +16,8 @@ from flow import signoff
 from flow.ngspice_run import BenchError, run_ngspice
 from flow.watch import HangError, descendants, lines_of, run_watched
 
-STALL = 2.0          # the guard in these cases (s)
-STEP = 0.4           # one stub sample (s): five of them fit in the guard
+STALL = 6.0          # the guard in these cases (s): far above a stub step even on a busy machine
+STEP = 0.5           # one stub sample (s): twelve of them fit in the guard
 
 
 def _stub(lines: int, gap: float, then_sleep: float = 0.0, prefix: str = "progress: sample",
@@ -43,7 +43,7 @@ def test_slow_but_moving_passes_past_the_guard(tmp_path):
 def test_a_run_that_stops_making_progress_fails_and_is_killed(tmp_path):
     t0 = time.monotonic()
     seen = []
-    with pytest.raises(HangError, match=r"no progress for 2 s \(its count stayed at 2\)"):
+    with pytest.raises(HangError, match=rf"no progress for {STALL:g} s \(its count stayed at 2\)"):
         run_watched(_stub(2, STEP, then_sleep=60, child=True), log=tmp_path / "log", stall_s=STALL,
                     progress=lines_of(tmp_path / "log"), on_progress=seen.append)
     took = time.monotonic() - t0
@@ -54,7 +54,7 @@ def test_a_run_that_stops_making_progress_fails_and_is_killed(tmp_path):
 
 def test_without_a_count_the_guard_is_on_the_time_since_the_start(tmp_path):
     with pytest.raises(HangError, match="it is one step"):
-        run_watched(_stub(10, STEP), log=tmp_path / "log", stall_s=STALL)      # prints, but no count is read
+        run_watched(_stub(int(2 * STALL / STEP), STEP), log=tmp_path / "log", stall_s=STALL)  # prints; no count read
     assert run_watched(_stub(2, STEP), log=tmp_path / "log2", stall_s=STALL) == 0
 
 
@@ -83,7 +83,7 @@ def test_signoff_runner_passes_a_moving_bench_and_fails_a_stalled_one(tmp_path, 
     log = tmp_path / "bench.log"
     signoff.sh(_stub(n, STEP, prefix="progress: seeds done tt"), log, timeout=STALL,
                progress=lines_of(log, signoff.PROGRESS))
-    with pytest.raises(signoff.StepError, match="(?s)time-out: .*no progress for 2 s"):
+    with pytest.raises(signoff.StepError, match=rf"(?s)time-out: .*no progress for {STALL:g} s"):
         signoff.sh(_stub(2, STEP, then_sleep=60), tmp_path / "b2.log", timeout=STALL,
                    progress=lines_of(tmp_path / "b2.log", signoff.PROGRESS))
     # lines that are not progress lines do not count
@@ -116,7 +116,7 @@ def test_signoff_bench_relays_progress_and_is_guarded_on_it(tmp_path, monkeypatc
     assert f.is_file()
     out = capsys.readouterr().out
     assert "bench extracted/tt: seeds done tt 8/8" in out and "seeds done tt 1/8" in out
-    with pytest.raises(signoff.StepError, match="no progress for 2 s"):
+    with pytest.raises(signoff.StepError, match=rf"no progress for {STALL:g} s"):
         signoff.bench(tmp_path / "run2", "stubbench", Path("stall"), "extracted", "ss")
 
 
@@ -151,7 +151,7 @@ def test_run_ngspice_seed_loop_guard_is_on_seeds_finished(tmp_path, monkeypatch)
 def test_run_ngspice_seed_loop_that_stops_fails(tmp_path, monkeypatch):
     _fake_ngspice(tmp_path, monkeypatch, samples=2, then_sleep=60)
     run = tmp_path / "run"
-    with pytest.raises(BenchError, match="no progress for 2 s"):
+    with pytest.raises(BenchError, match=rf"no progress for {STALL:g} s"):
         run_ngspice("* stub\n", run, timeout=STALL, progress=lambda: len(AB.samples_done(run / "ngspice.log")),
                     label="stub loop")
 

@@ -14,7 +14,8 @@ equal the search's reading at that code within REMEASURE_TOLERANCE, or the searc
 run fails. A die runs out of codes when the last two candidates do not straddle the target: the search
 ended at code 0 with FS still above the target, or at code 31 still below it.
 
-Runs (one ngspice thread each, at most J at once):
+Runs (one ngspice thread each, at most J at once; the chunks of Monte Carlo dice, the longest runs, start
+first, and each re-measurement as soon as its own curve is in, since it depends on that curve alone):
 - the curve at every corner of the two rows (MOS x resistor, the specification's lists; the project's
   corner library, flow/corners.py), 27 C, nominal devices;
 - the trimmed top at each corner's chosen code at all 64 data codes: the re-measured FS (row), and the
@@ -34,7 +35,7 @@ import json
 import math
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor, as_completed
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -204,16 +205,33 @@ def judge_supply(idd: dict, spec: dict) -> SupplyVerdict:
 
 
 # ------------------------------------------------------------------------------------------------ runs
-def _pool_map(fn, jobs_list, jobs, progress):
-    """fn over jobs_list, at most `jobs` at once; progress as each finishes; results in jobs_list's order.
-    The first failure is raised once every started job has ended."""
+def _run_graph(first, then, jobs: int, progress) -> dict:
+    """Runs the jobs `first` ({name: (label, fn)}) at most `jobs` at once, longest first as listed; when one
+    ends, `then(name, result)` returns the jobs its result lets start ({name: (label, fn)}), which join the
+    same pool. Progress as each ends, counted over the jobs known so far. Returns {name: result}. The first
+    failure is raised once every started job has ended, and no new job starts after it."""
+    results, errors, total = {}, [], len(first)
     with ThreadPoolExecutor(max_workers=jobs) as ex:
-        futs = {ex.submit(fn, j): k for k, j in enumerate(jobs_list)}
-        out = [None] * len(futs)
-        for n, f in enumerate(as_completed(futs), 1):
-            out[futs[f]] = f.result()
-            progress(f"fs: {n}/{len(futs)} {out[futs[f]][0]} done")
-    return out
+        pending = {ex.submit(fn): (name, label) for name, (label, fn) in first.items()}
+        while pending:
+            done, _ = wait(pending, return_when=FIRST_COMPLETED)
+            for f in done:
+                name, label = pending.pop(f)
+                try:
+                    results[name] = f.result()
+                except Exception as e:         # raised below, once every started job has ended
+                    errors.append(e)
+                    progress(f"fs: {label} FAILED: {e}")
+                    continue
+                progress(f"fs: {len(results)}/{total} {label} done")
+                if errors:
+                    continue
+                nxt = then(name, results[name])
+                total += len(nxt)
+                pending.update({ex.submit(fn): (n, lb) for n, (lb, fn) in nxt.items()})
+    if errors:
+        raise errors[0]
+    return results
 
 
 def run(out: Path, jobs: int, mc_seeds: int, rtl: Path, dut: Path, rows_only: bool = False,
@@ -228,57 +246,66 @@ def run(out: Path, jobs: int, mc_seeds: int, rtl: Path, dut: Path, rows_only: bo
     if not rows_only:
         corners += [c for c in row_corners(spec, ROW_SUPPLY) if c not in corners]
     data_codes = (0, B.N_DATA - 1) if rows_only else B.DATA_CODES
-
-    # 1. curves
-    jl = [("curve " + corner_name(c), lib_line(lib, *c), [0], False, corner_name(c)) for c in corners]
     seeds = list(range(1, mc_seeds + 1))
-    for k in range(0, len(seeds), MC_CHUNK):
-        part = seeds[k:k + MC_CHUNK]
-        jl.append((f"curve mc{part[0]}", lib_line(lib, "tt", "nominal", mismatch=True), part, True, f"mc{part[0]}"))
+    parts = [seeds[k:k + MC_CHUNK] for k in range(0, len(seeds), MC_CHUNK)]
+    nominal, mc_line = lib_line(lib, "tt", "nominal"), lib_line(lib, "tt", "nominal", mismatch=True)
 
-    def curve(job):
-        label, line, ss, mm, name = job
-        return label, name, B.run_curve(dut, line, ss, table, out / f"curve_{name}", HANG_GUARD_S, mm)
+    # Each corner's and each chunk of dice's curve, then its search, then its re-measurement at the chosen
+    # code as soon as that curve is in (the drift after tt_nominal's): every run depends on its own curve
+    # alone, so no run waits for the others' curves. The chunks of dice (MC_CHUNK curves each) go first,
+    # the longest runs.
+    def curve_job(name, line, ss, mm):
+        return (f"curve {name}", lambda: B.run_curve(dut, line, ss, table, out / f"curve_{name}", HANG_GUARD_S, mm))
 
-    curves, mc_curves = {}, {}
-    for label, name, res in _pool_map(curve, jl, jobs, progress):
+    def trimmed_job(name, line, codes, mm, temp, dc):
+        return (f"trimmed {name}" if not name.startswith("drift") else f"drift {temp:g} C",
+                lambda: B.run_trimmed(dut, line, codes, table, out / f"trimmed_{name}", HANG_GUARD_S, mm,
+                                      temp_c=temp, data_codes=dc))
+
+    first = {f"curve:mc{part[0]}": curve_job(f"mc{part[0]}", mc_line, part, True) for part in parts}
+    first.update({f"curve:{corner_name(c)}": curve_job(corner_name(c), lib_line(lib, *c), [0], False)
+                  for c in corners})
+    searches, mc_searches = {}, {}
+
+    def then(key, res):
+        kind, name = key.split(":", 1)
+        if kind != "curve":
+            return {}
         if name.startswith("mc"):
-            mc_curves.update(res)
-        else:
-            curves[name] = res[0]
+            part = sorted(res)
+            for s in part:
+                mc_searches[s] = sar_search(lambda c, s=s: res[s][c], target)
+            return {f"trimmed:{name}": trimmed_job(name, mc_line, {s: mc_searches[s].code for s in part}, True,
+                                                   27.0, (0, B.N_DATA - 1))}
+        searches[name] = sar_search(lambda c: res[0][c], target)
+        c = next(c for c in corners if corner_name(c) == name)
+        nxt = {f"trimmed:{name}": trimmed_job(name, lib_line(lib, *c), {0: searches[name].code}, False, 27.0,
+                                              data_codes)}
+        if name == "tt_nominal" and not rows_only:
+            for temp in DRIFT_TEMPS:
+                nxt[f"trimmed:drift{temp:g}"] = trimmed_job(f"drift{temp:g}", nominal, {0: searches[name].code},
+                                                            False, temp, (0, B.N_DATA - 1))
+        return nxt
 
-    # 2. searches
-    searches = {n: sar_search(lambda c, n=n: curves[n][c], target) for n in curves}
-    mc_searches = {s: sar_search(lambda c, s=s: mc_curves[s][c], target) for s in seeds}
-
-    # 3. re-measurement (and supply) at the chosen codes; the drift
-    jl = [("trimmed " + corner_name(c), lib_line(lib, *c), {0: searches[corner_name(c)].code}, False,
-           corner_name(c), 27.0, data_codes) for c in corners]
-    for k in range(0, len(seeds), MC_CHUNK):
-        part = seeds[k:k + MC_CHUNK]
-        jl.append((f"trimmed mc{part[0]}", lib_line(lib, "tt", "nominal", mismatch=True),
-                   {s: mc_searches[s].code for s in part}, True, f"mc{part[0]}", 27.0, (0, B.N_DATA - 1)))
+    done = _run_graph(first, then, jobs, progress)
+    curves = {corner_name(c): done[f"curve:{corner_name(c)}"][0] for c in corners}
+    mc_curves = {s: done[f"curve:mc{part[0]}"][s] for part in parts for s in part}
+    after, idd, mc_after, drift = {}, {}, {}, {}
+    for c in corners:
+        n = corner_name(c)
+        r = done[f"trimmed:{n}"][0]
+        after[n] = float(r["idiff"][-1] - r["idiff"][0])
+        if not rows_only:
+            idd[n] = r["idd"].tolist()
+    for part in parts:
+        for s, v in done[f"trimmed:mc{part[0]}"].items():
+            mc_after[s] = float(v["idiff"][-1] - v["idiff"][0])
     if not rows_only:
         for temp in DRIFT_TEMPS:
-            jl.append((f"drift {temp:g} C", lib_line(lib, "tt", "nominal"), {0: searches["tt_nominal"].code}, False,
-                       f"drift{temp:g}", temp, (0, B.N_DATA - 1)))
-
-    def trimmed(job):
-        label, line, codes, mm, name, temp, dc = job
-        return label, name, B.run_trimmed(dut, line, codes, table, out / f"trimmed_{name}", HANG_GUARD_S, mm,
-                                          temp_c=temp, data_codes=dc)
-
-    after, idd, mc_after, drift = {}, {}, {}, {}
-    for label, name, res in _pool_map(trimmed, jl, jobs, progress):
-        if name.startswith("mc"):
-            for s, v in res.items():
-                mc_after[s] = float(v["idiff"][-1] - v["idiff"][0])
-        elif name.startswith("drift"):
-            drift[name] = float(res[0]["idiff"][-1] - res[0]["idiff"][0])
-        else:
-            after[name] = float(res[0]["idiff"][-1] - res[0]["idiff"][0])
-            if not rows_only:
-                idd[name] = res[0]["idd"].tolist()
+            r = done[f"trimmed:drift{temp:g}"][0]
+            drift[f"drift{temp:g}"] = float(r["idiff"][-1] - r["idiff"][0])
+    searches = {corner_name(c): searches[corner_name(c)] for c in corners}       # in the corners' order
+    mc_searches = {s: mc_searches[s] for s in seeds}
     for n, s in searches.items():
         check_remeasure(s, after[n], n)
     for s, srch in mc_searches.items():
@@ -290,7 +317,6 @@ def run(out: Path, jobs: int, mc_seeds: int, rtl: Path, dut: Path, rows_only: bo
             "mc_after": {str(s): v for s, v in mc_after.items()}, "drift": drift}
 
 
-# ---------------------------------------------------------------------------------------------- report
 def fs_table(res: dict, verd: FsVerdict) -> list[str]:
     t = res["target"]
     lines = [f"{ROW_FS}: full scale after the trim search, target {t * 1e6:.1f} uA, |error| <= {verd.limit_pct:g} %",

@@ -26,7 +26,8 @@ def _onoff(s: str) -> bool:
 
 
 def cmd_run(a) -> int:
-    from .harness import CosimCheckError, CosimError, run
+    from .harness import CosimCheckError, CosimError
+    from .runner import run
     codes = sine_codes(a.cycles, coherent_bin(a.cycles, 0.091), -1.0)
     print(f"inscram co-simulation: {a.cycles} clocks of a -1 dBFS sine at bin {coherent_bin(a.cycles, 0.091)}, "
           f"DEM {'on' if a.dem else 'off'}, ISI scrambling {'on' if a.isi else 'off'}, seed {a.seed:#06x}, "

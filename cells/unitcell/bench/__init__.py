@@ -298,7 +298,8 @@ def run_corners(dut, view: str, corners, out: Path, benches=BENCHES, jobs: int =
             return task, None, f"{type(e).__name__}: {e}"
         finally:
             finished.append(task)
-            print(f"progress: {view} {c} {b} deck ended, decks done {len(finished)}/{len(tasks)}", flush=True)
+            print(f"progress: {view} {c} {b} deck ended, decks done {len(finished)}/{len(tasks)}\n", end="",
+                  flush=True)                                       # one write: the threads' lines stay whole
 
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         done = list(pool.map(one, tasks))
