@@ -34,7 +34,7 @@ TARGET = 151.2e-6
 LIMIT = 1.5
 ROW_CORNERS = [FS.corner_name(c) for c in FS.row_corners(SPEC, FS.ROW_FS)]
 SUPPLY_CORNERS = [FS.corner_name(c) for c in FS.row_corners(SPEC, FS.ROW_SUPPLY)]
-JOBS = 6
+JOBS = 8                 # make fs is the longest shared run of the suite: it gets a process a core
 HANG_GUARD = 3600
 
 

@@ -14,8 +14,8 @@ equal the search's reading at that code within REMEASURE_TOLERANCE, or the searc
 run fails. A die runs out of codes when the last two candidates do not straddle the target: the search
 ended at code 0 with FS still above the target, or at code 31 still below it.
 
-Runs (one ngspice thread each, at most J at once; the chunks of Monte Carlo dice, the longest runs, start
-first, and each re-measurement as soon as its own curve is in, since it depends on that curve alone):
+Runs (one ngspice thread each, at most J at once; each re-measurement starts as soon as its own curve is
+in, ahead of the curves still waiting, since it depends on that curve alone):
 - the curve at every corner of the two rows (MOS x resistor, the specification's lists; the project's
   corner library, flow/corners.py), 27 C, nominal devices;
 - the trimmed top at each corner's chosen code at all 64 data codes: the re-measured FS (row), and the
@@ -206,17 +206,24 @@ def judge_supply(idd: dict, spec: dict) -> SupplyVerdict:
 
 # ------------------------------------------------------------------------------------------------ runs
 def _run_graph(first, then, jobs: int, progress) -> dict:
-    """Runs the jobs `first` ({name: (label, fn)}) at most `jobs` at once, longest first as listed; when one
-    ends, `then(name, result)` returns the jobs its result lets start ({name: (label, fn)}), which join the
-    same pool. Progress as each ends, counted over the jobs known so far. Returns {name: result}. The first
-    failure is raised once every started job has ended, and no new job starts after it."""
+    """Runs the jobs `first` ({name: (label, fn)}) at most `jobs` at once, in the order listed; when one
+    ends, `then(name, result)` returns the jobs its result lets start ({name: (label, fn)}), which start
+    before any job still waiting (a slot is only ever given to a job when it frees, so nothing queues behind
+    the waiting ones). Progress as each ends, counted over the jobs known so far. Returns {name: result}.
+    The first failure is raised once every started job has ended, and no new job starts after it."""
     results, errors, total = {}, [], len(first)
+    waiting = list(first.items())
     with ThreadPoolExecutor(max_workers=jobs) as ex:
-        pending = {ex.submit(fn): (name, label) for name, (label, fn) in first.items()}
-        while pending:
-            done, _ = wait(pending, return_when=FIRST_COMPLETED)
+        running = {}
+        while waiting or running:
+            while waiting and len(running) < jobs and not errors:
+                name, (label, fn) = waiting.pop(0)
+                running[ex.submit(fn)] = (name, label)
+            if not running:
+                break
+            done, _ = wait(running, return_when=FIRST_COMPLETED)
             for f in done:
-                name, label = pending.pop(f)
+                name, label = running.pop(f)
                 try:
                     results[name] = f.result()
                 except Exception as e:         # raised below, once every started job has ended
@@ -224,11 +231,10 @@ def _run_graph(first, then, jobs: int, progress) -> dict:
                     progress(f"fs: {label} FAILED: {e}")
                     continue
                 progress(f"fs: {len(results)}/{total} {label} done")
-                if errors:
-                    continue
-                nxt = then(name, results[name])
-                total += len(nxt)
-                pending.update({ex.submit(fn): (n, lb) for n, (lb, fn) in nxt.items()})
+                if not errors:
+                    nxt = then(name, results[name])
+                    total += len(nxt)
+                    waiting[0:0] = list(nxt.items())
     if errors:
         raise errors[0]
     return results
@@ -251,9 +257,8 @@ def run(out: Path, jobs: int, mc_seeds: int, rtl: Path, dut: Path, rows_only: bo
     nominal, mc_line = lib_line(lib, "tt", "nominal"), lib_line(lib, "tt", "nominal", mismatch=True)
 
     # Each corner's and each chunk of dice's curve, then its search, then its re-measurement at the chosen
-    # code as soon as that curve is in (the drift after tt_nominal's): every run depends on its own curve
-    # alone, so no run waits for the others' curves. The chunks of dice (MC_CHUNK curves each) go first,
-    # the longest runs.
+    # code as soon as that curve is in (the drift after tt_nominal's), ahead of the curves still waiting:
+    # every run depends on its own curve alone, so no run waits for the others' curves.
     def curve_job(name, line, ss, mm):
         return (f"curve {name}", lambda: B.run_curve(dut, line, ss, table, out / f"curve_{name}", HANG_GUARD_S, mm))
 
@@ -262,9 +267,9 @@ def run(out: Path, jobs: int, mc_seeds: int, rtl: Path, dut: Path, rows_only: bo
                 lambda: B.run_trimmed(dut, line, codes, table, out / f"trimmed_{name}", HANG_GUARD_S, mm,
                                       temp_c=temp, data_codes=dc))
 
-    first = {f"curve:mc{part[0]}": curve_job(f"mc{part[0]}", mc_line, part, True) for part in parts}
-    first.update({f"curve:{corner_name(c)}": curve_job(corner_name(c), lib_line(lib, *c), [0], False)
-                  for c in corners})
+    first = {f"curve:{corner_name(c)}": curve_job(corner_name(c), lib_line(lib, *c), [0], False)
+             for c in corners}
+    first.update({f"curve:mc{part[0]}": curve_job(f"mc{part[0]}", mc_line, part, True) for part in parts})
     searches, mc_searches = {}, {}
 
     def then(key, res):
