@@ -4,7 +4,9 @@ The specification's CI ends within 60 minutes; the CI issue set 30 minutes on 8 
 with every test, gate, fault and figure still run. This page holds the measurements before and after the
 change, each from one clean-clone run of `bash .ci/run` (HOME a new empty folder, ../shared copied beside
 the clone without write bits, CI=true, `PYTEST_ADDOPTS=--durations=0`, the whole run under
-`/usr/bin/time -v`) on this machine kind (8 cores, AMD EPYC, 23 GiB), with nothing else running on it.
+`/usr/bin/time -v`) on this machine kind (8 cores, AMD EPYC, 23 GiB). Beside them ran only this session's
+edits, a few seconds of Python, and, during the run of a31d4c6, one 46-second run of tests/test_watch.py
+(4 workers, mostly sleeping).
 
 ## How each figure is taken
 - **A test module's wall and CPU time**: tests/conftest.py times every test (setup, call and teardown) on
@@ -22,8 +24,8 @@ the clone without write bits, CI=true, `PYTEST_ADDOPTS=--durations=0`, the whole
 | run | code | tests | pytest | .ci/run wall | CPU (user + system) | CPU share |
 |---|---|---:|---:|---:|---:|---:|
 | before | a clean clone of 600f333 with tests/conftest.py's timing hooks copied in (nothing else changed), started 21:02 UTC | 1145 passed | 36 min 59 s | 37 min 23 s | 17143 + 136 s (288 CPU-min) | 770 % |
-| after, first | a clean clone of a31d4c6, started 21:45 UTC | 1297 passed, 2 failed | 28 min 24 s | 28 min 45 s | 13288 + 124 s (224 CPU-min) | 777 % |
-| after | a clean clone of b1606e9, started 22:21 UTC | 1301 passed | 42 min 54 s | 43 min 18 s | 19617 + 158 s (330 CPU-min) | 762 % |
+| after, first | a clean clone of a31d4c6, started 21:45 UTC | 1297 passed, 2 failed | 28 min 24 s | 28 min 45 s | 13288 + 130 s (224 CPU-min) | 777 % |
+| after | a clean clone of b1606e9, started 22:21 UTC | 1301 passed | 42 min 54 s | 43 min 18 s | 19617 + 195 s (330 CPU-min) | 762 % |
 
 The first run after the change had two failures, both mended in b1606e9: `make cosim` imported `run` from
 the module it had moved out of (so its 256-clock co-simulation, about 4 CPU-minutes, did not run in that
@@ -58,7 +60,7 @@ every one of the issue's rows, faults and figures needs.
    9.8 s instead of 12.0 s; every code's Idiff within 4.4e-8 LSB (extracted) and 5e-11 LSB (schematic) of
    the default's (scratch runs of the sign-off's own decks, the machine idle, 20:40 to 20:55 UTC; factors
    3 and 5 gave 4832 and 6356 iterations). Tried and not taken, each on the same deck: a DC sweep of the
-   codes (every point still needed gmin stepping, 93 s a sample), without `noopiter`, more Newton
+   codes (every point still needed gmin stepping; slower than the operating points), without `noopiter`, more Newton
    iterations (500: Newton does not converge), a shunt conductance, other gmin values (they change the
    levels), the pseudo-transient operating point (other levels, by 0.2 %), the default sparse solver.
 2. **`make fs`'s schedule** (cells/dac/fs.py): each corner's and each chunk of dice's re-measurement starts
