@@ -346,19 +346,25 @@ def parse_log(text: str) -> LogFacts:
 # Top-level port order from the SPICE netlists
 # ---------------------------------------------------------------------------------------------------
 
-def subckt_ports(spice_text: str, cell: str) -> list[str]:
-    """Ports of `.subckt cell` in order (continuation lines joined, parameters dropped)."""
-    logical: list[str] = []
+def _logical(spice_text: str) -> list[str]:
+    """The netlist's lines, comments and blank lines dropped, continuation lines joined."""
+    out: list[str] = []
     for raw in spice_text.splitlines():
         s = raw.strip()
         if not s or s.startswith("*"):
             continue
         if s.startswith("+"):
-            if not logical:
+            if not out:
                 raise NetgenParseError("netlist starts with a continuation line")
-            logical[-1] += " " + s[1:]
+            out[-1] += " " + s[1:]
         else:
-            logical.append(s)
+            out.append(s)
+    return out
+
+
+def subckt_ports(spice_text: str, cell: str) -> list[str]:
+    """Ports of `.subckt cell` in order (continuation lines joined, parameters dropped)."""
+    logical = _logical(spice_text)
     found = None
     for ln in logical:
         toks = ln.split()
@@ -373,21 +379,6 @@ def subckt_ports(spice_text: str, cell: str) -> list[str]:
     if len({p.lower() for p in found}) != len(found):
         raise NetgenParseError(f".subckt {cell} lists a port twice: {found}")
     return found
-
-
-def _logical(spice_text: str) -> list[str]:
-    out: list[str] = []
-    for raw in spice_text.splitlines():
-        s = raw.strip()
-        if not s or s.startswith("*"):
-            continue
-        if s.startswith("+"):
-            if not out:
-                raise NetgenParseError("netlist starts with a continuation line")
-            out[-1] += " " + s[1:]
-        else:
-            out.append(s)
-    return out
 
 
 _TWO_TERMINAL = "rcld"     # R, C, L and D lines: two nodes, then a value or model

@@ -468,12 +468,18 @@ def damaged_schematic(name: str, tmp: Path) -> Path:
     return copy
 
 
-def test_top_port_swap_caught_by_port_order_compare(clean, pool, tmp_path):
-    sch = damaged_schematic("lvs_ports_swapped_top", tmp_path)
+def lvs_of_damaged_schematic(name: str, clean, pool, tmp_path) -> dict:
+    """signoff/lvs.sh of the clean layout against the schematic damaged by NAME.patch: it must exit 1 (a
+    fail, not an unreadable report); the parser's verdict of the same report."""
+    sch = damaged_schematic(name, tmp_path)
     rpt = tmp_path / "lvs.txt"
     r = pool.run([SIGNOFF / "lvs.sh", clean["lvs"]["layout"], sch, TOP, rpt])
     assert r.returncode == 1, r.stdout + r.stderr
-    v = pn.judge(rpt, clean["lvs"]["layout"], sch, TOP)
+    return pn.judge(rpt, clean["lvs"]["layout"], sch, TOP)
+
+
+def test_top_port_swap_caught_by_port_order_compare(clean, pool, tmp_path):
+    v = lvs_of_damaged_schematic("lvs_ports_swapped_top", clean, pool, tmp_path)
     # netgen matches the top cell's pins by name and reports a unique match; only the order compare objects
     assert v["facts"]["final_result"] == "Circuits match uniquely."
     assert len(v["reasons"]) == 1 and v["reasons"][0].startswith("top-level port order differs"), v["reasons"]
@@ -482,11 +488,7 @@ def test_top_port_swap_caught_by_port_order_compare(clean, pool, tmp_path):
 
 @pytest.mark.parametrize("name", ["lvs_ports_swapped_usrc", "lvs_ports_swapped_sw"])
 def test_subcell_port_swap_fails_pin_matching(clean, pool, tmp_path, name):
-    sch = damaged_schematic(name, tmp_path)
-    rpt = tmp_path / "lvs.txt"
-    r = pool.run([SIGNOFF / "lvs.sh", clean["lvs"]["layout"], sch, TOP, rpt])
-    assert r.returncode == 1, r.stdout + r.stderr
-    v = pn.judge(rpt, clean["lvs"]["layout"], sch, TOP)
+    v = lvs_of_damaged_schematic(name, clean, pool, tmp_path)
     print(f"{name}: " + "; ".join(x[:200] for x in v["reasons"]))
     assert "failed pin matching" in v["reasons"], v["reasons"]
     assert v["facts"]["final_result"] == "Top level cell failed pin matching."
@@ -497,11 +499,7 @@ def test_subcell_port_swap_fails_pin_matching(clean, pool, tmp_path, name):
 def test_dummy_drain_moved_fails_lvs_on_its_dangling_nets(clean, pool, tmp_path):
     """M1's drain in the dummy cell moved to a new net: netgen merges the dummy's two devices as parallel on
     both sides and prints a unique match; the parser's dangling-net check fails it, and nothing else."""
-    sch = damaged_schematic("lvs_dummy_drain_moved", tmp_path)
-    rpt = tmp_path / "lvs.txt"
-    r = pool.run([SIGNOFF / "lvs.sh", clean["lvs"]["layout"], sch, TOP, rpt])
-    assert r.returncode == 1, r.stdout + r.stderr
-    v = pn.judge(rpt, clean["lvs"]["layout"], sch, TOP)
+    v = lvs_of_damaged_schematic("lvs_dummy_drain_moved", clean, pool, tmp_path)
     assert v["facts"]["final_result"] == "Circuits match uniquely."
     assert v["reasons"] == ["dangling nets in the schematic's inscram_udummy (one device terminal each, not "
                             "ports): cs, cs_moved"], v["reasons"]

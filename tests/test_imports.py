@@ -47,6 +47,17 @@ def modules(root: Path, packages=PACKAGES) -> dict[str, Path]:
     return out
 
 
+def from_module(pkg: str, node: ast.ImportFrom, path: Path) -> str:
+    """The dotted module a `from ... import` names, its relative levels taken from package `pkg` (the
+    importing module's package)."""
+    if not node.level:
+        return node.module
+    base = pkg.split(".")
+    if node.level - 1 >= len(base):
+        raise ImportGraphError(f"{path}:{node.lineno}: relative import above the top package")
+    return ".".join(base[:len(base) - (node.level - 1)] + ([node.module] if node.module else []))
+
+
 def edges(name: str, path: Path, mods: dict) -> set[str]:
     """The project modules that module `name` imports (see the module docstring)."""
     tree = ast.parse(path.read_text(), str(path))          # a SyntaxError fails the test
@@ -56,14 +67,7 @@ def edges(name: str, path: Path, mods: dict) -> set[str]:
         if isinstance(node, ast.Import):
             targets = [a.name for a in node.names]
         elif isinstance(node, ast.ImportFrom):
-            if node.level:
-                base = pkg.split(".")
-                if node.level - 1 >= len(base):
-                    raise ImportGraphError(f"{path}:{node.lineno}: relative import above the top package")
-                base = base[:len(base) - (node.level - 1)]
-                mod = ".".join(base + ([node.module] if node.module else []))
-            else:
-                mod = node.module
+            mod = from_module(pkg, node, path)
             targets = [mod] + [f"{mod}.{a.name}" for a in node.names]
         else:
             continue
@@ -209,11 +213,7 @@ def unresolved(root: Path, packages=PACKAGES) -> list[str]:
         for node in ast.walk(ast.parse(path.read_text(), str(path))):
             if not isinstance(node, ast.ImportFrom):
                 continue
-            if node.level:
-                base = pkg.split(".")[:len(pkg.split(".")) - (node.level - 1)]
-                mod = ".".join(base + ([node.module] if node.module else []))
-            else:
-                mod = node.module
+            mod = from_module(pkg, node, path)
             if mod not in mods:
                 continue
             for a in node.names:
