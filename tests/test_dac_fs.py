@@ -3,12 +3,15 @@
 fault.trim_bits_swapped.
 
 The shared run is `cells.dac.fs.run` as `make fs` runs it (the row's nine corners and the supply row's
-fifteen, the 40 dice at tt, the drift), once a session. Its figures are recomputed from the curves it
-saved, and the full scale of one corner is measured again by an independent transient. The verdicts and
-the search are also held on constructed inputs: one corner just past the limit on each side while the
-others pass, for every corner; worst-of in both orders; a missing, extra or garbled corner; a search that
-reads a garbled figure or whose second reading disagrees. The fault's run applies the planted patch to a
-copy of the RTL, whose decoder the bench then uses for every trim code.
+fifteen, the 40 dice at tt, the drift), once a session. Its searches are recomputed from the curves and
+readings it saved, the full scale of one corner is measured again by an independent transient, and the
+worst die's reading from the search deck again by a trimmed run of its own. The verdicts and the search
+are also held on constructed inputs: one corner just past the limit on each side while the others pass,
+for every corner; worst-of in both orders; a missing, extra or garbled corner; a search that reads a
+garbled figure or whose second reading disagrees. The search deck's control-language search runs in
+ngspice on a stand-in top with given curves (both ends of the range, both neighbours) against sar_search,
+and its run folders are read strictly (damaged copies fail). The fault's run applies the planted patch to
+a copy of the RTL, whose decoder the bench then uses for every trim code.
 """
 import json
 import math
@@ -21,7 +24,7 @@ import pytest
 from cells.dac import bench as B
 from cells.dac import fs as FS
 from flow.corners import lib_line, write_corner_lib
-from flow.ngspice_run import BenchError
+from flow.ngspice_run import BenchError, run_ngspice
 from flow.parse_ngspice import NgspiceOutputError
 from flow.spec import load_spec
 from inscram.rtl.trim_table import decoder_table
@@ -288,6 +291,154 @@ def test_collect_states_fails_on_a_damaged_folder(tmp_path, damage):
         B.collect_states(d, seeds, 2)
 
 
+def test_search_deck_refuses_bad_plans():
+    table = [1 << c for c in range(32)]
+    with pytest.raises(BenchError):
+        B.search_deck("*", [1, 1], table, TARGET, True)
+    with pytest.raises(BenchError):
+        B.search_deck("*", [3], table, TARGET, False)
+    with pytest.raises(BenchError):
+        B.search_deck("*", [1], table, 151.2, True)
+    with pytest.raises(BenchError):
+        B.search_deck("*", [1], table[:31], TARGET, True)
+
+
+def test_search_deck_levels_follow_the_decoder_table():
+    """Each tap line's level vector is the decoder's level at codes 0..31 (code k selects tap 31 - k
+    here): a swapped table reaches the deck."""
+    table = [1 << (31 - c) for c in range(32)]
+    deck = B.search_deck("*", [1, 2], table, TARGET, True)
+    lv = {ln.split()[1]: [float(x) for x in ln.split()[3:]] for ln in deck.splitlines() if ln.startswith("compose")}
+    assert len(lv) == 32 and all(len(v) == 32 for v in lv.values())
+    for c in range(32):
+        assert [p for p, v in lv.items() if v[c]] == [f"lv_t{31 - c}"] and lv[f"lv_t{31 - c}"][c] == 1.8
+    assert deck.count("mc_source") == 2 and deck.count("remcirc") == 2
+    assert f"let target = {TARGET:.12e}" in deck
+
+
+def _search_folder(tmp_path, plan=None, done=True, tweak=None, log_extra=()):
+    """A finished search run written by hand: plan {seed: (codes read in order, chosen, FS of each)}."""
+    plan = plan or {1: ([16, 8, 12, 14, 15], 15, [153.7e-6, 135.6e-6, 144.5e-6, 148.9e-6, 151.3e-6]),
+                    2: ([16, 8, 12, 14, 15, 13], 13, [155.0e-6, 136.1e-6, 145.0e-6, 152.0e-6, 153.5e-6, 150.9e-6])}
+    d = tmp_path / "run"
+    d.mkdir()
+    log = []
+    for s, (codes, chosen, fss) in plan.items():
+        log += [f"INSCRAM-DAC SEARCH {s} READS {len(codes)} CODE {chosen}", f"INSCRAM-DAC SAMPLE {s}"]
+        for k, (c, f) in enumerate(zip(codes, fss)):
+            text = "\n".join([f"BEGIN inscram-bench {B.SEARCH}", f"tcode = {c:.6e}", f"i0 = {-f / 2:.9e}",
+                              "s0 = 1.0e-04", "d0 = 9.0e-05", f"i1 = {f / 2:.9e}", "s1 = 1.0e-04", "d1 = 9.5e-05",
+                              f"END inscram-bench {B.SEARCH}"]) + "\n"
+            (d / f"search_{s}_{k}").write_text(tweak(s, k, text) if tweak else text)
+    log += list(log_extra) + ([B.DONE] if done else [])
+    (d / "ngspice.log").write_text("\n".join(log) + "\n")
+    return d
+
+
+def test_collect_search_reads_a_good_folder(tmp_path):
+    res = B.collect_search(_search_folder(tmp_path), [1, 2])
+    assert res[1]["code"] == 15 and res[1]["visited"][0] == (16, pytest.approx(153.7e-6))
+    assert res[2]["idiff"][1] - res[2]["idiff"][0] == pytest.approx(150.9e-6)
+    assert res[2]["idd"][1] == pytest.approx(9.5e-5)
+
+
+@pytest.mark.parametrize("damage", ["missing_reading", "extra_reading", "code_twice", "chosen_not_read",
+                                    "sense_off", "no_search_line", "search_twice", "no_done", "garbled",
+                                    "code_not_integer", "same_die"])
+def test_collect_search_fails_on_a_damaged_folder(tmp_path, damage):
+    tweak, plan, extra = None, None, ()
+    if damage == "code_twice":
+        plan = {1: ([16, 8, 8], 8, [153.7e-6, 135.6e-6, 135.6e-6]), 2: ([16], 16, [150e-6])}
+    elif damage == "chosen_not_read":
+        plan = {1: ([16, 8], 9, [153.7e-6, 135.6e-6]), 2: ([16], 16, [150e-6])}
+    elif damage == "sense_off":
+        tweak = lambda s, k, t: t.replace("s1 = 1.0e-04", "s1 = 3.1e-02") if (s, k) == (2, 3) else t
+    elif damage == "garbled":
+        tweak = lambda s, k, t: t.replace("d1 = 9.5e-05", "d1 = 9.5e-0x") if (s, k) == (1, 0) else t
+    elif damage == "code_not_integer":
+        tweak = lambda s, k, t: t.replace("tcode = 8.000000e+00", "tcode = 8.500000e+00") if s == 1 else t
+    elif damage == "same_die":
+        plan = {1: ([16], 16, [150e-6]), 2: ([16], 16, [150e-6])}
+    elif damage == "search_twice":
+        extra = ("INSCRAM-DAC SEARCH 1 READS 5 CODE 15",)
+    d = _search_folder(tmp_path, plan, done=damage != "no_done", tweak=tweak, log_extra=extra)
+    if damage == "missing_reading":
+        (d / "search_2_3").unlink()
+    elif damage == "extra_reading":
+        (d / "search_1_5").write_text((d / "search_1_4").read_text())
+    elif damage == "no_search_line":
+        (d / "ngspice.log").write_text((d / "ngspice.log").read_text().replace("INSCRAM-DAC SEARCH 2 READS 6 CODE 13\n", ""))
+    with pytest.raises((NgspiceOutputError, FileNotFoundError)):
+        B.collect_search(d, [1, 2])
+
+
+def _stub_dut(path: Path, curve) -> Path:
+    """A stand-in for inscram_dac with its ports and the hierarchy the deck reads (the loads' body
+    resistors, the loop's sense line): the full scale at trim code k is curve[k] (tap k high, the
+    identity decoder table), Idiff = +FS/2 at data code 63 and -FS/2 at data code 0, read on one gate line
+    whose level differs between the two codes. Ideal elements: a bench's stand-in, not a design."""
+    from cells.array.bench import gate_levels
+    from cells.dac.design import DAC_PORTS
+    lo, hi = gate_levels(0), gate_levels(63)
+    g = next(p for p in lo if hi[p] > lo[p])
+    mid = (lo[g] + hi[g]) / 2
+    fs = " + ".join(f"{curve[k]:.9e}*v(t{k})/1.8" for k in range(32))
+    path.write_text("\n".join([
+        ".subckt stub_body a", "rbody a 0 1k", ".ends",
+        ".subckt stub_load a", "x0 a stub_body", ".ends",
+        ".subckt stub_array ap an", "xrlp ap stub_load", "xrln an stub_load", ".ends",
+        ".subckt stub_loop vref", "rs vref sense 1", "rg sense 0 1g", ".ends",
+        f".subckt inscram_dac {' '.join(DAC_PORTS)}",
+        f"bp ap vss v = (v({g}) > {mid:g} ? 250 : -250) * ({fs})",
+        f"bn an vss v = (v({g}) > {mid:g} ? -250 : 250) * ({fs})",
+        "xarray ap an stub_array", "xloop vref stub_loop", "rdd vdda vss 1meg", ".ends", ""]))
+    return path
+
+
+@pytest.mark.parametrize("name,curve", [
+    ("rising_a", _curve(120e-6)), ("rising_b", _curve(131e-6, 1.0125)),
+    ("nearer_is_the_lower", [TARGET * (1 + 0.016 * (k - 12.3)) for k in range(32)]),
+    ("nearer_is_the_upper", [TARGET * (1 + 0.016 * (k - 12.7)) for k in range(32)]),
+    ("above_at_code_0", _curve(160e-6)), ("below_at_code_31", _curve(80e-6)),
+    ("falling", list(reversed(_curve(120e-6))))])
+def test_search_deck_in_ngspice_against_the_testers_search(tmp_path, name, curve):
+    """The search deck's control-language search in ngspice on a stand-in top whose full scale at each
+    code is given: the codes read, their order, the chosen code and out-of-codes are sar_search's on the
+    same curve, at both ends of the range and for each of the two neighbours."""
+    table = [1 << c for c in range(32)]
+    want = FS.sar_search(lambda k: curve[k], TARGET)
+    run = tmp_path / "run"       # run_search's steps but prepare (it asks for the kit's devices)
+    run.mkdir()
+    _stub_dut(run / "dut.spice", curve)
+    run_ngspice(B.search_deck("* the stand-in holds no kit device", [0], table, TARGET, False), run,
+                timeout=HANG_GUARD, deck_name="search.cir", label="search deck on a stand-in")
+    res = B.collect_search(run, [0])[0]
+    assert [c for c, _ in res["visited"]] == [c for c, _ in want.visited]
+    assert [f for _, f in res["visited"]] == pytest.approx([f for _, f in want.visited], rel=1e-6)
+    assert res["code"] == want.code
+    got = FS.replay_search(res, TARGET, name)
+    assert got.out_of_codes == want.out_of_codes
+    assert got.out_of_codes == (name in ("above_at_code_0", "below_at_code_31", "falling"))
+    assert {"nearer_is_the_lower": 12, "nearer_is_the_upper": 13, "above_at_code_0": 0,
+            "below_at_code_31": 31}.get(name, res["code"]) == res["code"]
+
+
+def test_the_decks_search_is_replayed_by_the_testers_search():
+    """A deck's readings that follow sar_search pass; a deck that read another code, read one more or one
+    fewer, or chose another code (the other neighbour: the nearer-of-two test the wrong way round) fails."""
+    c = [TARGET * (1 + 0.016 * (k - 15.3)) for k in range(32)]       # code 15 nearest
+    good = FS.sar_search(lambda k: c[k], TARGET)
+    deck = {"visited": [tuple(v) for v in good.visited], "code": good.code}
+    assert FS.replay_search(deck, TARGET, "x").code == 15
+    bad = [dict(deck, visited=[(17, c[17])] + deck["visited"][1:]),
+           dict(deck, visited=deck["visited"] + [(3, c[3])]),
+           dict(deck, visited=deck["visited"][:-1]),
+           dict(deck, code=16)]
+    for d in bad:
+        with pytest.raises(FS.SearchError):
+            FS.replay_search(d, TARGET, "x")
+
+
 def test_load_ports_are_led_out_once():
     text = B.with_dac_load_ports(B.VIEW.read_text())
     assert " rtp rtn" in text
@@ -318,8 +469,11 @@ def test_searches_and_errors_recomputed_from_the_saved_curves(full):
         assert s.code == res["searches"][name]["code"]
         assert abs(res["after"][name] / curve[s.code] - 1) <= FS.REMEASURE_TOLERANCE
         assert all(b > a for a, b in zip(curve, curve[1:])), f"{name}: the full scale does not rise with the code"
-    for seed, curve in res["mc_curves"].items():
-        assert FS.sar_search(lambda k: curve[k], res["target"]).code == res["mc_searches"][seed]["code"]
+    for seed, srch in res["mc_searches"].items():
+        read = dict(map(tuple, srch["visited"]))
+        again = FS.sar_search(lambda k: read[k], res["target"])
+        assert again.code == srch["code"] and [list(v) for v in again.visited] == [list(v) for v in srch["visited"]]
+        assert res["mc_after"][seed] == read[srch["code"]]
     assert len(res["mc_after"]) == int(SPEC["mc_samples_ci"])
     print("\n".join(FS.mc_table(res, res["target"]) + FS.drift_lines(res)))
 
@@ -341,6 +495,28 @@ def test_full_scale_of_one_corner_against_an_independent_transient(full, tmp_pat
     assert abs(2 * fs_tran / fs - 1) > 0.5                 # a factor of 2 would be caught
     assert abs(-fs_tran / fs - 1) > 0.5                    # a swapped output (a sign) would be caught
     assert v["i63"] > 0 > v["i0a"]
+
+
+def test_a_dies_search_reading_against_a_trimmed_run_of_its_own(full, tmp_path):
+    """The worst die's reading at its chosen code, from the search deck, against the trimmed deck at that
+    code (a run of its own: one die, data codes 0 and 63): the same transient, so the same full scale to
+    1e-6; code 0 for 63 (a sign), a factor of 2 or the neighbour code's reading are far outside."""
+    _, res = full
+    target = res["target"]
+    seed = max(res["mc_after"], key=lambda s: abs(res["mc_after"][s] / target - 1))
+    srch = res["mc_searches"][seed]
+    table = decoder_table(ROOT / "rtl", run_dir=tmp_path / "rtl")
+    lib = write_corner_lib(tmp_path / "corners.lib.spice")
+    r = B.run_trimmed(B.VIEW, lib_line(lib, "tt", "nominal", mismatch=True), {int(seed): srch["code"]}, table,
+                      tmp_path / "trimmed", HANG_GUARD, True, data_codes=(0, 63))[int(seed)]
+    fs = float(r["idiff"][1] - r["idiff"][0])
+    got = res["mc_after"][seed]
+    print(f"seed {seed} code {srch['code']}: FS {got * 1e6:.5f} uA (search deck), {fs * 1e6:.5f} uA (trimmed run)")
+    assert abs(fs / got - 1) < 1e-6
+    assert r["idiff"][1] > 0 > r["idiff"][0]
+    assert abs(2 * fs / got - 1) > 0.5 and abs(-fs / got - 1) > 0.5
+    others = [f for c, f in srch["visited"] if c != srch["code"]]
+    assert all(abs(f / got - 1) > 5e-3 for f in others)      # a step of the trim is about 1.6 %
 
 
 # ------------------------------------------------------------------------------------- planted fault

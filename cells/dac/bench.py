@@ -196,6 +196,145 @@ def curve_states() -> tuple[list[int], list[int]]:
     return [c for _ in range(N_TAPS) for c in FS_CODES], [t for t in range(N_TAPS) for _ in FS_CODES]
 
 
+# -------------------------------------------------------------------------------------- the search
+SEARCH = "dac_search"
+SEARCH_MARK = re.compile(r"^INSCRAM-DAC SEARCH (\d+) READS (\d+) CODE (\d+)$")
+SEARCH_NAMES = ("tcode", "i0", "s0", "d0", "i1", "s1", "d1")
+
+
+def _search_read(seed: int, at: str, meas: list[str]) -> list[str]:
+    """One reading of the search at the code in const vector `at` (a control-language expression), unless
+    that code was read before (seen >= 0): the tap lines set to the code through the decoder's levels, a
+    transient from the supplies' ramp through data codes 0 and 63, its file search_<seed>_<k> (k the
+    reading's count) and its full scale in seen[code]."""
+    out = f"search_{seed}_$&nread"
+    return [f"let rd = {at}",
+            "if seen[rd] < 0",
+            *[f"  alter v{p} dc = lv_{p}[rd]" for p in TAP_PORTS],
+            f"  save {RP} {RN} {SENSE} i(vdda)",
+            f"  tran 10n {(RAMP_US + 2 * HOLD_US) * 1e-6:.9e} 0 {MAX_STEP_NS:g}n uic",
+            f"  let idm = {RP} - {RN}", f"  let sen = {SENSE} - {VREF:g}", "  let idd = -i(vdda)",
+            *["  " + m for m in meas],
+            "  let tcode = rd",
+            "  let seen[rd] = i1 - i0",
+            f'  echo "BEGIN inscram-bench {SEARCH}" > {out}',
+            f"  print {' '.join(SEARCH_NAMES)} >> {out}",
+            f'  echo "END inscram-bench {SEARCH}" >> {out}',
+            "  let nread = nread + 1",
+            "  destroy all",
+            "end"]
+
+
+def search_deck(lib_line: str, seeds, table: list[int], target: float, mismatch: bool,
+                temp_c: float = TEMP_C) -> str:
+    """The tester's trim search run inside ngspice, one die after another (cells.dac.fs.sar_search is the
+    same search in Python, and the run's readings are held against it): bits 4..0 of the trim code in
+    turn, a bit kept when the full scale at the trial code is at most `target`; then the code found and
+    the next one up are read (those not yet read) and the nearer to the target is chosen, the lower of
+    equals. Each reading is a transient of its own from the supplies' ramp with the tap lines held at the
+    code (through `alter`, the decoder's level vectors lv_t<k>[code]) and data codes 0 and 63 held
+    HOLD_US each: the trimmed deck's stimulus at data codes 0 and 63. The log prints `INSCRAM-DAC SEARCH
+    <seed> READS <n> CODE <chosen>` and `INSCRAM-DAC SAMPLE <seed>` after each die."""
+    seeds = _check_seeds(seeds)
+    if not mismatch and seeds != [0]:
+        raise BenchError("without mismatch the one sample is seed 0")
+    if not (isinstance(target, float) and 0 < target < 1):
+        raise BenchError(f"the search's target must be a full scale in A, got {target!r}")
+    levels = [tap_levels(table, c) for c in range(N_TAPS)]
+    head = _supplies(lib_line, "the trim search", temp_c) + [f"Xdut {' '.join(PORTS)} {NAME}"]
+    gates = [gate_levels(c) for c in FS_CODES]
+    head += [f"V{p} {p} 0 {_time_steps([g[p] for g in gates])}" for p in GATE_PORTS]
+    head += [f"V{p} {p} 0 0" for p in TAP_PORTS]
+    meas = []
+    for k, t in enumerate(_sample_times(2)):
+        meas += [f"meas tran i{k} find v(idm) at={t:.9e}", f"meas tran s{k} find v(sen) at={t:.9e}",
+                 f"meas tran d{k} find v(idd) at={t:.9e}"]
+    ctrl = [*CONTROL_HEAD, f"let target = {target:.12e}"]
+    ctrl += [f"compose lv_{p} values {' '.join(f'{lv[p]:g}' for lv in levels)}" for p in TAP_PORTS]
+    last = N_TAPS - 1
+    for s in seeds:
+        ctrl += ([f"setseed {s}", "mc_source"] if mismatch else [])
+        ctrl += [f"let seen = vector({N_TAPS}) * 0 - 1", "let nread = 0", "let code = 0",
+                 f"let bit = {N_TAPS // 2}",
+                 "dowhile bit >= 1",
+                 *["  " + ln for ln in _search_read(s, "code + bit", meas)],
+                 "  if seen[code + bit] <= target", "    let code = code + bit", "  end",
+                 "  let bit = bit / 2",
+                 "end",
+                 *_search_read(s, "code", meas),
+                 "let best = code",
+                 f"if code < {last}",
+                 *["  " + ln for ln in _search_read(s, "code + 1", meas)],
+                 "  if abs(seen[code + 1] - target) < abs(seen[code] - target)", "    let best = code + 1", "  end",
+                 "end",
+                 f'echo "INSCRAM-DAC SEARCH {s} READS $&nread CODE $&best"',
+                 f'echo "INSCRAM-DAC SAMPLE {s}"']
+        if mismatch:
+            ctrl.append("remcirc")
+    ctrl += [f'echo "{DONE}"', "quit"]
+    return "\n".join(head) + "\n.control\n" + "\n".join(ctrl) + "\n.endc\n.end\n"
+
+
+def _int_code(v: float, where: str) -> int:
+    if not (float(v).is_integer() and 0 <= v < N_TAPS):
+        raise NgspiceOutputError(f"{where}: trim code {v!r} is not one of 0..{N_TAPS - 1}")
+    return int(v)
+
+
+def collect_search(run_dir: Path, seeds) -> dict[int, dict]:
+    """{seed: {'visited': [(code, FS)] in the order read, 'code': the deck's chosen code, 'idiff', 'idd'
+    (at data codes 0 and 63, the chosen code's reading)}}. The log must be clean and complete and report
+    every die's search once; each die must hold exactly its n reading files, each of a code not read
+    before, every reading regulated; the chosen code must be one of those read."""
+    run_dir = Path(run_dir)
+    check_seed_loop(run_dir, DONE, SAMPLE_MARK, seeds)
+    log = run_dir / "ngspice.log"
+    found = {}
+    for ln in log.read_text(errors="replace").splitlines():
+        m = SEARCH_MARK.match(ln.strip())
+        if m:
+            s = int(m.group(1))
+            if s in found:
+                raise NgspiceOutputError(f"{log}: the search of seed {s} reported twice")
+            found[s] = (int(m.group(2)), int(m.group(3)))
+    if sorted(found) != sorted(seeds):
+        raise NgspiceOutputError(f"{log}: searches reported for seeds {sorted(found)}, expected {sorted(seeds)}")
+    out = {}
+    for s in seeds:
+        n, chosen = found[s]
+        if (run_dir / f"search_{s}_{n}").exists():
+            raise NgspiceOutputError(f"{run_dir}: seed {s} holds more readings than the {n} its search reported")
+        visited, by_code = [], {}
+        for k in range(n):
+            path = run_dir / f"search_{s}_{k}"
+            v = parse_measurements(path, SEARCH, SEARCH_NAMES)
+            c = _int_code(v["tcode"], str(path))
+            if c in by_code:
+                raise NgspiceOutputError(f"{path}: trim code {c} read twice")
+            check_sense(s, [v["s0"], v["s1"]])
+            by_code[c] = v
+            visited.append((c, v["i1"] - v["i0"]))
+        if chosen not in by_code:
+            raise NgspiceOutputError(f"{log}: seed {s}: the chosen code {chosen} was never read")
+        v = by_code[chosen]
+        out[s] = {"visited": visited, "code": chosen, "idiff": np.array([v["i0"], v["i1"]]),
+                  "idd": np.array([v["d0"], v["d1"]])}
+    if len(seeds) > 1:
+        check_distinct({s: d["idiff"] for s, d in out.items()})
+    return out
+
+
+def run_search(dut, lib_line: str, seeds, table, target: float, run_dir, timeout: float, mismatch: bool,
+               temp_c: float = TEMP_C) -> dict[int, dict]:
+    """The search deck on `seeds` (collect_search's result)."""
+    run_dir = Path(run_dir)
+    prepare(dut, run_dir)
+    run_ngspice(search_deck(lib_line, seeds, table, target, mismatch, temp_c), run_dir, timeout=timeout,
+                deck_name="search.cir", label=f"DAC trim search {run_dir.name}",
+                progress=lambda: len(seed_loop_done(run_dir / "ngspice.log", SAMPLE_MARK)))
+    return collect_search(run_dir, list(seeds))
+
+
 # ----------------------------------------------------------------------------------------- transient
 def with_dac_load_ports(text: str) -> str:
     """The DAC netlist with the array's two loads led out of the array (rtp, rtn: cells.array.bench's

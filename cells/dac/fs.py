@@ -7,26 +7,35 @@ The search, as a production tester runs it on one die: a successive-approximatio
 trim code on the measured full scale FS = Idiff(63) - Idiff(0), each code applied through the RTL's own
 decoder (the decoder table Icarus gave for `--rtl`, inscram.rtl.trim_table): bits 4..0 in turn, a bit
 kept when FS at the trial code is at most the target (151.2 uA), then the better of the code found and
-the next one up (the smaller |FS - target|). It reads FS only at the codes it visits, from the corner's
-curve (cells.dac.bench's curve deck, which measures every code once); the chosen code is then measured
-again in a run of its own (the trimmed deck), and that FS is the one judged. The re-measurement must
-equal the search's reading at that code within REMEASURE_TOLERANCE, or the search is undecided and the
-run fails. A die runs out of codes when the last two candidates do not straddle the target: the search
-ended at code 0 with FS still above the target, or at code 31 still below it.
+the next one up (the smaller |FS - target|, the lower of equals). A die runs out of codes when the last
+two candidates do not straddle the target: the search ended at code 0 with FS still above the target, or
+at code 31 still below it. It reads FS in one of two ways:
+- at the corners of the full run, from the corner's curve (cells.dac.bench's curve deck, which measures
+  every code once, one code after another, for the table and the plot); the chosen code is then measured
+  again in a run of its own (the trimmed deck at all 64 data codes), and that FS is the one judged. The
+  re-measurement must equal the search's reading at that code within REMEASURE_TOLERANCE, or the search
+  is undecided and the run fails;
+- on the Monte Carlo dice, and at the corners of `--rows-only`, inside ngspice (cells.dac.bench's search
+  deck): each code the search visits is a transient of its own from the supplies' ramp with the code held
+  and data codes 0 and 63, the trimmed deck's stimulus at those two codes, so the reading at the chosen
+  code is the judged FS (a trimmed run at that code would repeat the same transient). The deck's search
+  is replayed by sar_search on its readings (replay_search): the same codes in the same order and the
+  same choice, or the run fails.
 
 Runs (one ngspice thread each, at most J at once; each re-measurement starts as soon as its own curve is
-in, ahead of the curves still waiting, since it depends on that curve alone):
+in, ahead of the runs still waiting, since it depends on that curve alone):
 - the curve at every corner of the two rows (MOS x resistor, the specification's lists; the project's
   corner library, flow/corners.py), 27 C, nominal devices;
 - the trimmed top at each corner's chosen code at all 64 data codes: the re-measured FS (row), and the
   supply current at every code (row.supply_current: codes 0, 63 and the worst);
-- the same search over N Monte Carlo dice (seeds 1..N, default the specification's 40) at tt with the
-  kit's mismatch (op-amp offset, pass devices, array and string), and each die's chosen code measured
-  again: printed with the worst error and the dice that ran out of codes;
+- the search deck over N Monte Carlo dice (seeds 1..N, default the specification's 40) at tt with the
+  kit's mismatch (op-amp offset, pass devices, array and string), MC_CHUNK dice a run: printed with the
+  worst error and the dice that ran out of codes;
 - the drift (stretch): at tt, nominal devices, the 27 C code measured again at -40 and 125 C.
-`--rows-only` runs the row's corners, curve and re-measurement at data codes 0 and 63 only (the planted
-fault's run). Output: DIR/results.json, DIR/table.txt, DIR/fs_vs_code.png. Exit 1 when a row that the
-specification marks met misses, or on any failure to measure; a row not yet met prints UNMET.
+`--rows-only` runs the search deck at the row's corners only (the planted fault's run). Output:
+DIR/results.json, DIR/table.txt, DIR/fs_vs_code.png (the corners' curves; none with `--rows-only`). Exit 1
+when a row that the specification marks met misses, or on any failure to measure; a row not yet met
+prints UNMET.
 """
 from __future__ import annotations
 
@@ -99,6 +108,28 @@ def sar_search(measure, target: float, n_bits: int = N_BITS) -> Search:
     vals = [read(c) for c in cands]
     out = not (min(vals) <= target <= max(vals))
     return Search(best, fs, visited, out)
+
+
+def replay_search(deck: dict, target: float, where: str) -> Search:
+    """The search run inside ngspice (cells.dac.bench.search_deck) held against sar_search: replayed on the
+    deck's readings, sar_search must ask for the same codes in the same order, read no code the deck did
+    not, and choose the deck's code; else the run is undecided and fails."""
+    seq = list(deck["visited"])
+
+    def measure(c: int) -> float:
+        if not seq:
+            raise SearchError(f"{where}: the search asks for trim code {c}, the deck's readings have ended")
+        dc, fs = seq.pop(0)
+        if dc != c:
+            raise SearchError(f"{where}: the search asks for trim code {c}, the deck read code {dc} there")
+        return fs
+
+    s = sar_search(measure, target)
+    if seq:
+        raise SearchError(f"{where}: the deck read codes {[c for c, _ in seq]} that the search did not ask for")
+    if s.code != deck["code"]:
+        raise SearchError(f"{where}: the deck chose trim code {deck['code']}, the search chooses {s.code}")
+    return s
 
 
 def check_remeasure(search: Search, fs_again: float, where: str) -> None:
@@ -262,26 +293,35 @@ def run(out: Path, jobs: int, mc_seeds: int, rtl: Path, dut: Path, rows_only: bo
     def curve_job(name, line, ss, mm):
         return (f"curve {name}", lambda: B.run_curve(dut, line, ss, table, out / f"curve_{name}", HANG_GUARD_S, mm))
 
+    def search_job(name, line, ss, mm):
+        return (f"search {name}", lambda: B.run_search(dut, line, ss, table, target, out / f"search_{name}",
+                                                       HANG_GUARD_S, mm))
+
     def trimmed_job(name, line, codes, mm, temp, dc):
         return (f"trimmed {name}" if not name.startswith("drift") else f"drift {temp:g} C",
                 lambda: B.run_trimmed(dut, line, codes, table, out / f"trimmed_{name}", HANG_GUARD_S, mm,
                                       temp_c=temp, data_codes=dc))
 
-    first = {f"curve:{corner_name(c)}": curve_job(corner_name(c), lib_line(lib, *c), [0], False)
-             for c in corners}
-    first.update({f"curve:mc{part[0]}": curve_job(f"mc{part[0]}", mc_line, part, True) for part in parts})
+    if rows_only:
+        first = {f"search:{corner_name(c)}": search_job(corner_name(c), lib_line(lib, *c), [0], False)
+                 for c in corners}
+    else:
+        first = {f"curve:{corner_name(c)}": curve_job(corner_name(c), lib_line(lib, *c), [0], False)
+                 for c in corners}
+    first.update({f"search:mc{part[0]}": search_job(f"mc{part[0]}", mc_line, part, True) for part in parts})
     searches, mc_searches = {}, {}
 
     def then(key, res):
         kind, name = key.split(":", 1)
+        if kind == "search":
+            for s, d in res.items():
+                if name.startswith("mc"):
+                    mc_searches[s] = replay_search(d, target, f"seed {s}")
+                else:
+                    searches[name] = replay_search(d, target, name)
+            return {}
         if kind != "curve":
             return {}
-        if name.startswith("mc"):
-            part = sorted(res)
-            for s in part:
-                mc_searches[s] = sar_search(lambda c, s=s: res[s][c], target)
-            return {f"trimmed:{name}": trimmed_job(name, mc_line, {s: mc_searches[s].code for s in part}, True,
-                                                   27.0, (0, B.N_DATA - 1))}
         searches[name] = sar_search(lambda c: res[0][c], target)
         c = next(c for c in corners if corner_name(c) == name)
         nxt = {f"trimmed:{name}": trimmed_job(name, lib_line(lib, *c), {0: searches[name].code}, False, 27.0,
@@ -293,17 +333,16 @@ def run(out: Path, jobs: int, mc_seeds: int, rtl: Path, dut: Path, rows_only: bo
         return nxt
 
     done = _run_graph(first, then, jobs, progress)
-    curves = {corner_name(c): done[f"curve:{corner_name(c)}"][0] for c in corners}
-    mc_curves = {s: done[f"curve:mc{part[0]}"][s] for part in parts for s in part}
+    curves = {} if rows_only else {corner_name(c): done[f"curve:{corner_name(c)}"][0] for c in corners}
     after, idd, mc_after, drift = {}, {}, {}, {}
     for c in corners:
         n = corner_name(c)
-        r = done[f"trimmed:{n}"][0]
+        r = done[f"search:{n}" if rows_only else f"trimmed:{n}"][0]
         after[n] = float(r["idiff"][-1] - r["idiff"][0])
         if not rows_only:
             idd[n] = r["idd"].tolist()
     for part in parts:
-        for s, v in done[f"trimmed:mc{part[0]}"].items():
+        for s, v in done[f"search:mc{part[0]}"].items():
             mc_after[s] = float(v["idiff"][-1] - v["idiff"][0])
     if not rows_only:
         for temp in DRIFT_TEMPS:
@@ -317,7 +356,6 @@ def run(out: Path, jobs: int, mc_seeds: int, rtl: Path, dut: Path, rows_only: bo
         check_remeasure(srch, mc_after[s], f"seed {s}")
     return {"target": target, "rtl": str(rtl), "curves": {n: c.tolist() for n, c in curves.items()},
             "searches": {n: s.__dict__ for n, s in searches.items()}, "after": after, "idd": idd,
-            "mc_curves": {str(s): c.tolist() for s, c in mc_curves.items()},
             "mc_searches": {str(s): v.__dict__ for s, v in mc_searches.items()},
             "mc_after": {str(s): v for s, v in mc_after.items()}, "drift": drift}
 
@@ -328,7 +366,7 @@ def fs_table(res: dict, verd: FsVerdict) -> list[str]:
              "corner        code  FS at code 16 (uA)  FS after (uA)  error (%)  searched codes        verdict"]
     for n, e in verd.errors.items():
         s = res["searches"][n]
-        before = res["curves"][n][16]
+        before = res["curves"][n][16] if n in res["curves"] else dict(map(tuple, s["visited"])).get(16)
         codes = " ".join(str(c) for c, _ in s["visited"])
         flag = " OUT OF CODES" if s["out_of_codes"] else ""
         lines.append(f"{n:<13} {s['code']:>4}  {before * 1e6:18.3f}  {res['after'][n] * 1e6:13.3f}  {e:+9.3f}  "
@@ -427,8 +465,9 @@ def cmd_run(a) -> int:
     (out / "table.txt").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
     try:
-        write_png(res, out / "fs_vs_code.png", fv.limit_pct)
-        print(f"png: {out / 'fs_vs_code.png'}")
+        if res["curves"]:               # --rows-only measures no curve
+            write_png(res, out / "fs_vs_code.png", fv.limit_pct)
+            print(f"png: {out / 'fs_vs_code.png'}")
     except Exception as e:   # the PNG is a view; its failure is printed and fails the run
         print(f"fs: FAIL: the PNG could not be written: {e}")
         return 1

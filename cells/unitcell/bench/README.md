@@ -81,7 +81,10 @@ the next one rises; both ramps start at the boundary. Sequence (target per half 
 
 The swap state changes only at the edge between the two blocks, offline to offline: the ISI scrambling
 protocol toggles a cell's swap only while it is offline. The transient uses `tran 10p 220n 0 10p` (fixed
-10 ps maximum step). For each of the 21 edges and each output, the final value is the current at the
+10 ps maximum step) and ngspice's KLU solver (`.option klu`). On the extracted tile (about 3900 resistors)
+KLU took 72 s of CPU against 302 s with the default solver on the same deck, alone on the machine; every
+settling time came out the same to the printed 1 ps, every final current within 2e-15 A (scratch runs of
+the clean-clone CI run's own extracted tt deck, 2026-12-19). For each of the 21 edges and each output, the final value is the current at the
 end of that half period. The settling time runs from the start of the edge ramp to the first sample
 after the last sample in [edge, end of half] whose current differs from the final value by more than
 12 nA (1 % of 1.2 uA). It is 0 if no sample differs. The figure is the largest over edges and both
