@@ -128,14 +128,14 @@ blocks:
 status:
   row.dnl: "met: worst |DNL| 0.2532 LSB (code 36, seed 19, ff) on the array's schematic and 0.2577 LSB (code 8, seed 2, ff) on its extracted layout, each over the 40 seeds at tt, ss and ff with the kit's mismatch (make signoff BLOCK=array, the clean-clone CI run at ddd8804; docs/array.md); gates CI on both views"
   row.inl: "met: worst |INL| 0.3476 LSB endpoint, DEM off (code 36, seed 19, ff) on the schematic and 0.2592 LSB (code 15, seed 12, ff) on the extracted layout, over the same samples (make signoff BLOCK=array, the clean-clone CI run at ddd8804; docs/array.md); gates CI on both views"
-  row.full_scale_error: "met: worst +0.464 % (ff_high) after the trim search at the nine corners tt, ss, ff x low, nominal, high resistors, 27 C, on the DAC's schematic top (reference loop and array; make fs at 94deace, docs/refloop.md); gates CI from now on. Over 40 Monte Carlo dice at tt the worst is -0.787 %, no die out of codes (printed). Not laid out, so not extracted"
+  row.full_scale_error: "met: worst +0.464 % (ff_high) after the trim search at the nine corners tt, ss, ff x low, nominal, high resistors, 27 C, on the DAC's schematic top (reference loop and array; make fs in the shared run of tests/test_dac_fs.py on 4828f11, the same in the clean-clone CI run of 3edf7af; the reference loop's page, section 'The full-scale row'); gates CI. Over 40 Monte Carlo dice at tt the worst is -0.756 % (seed 34), no die out of codes (printed). Not laid out, so not extracted"
   row.settling: "unmet: the array is laid out and extracted, and its 31 -> 32 step settles to 0.5 LSB in 0.565 ns at tt with ideal 100 ps gate edges (nominal devices; make signoff BLOCK=array, the clean-clone CI run at ddd8804, docs/array.md), but the switch drivers do not exist and the row asks for all fifteen corners of the extracted DAC"
-  row.supply_current: "unmet: measured on the DAC top at its trimmed code, all 64 codes, 15 corners: 107.10 uA at most (fs_low, code 28; make fs at 94deace, docs/refloop.md), but the switch drivers are not built and their current is not in it"
+  row.supply_current: "unmet: measured on the DAC top at its trimmed code, all 64 codes, 15 corners: 107.10 uA at most (fs_low, code 28; the same run of make fs), but the switch drivers are not built and their current is not in it"
   row.area: "unmet: the array is laid out (guard ring outline 125.20 x 84.51 um, 0.010581 mm2, printed by make signoff BLOCK=array) and so is the unit cell tile; the reference loop, the switch drivers and the DAC top are not"
   stretch.hd2_isi: "measured: on the transistors (make hd2, the RTL in d_cosim driving the DAC's schematic top, 10 Monte Carlo dice at tt, a -1 dBFS sine at bin 23, a coherent 256-point FFT of Ip - In averaged over each clock; docs/cosim.md, the run with the code of commit 5577750): median HD2 -59.7 dBc with DEM off (-78.1 .. -50.0 over the dice), -75.4 with DEM on (-97.3 .. -64.5), -71.3 with ISI scrambling at N_delay 16 (-82.3 .. -62.0) and -73.0 at N_delay 256 (-99.0 .. -62.8); the dynamic (ISI) part alone -73.6, -80.6, -77.4, -77.9 dBc; the reference model with each die's measured element currents and fitted time constants within 3 dB in 28 of the 40 figures. Printed, gating nothing"
   stretch.sfdr: "measured: on the transistors with stretch.hd2_isi (make hd2, docs/cosim.md): median SFDR 47.0 dB with DEM off (46.9 .. 47.2), 46.8 with DEM on (45.7 .. 47.8), 46.9 with ISI scrambling at N_delay 16 and 256; at -1 dBFS and 256 points the 6-bit quantisation sets it (HD3 about -52 dBc, SNDR about 36.4 dB). Printed, gating nothing"
   stretch.opamp_loop: "measured: loop gain 61.2..69.9 dB, unity gain 5.0..6.7 MHz, phase margin 63.5..66.4 deg, gain margin 11.2..13.9 dB over tt, ss, ff, sf, fs (Middlebrook double injection in the DAC top, make loop, docs/refloop.md); the op-amp alone (LC break, tt): 53.4 dB, unity gain 1.20 MHz. The project's block figure loop.phase_margin (>= 45 deg) gates"
-  stretch.fs_drift: "measured: at tt, trimmed at 27 C, the full scale moves -0.22 % at -40 C and +0.80 % at 125 C (make fs at 94deace, docs/refloop.md); the kit's res_xhigh_po model as ngspice-45 runs it holds its value within 0.1 % from -40 to 125 C (its temperature coefficient does not take effect on the model's expression-valued body resistor), so this is the drift of the MOS devices only and understates the silicon's"
+  stretch.fs_drift: "measured: at tt, trimmed at 27 C, the full scale moves -0.22 % at -40 C and +0.80 % at 125 C (make fs in the shared run of tests/test_dac_fs.py on 4828f11); the kit's res_xhigh_po model as ngspice-45 runs it holds its value within 0.1 % from -40 to 125 C (its temperature coefficient does not take effect on the model's expression-valued body resistor), so this is the drift of the MOS devices only and understates the silicon's"
   inv.weights_sum: "built: checked on every clock of every co-simulation on the probes ngspice recorded (inscram.cosim), and on the RTL's probes in Icarus; planted RTL patches fail it (docs/cosim.md)"
   inv.model_bits: "built: the RTL's outputs equal the model's bit for bit in Icarus on every clock (tests/test_rtl.py), and the probes and the 144 gate nodes recorded in every co-simulation equal the model's (docs/cosim.md)"
   inv.dem_off_memoryless: "built: checked on every clock of every DEM-off co-simulation on the recorded probes; a planted one-clock memory in the RTL fails it (docs/cosim.md)"
@@ -174,7 +174,7 @@ status:
   api.encoder_swap: "built: inscram.cosim.run(codes, encoder=..., die=N) drives the DAC's schematic top from any inscram.model.Encoder through d_source, on nominal devices or a Monte Carlo die (tests/test_cosim_faults.py runs a data-weighted-averaging encoder written in the test on die 9); the bench elements are those of api.python_drive"
   fault.unary_w_plus20: "built: tests/cases/array/unary_w_plus20.patch widens u8's source devices by 20 % in a copy of the array generator; the 40 seeds at tt fail row.dnl at code 32 (tests/test_array.py)"
   fault.unit_drain_open: "built: one unit's drain opened in the array's layout (the via2 on u8_1's drain pad not drawn, tests/cases/array_faults/unit_drain_open.patch) fails LVS, and its extracted static transfer over the 40 seeds at tt fails row.dnl at code 32 (-1.17 LSB at worst); a drain opened in the unit cell tile fails LVS too (tests/test_array_signoff_faults.py, tests/test_lvs.py)"
-  fault.trim_bits_swapped: "built: the planted patch (tests/cases/rtl/trim_bits_swapped.patch) fails the decoder's comparison with the model in Icarus, and through the decoder's table it fails row.full_scale_error at tt_low (-1.582 %, the search's code 6 lands on tap 5, in the clean-clone CI run of 600f333 and in the run of this change alike; make fs --rows-only on the patched copy, tests/test_dac_fs.py)"
+  fault.trim_bits_swapped: "built: the planted patch (tests/cases/rtl/trim_bits_swapped.patch) fails the decoder's comparison with the model in Icarus, and through the decoder's table it fails row.full_scale_error at tt_low (-1.582 %, the search's code 6 lands on tap 5, in the clean-clone CI runs of 600f333 and 3edf7af, and with the search inside ngspice in the shared run of tests/test_dac_fs.py on 4828f11; make fs --rows-only on the patched copy, tests/test_dac_fs.py)"
   fault.encoder_frozen: "built: the planted patch (tests/cases/rtl/encoder_frozen.patch) fails the Icarus comparison and the co-simulation's invariant check (weights_sum)"
   fault.guard_ring_deleted: "built: the guard ring deleted fails the layout check on the array and on the unit cell tile; a dummy ring with one dummy removed fails it too (tests/test_array_layout.py, tests/test_layout_drc.py)"
   fault.key_device_missized: "not built: row.dnl and row.inl now gate CI on the array's schematic, but no key-device mis-size other than fault.unary_w_plus20 is planted yet"

@@ -200,40 +200,53 @@ sense line within 30 mV of Vref. The op-amp's offset moves it a few mV on a die;
 - a successive approximation over the 5-bit trim code on the measured full scale
   FS = Idiff(63) - Idiff(0): bits 4..0 in turn, each bit kept when FS at the trial code is at most
   151.2 uA;
-- then the nearer of the code found and the next one up.
+- then the nearer of the code found and the next one up (the lower of two equally near).
 
 Each trim code is applied through the RTL's own decoder: Icarus runs rtl/inscram_trim.v over the 32 codes
 (`inscram.rtl.trim_table`, testbench rtl/tb/tb_trim.v), and the bench sets the 32 tap lines from that
-table. The search reads FS only at the codes it visits. The chosen code is then measured again in a run of
-its own, and that figure is the one judged. If it differs from the search's reading by more than 0.1 %,
-the search is undecided and the run fails.
+table. The search reads FS only at the codes it visits, in one of two ways:
+- **At the fifteen corners of the full run**, from the corner's curve: one deck measures every trim code
+  in turn (for the table and the plot of FS against the code). The chosen code is then measured again in a
+  run of its own at all 64 data codes (the supply current is read there too), and that figure is the one
+  judged. If it differs from the search's reading by more than 0.1 %, the search is undecided and the run
+  fails.
+- **On the Monte Carlo dice, and at the corners of `--rows-only`** (the planted fault's run), inside
+  ngspice: the search deck (cells.dac.bench) runs the same successive approximation in ngspice's control
+  language. Each code it visits is a transient of its own, from the supplies' ramp, with that code held and
+  data codes 0 and 63: the re-measurement's own stimulus at those two codes, so the reading at the chosen
+  code is the judged figure. The deck writes each reading; Python replays the search on them (the same
+  codes in the same order, the same choice, or the run fails) and checks each die's readings are distinct
+  from every other die's. A die's search reads 5 or 6 codes where its curve read 32.
 
 The corners are those of the specification's corner list for the row: tt, ss and ff crossed with the
 resistor corners low, nominal and high, at 27 C. The kit crosses resistor corners only with tt MOS, so a
 library of the project's own (`flow/corners.py`, written into each run folder) builds each section from
 the kit's MOS-corner section with the ll / tt / hh resistor and capacitor includes (tests/test_corners.py).
 
-**make fs at commit 94deace** (clean clone, 7 jobs; the figures below):
+**The shared `make fs` run of tests/test_dac_fs.py** (working tree of 4828f11, 8 jobs, 2026-12-19 04:57 UTC,
+that test module alone on the machine under `pytest -n 8`; the figures below):
 
 | corner | code | FS at code 16 (uA) | FS after (uA) | error (%) | codes the search read | verdict |
 |---|---|---|---|---|---|---|
 | tt_low | 6 | 177.415 | 151.212 | +0.008 | 16 8 4 6 5 | PASS |
-| tt_nominal | 16 | 151.044 | 151.044 | -0.103 | 16 24 20 18 17 | PASS |
+| tt_nominal | 16 | 151.042 | 151.044 | -0.103 | 16 24 20 18 17 | PASS |
 | tt_high | 25 | 131.490 | 151.663 | +0.306 | 16 24 28 26 25 | PASS |
 | ss_low | 6 | 177.076 | 150.919 | -0.186 | 16 8 4 6 7 | PASS |
 | ss_nominal | 16 | 150.774 | 150.774 | -0.282 | 16 24 20 18 17 | PASS |
 | ss_high | 25 | 131.265 | 151.380 | +0.119 | 16 24 28 26 25 | PASS |
 | ff_low | 6 | 177.695 | 151.459 | +0.171 | 16 8 4 6 5 | PASS |
 | ff_nominal | 16 | 151.274 | 151.276 | +0.050 | 16 8 12 14 15 | PASS |
-| ff_high | 25 | 131.687 | 151.902 | +0.464 | 16 24 28 26 25 | PASS |
+| ff_high | 25 | 131.688 | 151.902 | +0.464 | 16 24 28 26 25 | PASS |
 
 - **row.full_scale_error passes at all nine corners**, worst +0.464 % at ff_high, against 1.5 %. It is marked
-  met in the specification and gates CI from now on.
+  met in the specification and gates CI. The same codes and figures came out of the runs before the search
+  deck (the clean-clone CI run of 3edf7af), every corner's to the last digit.
 - The codes used run from 6 (low resistors) to 25 (high), so 6 codes are left at each end at the nominal
   dice. `build/fs/fs_vs_code.png` plots FS against the code at all fifteen corners, with the band.
 - **With mismatch** (tt, seeds 1..40, the kit's mismatch on every device, op-amp offset included): the worst
-  trimmed error is -0.787 % (seed 30); the codes chosen run from 13 to 18; no die ran out of codes. Printed,
-  not gating: the row is judged at its corners.
+  trimmed error is -0.756 % (seed 34); the codes chosen run from 13 to 18; no die ran out of codes. Printed,
+  not gating: the row is judged at its corners. Each die's figure is the same to the last digit as the
+  former way's (curve, then a re-measurement) in the clean-clone CI run of 3edf7af.
 - **Supply current** (row.supply_current, 260 uA) at the trimmed code, every data code, fifteen corners
   (tt, ss, ff, sf, fs x low, nominal, high): from 99.2 uA (sf_high) to 107.10 uA (fs_low, code 28). Code 0
   and code 63 differ by less than 0.02 uA. This is the array (75.6 uA of cells, 4.8 uA auxiliary, 4.8 uA
@@ -241,11 +254,12 @@ the kit's MOS-corner section with the ll / tt / hh resistor and capacitor includ
   are not built and their current is not in it, so the row stays unmet.
 - **Drift** (stretch.fs_drift, tt, code 16 trimmed at 27 C): -0.22 % at -40 C, +0.80 % at 125 C. This is the
   MOS part only; see "Still unmet".
-- **Benchmark:** 639.6 s wall for the whole `make fs`, on 7 jobs of one ngspice thread each, while other
-  runs shared the machine. That is 15 curves of 64 states, 40 Monte Carlo curves, 15 trimmed runs of 64
-  states, 40 re-measurements and 2 drift runs. One curve (64 states, 3 us each) takes about 30 s of
-  ngspice alone. A die of the Monte Carlo takes about 26 s in a loop of dice, and a 2-state re-measurement
-  about 6 s.
+- **Benchmark** (the same run): 327 s wall and 2219 s of CPU for the whole `make fs`, on 8 jobs of one
+  ngspice thread each: 15 curves (32 trim codes, each at data codes 0 and 63), 15 trimmed runs of 64 data
+  codes, 14 search decks of up to 3 dice (40 dice, 5 or 6 codes each) and 2 drift runs. The machine's speed
+  moves between days (the page "CI time"), so compare runs of one day only: on 2026-12-18, alone on the
+  machine, the whole `make fs` took 3746 s of CPU with the search deck, and one die's search about 29 s of
+  CPU against about 61 s for the former way's curve (50 s) and re-measurement (11 s).
 
 ## Planted fault: fault.trim_bits_swapped
 
@@ -254,18 +268,20 @@ of the RTL. Codes ending in 01 and 10 then select each other's tap. The decoder'
 copy reaches the analog bench, and the same search runs over the same nine corners.
 
 The search reads FS through the same wrong map, so it sees a curve whose codes come in swapped pairs. Where
-it ends on such a code, the chip gets a tap one code away from the one it meant, while the re-measurement
-(through the same patched decoder) agrees with what it read. Where the error lands past 1.5 % depends on
+it ends on such a code, the chip gets a tap one code away from the one it meant, while the figure judged
+(read through the same patched decoder) agrees with what the search read. Where the error lands past 1.5 % depends on
 where the target falls between codes.
 
-`make fs` with `--rtl` on the patched copy and `--rows-only` (the row's nine corners, working tree of
-94deace, 98 s wall) fails the row at tt_low:
+`make fs` with `--rtl` on the patched copy and `--rows-only` (the row's nine corners, each search inside
+ngspice; the shared run of tests/test_dac_fs.py named above: 88.5 s wall, 277 s of CPU) fails the row at
+tt_low:
 - the search chose code 6 (binary 00110), which the patched decoder sends to tap 5;
-- the error is -1.523 %;
-- ss_low passes at +1.490 %, just inside.
+- the error is -1.582 %;
+- every other corner passes, the nearest ss_high at -1.444 % and ff_low at -1.419 %.
 
-Recomputing the search on each clean curve with the codes swapped predicts the same: the catch is at
-tt_low alone, by 0.023 %. It is a narrow catch. The design and the patch were not changed for it.
+The catch is at tt_low alone, by 0.082 %: a narrow catch. The design and the patch were not changed for it.
+The same corner, code and error (-1.582 %) came out of the clean-clone CI run of 3edf7af, where each
+corner's search read a curve and the chosen code was measured again.
 
 ## Checks of the checks
 
@@ -278,11 +294,21 @@ tt_low alone, by 0.023 %. It is a narrow catch. The design and the patch were no
   - A met row that misses fails the run.
   - Damaged run folders: a truncated, missing or garbled file; no end mark; a sense line off; two dice with
     the same figures; a seed that never ran.
-  - The shared `make fs` run: the searches and errors recomputed from the saved curves, and the full scale
-    rising with the code.
+  - The search deck: its plan refused when bad (a seed twice, a seed without mismatch, a target in the
+    wrong unit, a short table), its tap levels against the decoder's table, its run folder read strictly
+    (a good folder, and eleven damages, among them a missing or extra reading, a code read twice, the
+    chosen code not read, a sense line off, no end mark and two dice with the same figures), its search in
+    ngspice against the tester's search on seven constructed curves of a stand-in top (two rising, the
+    nearer of two neighbours the lower and the upper, out of codes at each end, a falling curve), and its
+    readings replayed by the tester's search (another code read, one more or one fewer, another choice:
+    each must fail).
+  - The shared `make fs` run: the corners' searches and errors recomputed from the saved curves, the dice's
+    from their readings, and the full scale rising with the code.
   - The full scale of tt_nominal at its chosen code measured again by an independent transient. It uses
     plain time-stepped sources, reads the loads through two 0 V sources, integrates by gear and holds each
     state 6 us. It must agree within 0.2 %, so a factor of 2, a swapped output or the wrong edge is caught.
+  - The worst die's search reading at its chosen code against a trimmed run of its own at that code (the
+    former way's re-measurement, all 64 data codes): within 1e-6 relative.
   - The planted fault.
 - **tests/test_refloop.py**: views, wiring, the string's ratio and lengths, the resistor figures against
   ngspice, the sizing's margins, the gain table read strictly.

@@ -275,6 +275,9 @@ outputs are not committed. The same sign-off runs inside CI's `make test` (clean
 | cell.settle (ns) | schematic | 2.215 | 3.205 | 0.805 |
 | cell.settle (ns) | extracted | 2.055 | 2.955 | 0.955 |
 
+Since 4828f11 the settling bench runs ngspice's KLU solver (about four times faster on the extracted tile);
+the clean-clone CI run of 4828f11 gave every figure of this table again, to the printed digit.
+
 The W2/L4 source's sign-off (`make signoff BLOCK=unitcell` at commit 712363b, run folder build/unitcell of
 the first issue's session) differed only in cell.ion_error (schematic -0.018 / -0.048 / +0.007 %,
 extracted -0.092 / -0.117 / -0.077 %) and in the extracted settling at ff (0.935 ns).
