@@ -19,7 +19,10 @@
 #   make fs                    the DAC top: full scale after the trim search at the row's 9 corners, supply at 15,
 #                              the trim over 40 Monte Carlo dice, the drift; table, verdict and a PNG
 #   make loop                  the reference loop's gain and phase margin (probe) at the five MOS corners
-#   make sizing                the reference loop's string and op-amp sizing, every step printed
+#   make sizing                the reference loop's string and op-amp sizing, the switch driver's output
+#                              stages, every step printed
+#   make driver                the switch driver driving one unit cell at the five MOS corners: edges,
+#                              crossing, the cell's settling, supply currents; table and verdict
 #   make gradient              the array's gradient study: a linear Vth gradient on the common-centroid and a
 #                              row-by-row placement, worst DNL and INL and each element's error
 SHELL   := /bin/bash
@@ -33,7 +36,7 @@ RUN     := $(BUILD)/$(BLOCK)
 
 N       ?= 200
 
-.PHONY: all signoff lvs drc netlist unmet spectra rtl cosim hd2 mc mc-full mc-bench fs loop sizing gradient test deps venv clean
+.PHONY: all signoff lvs drc netlist unmet spectra rtl cosim hd2 mc mc-full mc-bench fs loop sizing driver gradient test deps venv clean
 
 all: signoff
 
@@ -96,6 +99,10 @@ loop: deps
 
 sizing: deps
 	$(PYTHON) -m cells.refloop.sizing
+	$(PYTHON) -m cells.driver.sizing
+
+driver: deps
+	$(PYTHON) -m cells.driver.bench --jobs 5 --out $(BUILD)/driver
 
 gradient: deps
 	$(PYTHON) -m cells.array.gradient run --out $(BUILD)/gradient --jobs 3

@@ -122,6 +122,29 @@ blocks:
         min: 45.0
     signoff: []                   # not laid out yet: the unmet list names its layout steps
     bench: cells.refloop.bench
+  driver:
+    top: inscram_drv
+    corners: [tt, ss, ff, sf, fs]
+    resistor: nominal
+    temp_c: 27
+    views: [schematic]
+    figures:                      # derived in docs/driver.md, "Figures and limits"
+      drv.edge:
+        what: "worst 10-90 % time of any edge of the eight gate lines, the driver loading one weight-1 unit cell and the wire estimate on each line, at the clock (50 MS/s, 100 ps logic edges)"
+        unit: "ps"
+        min: 0.0
+        max: 200.0
+      drv.crossing:
+        what: "lowest voltage at which the rising and the falling quad gate of a handover cross, over every clock edge, in % of the 1.2 V swing: make before break"
+        unit: "%"
+        min: 50.0
+      drv.cell_settle:
+        what: "worst time from a clock edge until an output current of the driven unit cell stays within 1 % of the cell current of its value at the next clock edge, 7.9 kohm bench load (cell.settle's limit)"
+        unit: "ns"
+        min: 0.0
+        max: 5.0
+    signoff: []                   # not laid out yet: the unmet list names its layout steps
+    bench: cells.driver.bench
 
 # What exists for each id of the brief's item list. Every id here is printed by `make unmet`; the
 # not_applicable ids are printed with their reason and are not unmet.
@@ -129,8 +152,8 @@ status:
   row.dnl: "met: worst |DNL| 0.2532 LSB (code 36, seed 19, ff) on the array's schematic and 0.2577 LSB (code 8, seed 2, ff) on its extracted layout, each over the 40 seeds at tt, ss and ff with the kit's mismatch (make signoff BLOCK=array, the clean-clone CI run at ddd8804; docs/array.md); gates CI on both views"
   row.inl: "met: worst |INL| 0.3476 LSB endpoint, DEM off (code 36, seed 19, ff) on the schematic and 0.2592 LSB (code 15, seed 12, ff) on the extracted layout, over the same samples (make signoff BLOCK=array, the clean-clone CI run at ddd8804; docs/array.md); gates CI on both views"
   row.full_scale_error: "met: worst +0.464 % (ff_high) after the trim search at the nine corners tt, ss, ff x low, nominal, high resistors, 27 C, on the DAC's schematic top (reference loop and array; make fs in the shared run of tests/test_dac_fs.py on 4828f11, the same in the clean-clone CI run of 3edf7af; the reference loop's page, section 'The full-scale row'); gates CI. Over 40 Monte Carlo dice at tt the worst is -0.756 % (seed 34), no die out of codes (printed). Not laid out, so not extracted"
-  row.settling: "unmet: the array is laid out and extracted, and its 31 -> 32 step settles to 0.5 LSB in 0.565 ns at tt with ideal 100 ps gate edges (nominal devices; make signoff BLOCK=array, the clean-clone CI run at ddd8804, docs/array.md), but the switch drivers do not exist and the row asks for all fifteen corners of the extracted DAC"
-  row.supply_current: "unmet: measured on the DAC top at its trimmed code, all 64 codes, 15 corners: 107.10 uA at most (fs_low, code 28; the same run of make fs), but the switch drivers are not built and their current is not in it"
+  row.settling: "unmet: the array is laid out and extracted, and its 31 -> 32 step settles to 0.5 LSB in 0.565 ns at tt with ideal 100 ps gate edges (nominal devices; make signoff BLOCK=array, the clean-clone CI run at ddd8804, docs/array.md), but the switch drivers are not in the array and the row asks for all fifteen corners of the extracted DAC; the switch driver exists as a schematic block (make driver: its driven cell settles in at most 3.915 ns from the clock edge over the five MOS corners, drv.cell_settle) but is not laid out nor in the array"
+  row.supply_current: "unmet: measured on the DAC top at its trimmed code, all 64 codes, 15 corners: 107.10 uA at most (fs_low, code 28; the same run of make fs), but the switch drivers are not in the DAC top and their current is not in it; the switch driver alone (schematic, one driver with its cell, make driver) draws 3.33 to 3.46 uA from vdda at 50 MS/s over the five MOS corners, about 62 uA for 18, an estimate until the drivers sit in the DAC top"
   row.area: "unmet: the array is laid out (guard ring outline 125.20 x 84.51 um, 0.010581 mm2, printed by make signoff BLOCK=array) and so is the unit cell tile; the reference loop, the switch drivers and the DAC top are not"
   stretch.hd2_isi: "measured: on the transistors (make hd2, the RTL in d_cosim driving the DAC's schematic top, 10 Monte Carlo dice at tt, a -1 dBFS sine at bin 23, a coherent 256-point FFT of Ip - In averaged over each clock; docs/cosim.md, the run with the code of commit 5577750): median HD2 -59.7 dBc with DEM off (-78.1 .. -50.0 over the dice), -75.4 with DEM on (-97.3 .. -64.5), -71.3 with ISI scrambling at N_delay 16 (-82.3 .. -62.0) and -73.0 at N_delay 256 (-99.0 .. -62.8); the dynamic (ISI) part alone -73.6, -80.6, -77.4, -77.9 dBc; the reference model with each die's measured element currents and fitted time constants within 3 dB in 28 of the 40 figures. Printed, gating nothing"
   stretch.sfdr: "measured: on the transistors with stretch.hd2_isi (make hd2, docs/cosim.md): median SFDR 47.0 dB with DEM off (46.9 .. 47.2), 46.8 with DEM on (45.7 .. 47.8), 46.9 with ISI scrambling at N_delay 16 and 256; at -1 dBFS and 256 points the 6-bit quantisation sets it (HD3 about -52 dBc, SNDR about 36.4 dB). Printed, gating nothing"
@@ -151,10 +174,10 @@ status:
   rtl.icarus_vs_model: "built: every output bit on every clock against the model in Icarus, DEM and scrambling off/on, three seeds, five sequences, a trim sweep (tests/test_rtl.py, make rtl)"
   rtl.dcosim: "built: the RTL built by vlnggen in one d_cosim instance drives the DAC's schematic top (the reference loop, its trim string and the array) in ngspice, on nominal devices or a Monte Carlo die, with an Icarus-vector fallback (make cosim, docs/cosim.md)"
   gen.unit_cell: "partly built: Hdl21 generator of the weight-k cell (k unit source and cascode devices) and its ringed tile (cells/unitcell/gen.py); signed off at weight 1 only; the weight 2 and 4 views are the generator's, used by the sizing's checks, not laid out (the array is built of weight-1 unit sources)"
-  gen.array: "partly built: Hdl21 generator cells/array/gen.py (18 elements in the model's order, each its weight's count of unit sources and one switch cell; a self-biased cascode reference from one current input with its replica units in the array; the floor plan's dummies; two res_high_po_1p41 loads), its plain-SPICE view, and its layout (cells/array/layout.py), signed off by make signoff BLOCK=array; no ideal element inside it. Still bench elements: the 144 switch and swap gate levels (ideal sources in the array's and the DAC top's benches, dac_bridge levels in the co-simulation, until the switch drivers exist) and, in the array's own benches, the reference current into iref (in the DAC top and the co-simulation it comes from the reference loop, whose external 0.6 V reference and 1.2 V supply are the bench's)"
+  gen.array: "partly built: Hdl21 generator cells/array/gen.py (18 elements in the model's order, each its weight's count of unit sources and one switch cell; a self-biased cascode reference from one current input with its replica units in the array; the floor plan's dummies; two res_high_po_1p41 loads), its plain-SPICE view, and its layout (cells/array/layout.py), signed off by make signoff BLOCK=array; no ideal element inside it. Still bench elements: the 144 switch and swap gate levels (ideal sources in the array's and the DAC top's benches, dac_bridge levels in the co-simulation, until the switch drivers, a schematic block of their own today (cells/driver), sit in the array) and, in the array's own benches, the reference current into iref (in the DAC top and the co-simulation it comes from the reference loop, whose external 0.6 V reference and 1.2 V supply are the bench's)"
   gen.opamp_bias_loop: "built: Hdl21 generator cells/refloop/gen.py: the two-stage Miller op-amp (pfet_01v8_lvt pair at L = 0.5 um, cap_mim_m3_1 compensation with a res_xhigh_po nulling resistor, a resistor-set bias), the pass and copy devices and the loop forcing the external 0.6 V across the selected tap; the DAC's schematic top cells/dac/gen.py joins it to the array; both plain-SPICE views committed and held equal; no ideal element inside (docs/refloop.md). Not laid out"
   gen.trim_string: "built: the res_xhigh_po_1p41 string with 32 force/sense (Kelvin) taps and their nfet_01v8 switches on the decoder's one-hot lines, in cells/refloop/gen.py; its range and step sized from code (cells/refloop/sizing.py) from the resistor corners, the MOS corners and the Monte Carlo spread, 2 codes spare at each end (docs/refloop.md). Not laid out"
-  gen.gmid_sizing: "partly built: by gm/ID from code: the unit cell's current source (cells/unitcell/sizing.py) and the reference loop's op-amp and pass devices (cells/refloop/sizing.py, tables of the kit's lvt devices at the five MOS corners); the unit cell's cascode, switches and swap devices are still fixed parameters"
+  gen.gmid_sizing: "partly built: by gm/ID from code: the unit cell's current source (cells/unitcell/sizing.py) and the reference loop's op-amp and pass devices (cells/refloop/sizing.py, tables of the kit's lvt devices at the five MOS corners); the unit cell's cascode, switches and swap devices are still fixed parameters; the switch driver's output stages are sized from the kit's drive currents and the loads (cells/driver/sizing.py), not by gm/ID"
   gen.plain_spice_fallback: "built: every generator's plain-SPICE view is committed and held equal to its output by a test: the unit cell (weights 1, 2, 4), the array, the reference loop and the DAC top"
   layout.common_centroid: "built: the array's unit sources in common centroid (cells/array/floorplan.py, cells/array/layout.py): every weight-4 element and the bias replica on a quad symmetric about the centre, b1 on a pair, b0 at the centre; the layout check finds each centroid from the drawn geometry within 0.01 um; the gradient study measures it (make gradient, docs/array.md)"
   layout.dummy_ring: "built: a ring of 40 dummy units around the array's 9 x 9 core (and 10 inner dummies), and the 8 dummies of the unit cell tile; the layout check reads both from the drawn geometry"
@@ -170,14 +193,14 @@ status:
   view.veriloga: "not built"
   view.datasheet: "not built"
   ci.mc_full: "built: make mc-full N=<samples> runs seeds 1..N at tt, ss and ff with the same code as make mc, each corner's seeds split over the cores; CI runs the 40 (tests/test_array.py)"
-  api.python_drive: "built: inscram.cosim.run(codes, die=N) drives the DAC's schematic top (reference loop, trim string, array with its bias and res_high_po loads) from Python through the RTL in d_cosim, on nominal devices or on Monte Carlo die N of the kit's mismatch on every device (the die make mc draws as seed N: die 9's levels are make mc's seed-9 transfer within 0.05 LSB, tests/test_cosim_die.py), every check on every clock (docs/cosim.md). Bench elements named: the 1.2 V supply and the external 0.6 V reference (ideal sources, ramped up), the 144 gate levels and 32 trim lines (dac_bridge, until the switch drivers exist), two 0 V sources reading the load currents"
+  api.python_drive: "built: inscram.cosim.run(codes, die=N) drives the DAC's schematic top (reference loop, trim string, array with its bias and res_high_po loads) from Python through the RTL in d_cosim, on nominal devices or on Monte Carlo die N of the kit's mismatch on every device (the die make mc draws as seed N: die 9's levels are make mc's seed-9 transfer within 0.05 LSB, tests/test_cosim_die.py), every check on every clock (docs/cosim.md). Bench elements named: the 1.2 V supply and the external 0.6 V reference (ideal sources, ramped up), the 144 gate levels and 32 trim lines (dac_bridge, until the switch drivers sit in the DAC top), two 0 V sources reading the load currents"
   api.encoder_swap: "built: inscram.cosim.run(codes, encoder=..., die=N) drives the DAC's schematic top from any inscram.model.Encoder through d_source, on nominal devices or a Monte Carlo die (tests/test_cosim_faults.py runs a data-weighted-averaging encoder written in the test on die 9); the bench elements are those of api.python_drive"
   fault.unary_w_plus20: "built: tests/cases/array/unary_w_plus20.patch widens u8's source devices by 20 % in a copy of the array generator; the 40 seeds at tt fail row.dnl at code 32 (tests/test_array.py)"
   fault.unit_drain_open: "built: one unit's drain opened in the array's layout (the via2 on u8_1's drain pad not drawn, tests/cases/array_faults/unit_drain_open.patch) fails LVS, and its extracted static transfer over the 40 seeds at tt fails row.dnl at code 32 (-1.17 LSB at worst); a drain opened in the unit cell tile fails LVS too (tests/test_array_signoff_faults.py, tests/test_lvs.py)"
   fault.trim_bits_swapped: "built: the planted patch (tests/cases/rtl/trim_bits_swapped.patch) fails the decoder's comparison with the model in Icarus, and through the decoder's table it fails row.full_scale_error at tt_low (-1.582 %, the search's code 6 lands on tap 5, in the clean-clone CI runs of 600f333 and 3edf7af, and with the search inside ngspice in the shared run of tests/test_dac_fs.py on 4828f11; make fs --rows-only on the patched copy, tests/test_dac_fs.py)"
   fault.encoder_frozen: "built: the planted patch (tests/cases/rtl/encoder_frozen.patch) fails the Icarus comparison and the co-simulation's invariant check (weights_sum)"
   fault.guard_ring_deleted: "built: the guard ring deleted fails the layout check on the array and on the unit cell tile; a dummy ring with one dummy removed fails it too (tests/test_array_layout.py, tests/test_layout_drc.py)"
-  fault.key_device_missized: "not built: row.dnl and row.inl now gate CI on the array's schematic, but no key-device mis-size other than fault.unary_w_plus20 is planted yet"
+  fault.key_device_missized: "built: the switch driver's quad pull-up (the device whose width the sizing gives for the rising gate edge) at the kit's minimum width in a copy of its view (tests/cases/driver/quad_pullup_missized.patch) fails drv.edge (1310 ps against 200 ps) and drv.crossing (29.18 % against 50 %), figures of the specification's block driver, at tt (tests/test_driver.py; the switch driver page, 'Planted fault'); fault.unary_w_plus20 is the array's own mis-size"
   fault.layout_net_short: "built: two nets shorted in the layout fail LVS on the array (two elements' drain tracks joined) and on the unit cell tile (tests/test_array_signoff_faults.py, tests/test_lvs.py)"
   fault.layout_net_open: "built: a net opened in the layout fails LVS on the array (a row's vbn line cut from its spine; a unit's drain, fault.unit_drain_open) and on the unit cell tile (tests/test_array_signoff_faults.py, tests/test_lvs.py)"
   fault.spacing_cut: "built: a spacing cut fails Magic and KLayout DRC on the array (two channel lines 0.25 um apart, met3.2) and on the unit cell tile (tests/test_array_signoff_faults.py, tests/test_layout_drc.py)"

@@ -46,9 +46,12 @@ ENTRY_POINTS = (
     ("cells.refloop.sizing", None),
     ("cells.unitcell.bench", None),
     ("cells.array.rows", None),
+    ("cells.driver.sizing", None),
+    ("cells.driver.sizing", "char"),
+    ("cells.driver.bench", None),
 )
 NOT_PROJECT = {"pytest", "pip", "venv"}        # modules the Makefile runs that are not the project's
-GENERATORS = ("unitcell", "array", "refloop", "dac")
+GENERATORS = ("unitcell", "array", "refloop", "dac", "driver")
 
 
 def _clean_env(tmp: Path) -> dict:
@@ -150,7 +153,7 @@ def test_every_make_target_the_readme_names_is_a_makefile_target():
 
 @pytest.mark.parametrize("target", ["all", "signoff", "lvs", "drc", "netlist", "unmet", "spectra", "rtl",
                                     "cosim", "hd2", "mc", "mc-full", "mc-bench", "fs", "loop", "sizing",
-                                    "gradient"])
+                                    "driver", "gradient"])
 def test_make_dry_run_of_each_target_expands(target, tmp_path):
     p = subprocess.run(["make", "-n", "-C", str(ROOT), target], capture_output=True, text=True, timeout=GUARD_S,
                        env=_clean_env(tmp_path))

@@ -46,8 +46,10 @@ for the tools, then runs `make test`. HOME must name an existing folder (Magic c
 | `make fs` | the DAC top: full scale after the trim search at the row's nine corners (MOS x resistor), the supply current at fifteen, the trim over 40 Monte Carlo dice, the drift at -40 and 125 C; progress, the tables, the verdict, `build/fs/fs_vs_code.png` |
 | `python3 -m cells.dac.fs run --help` | the same with another RTL copy (`--rtl`), DUT, number of dice, or the row's corners only |
 | `make loop` | the reference loop's gain, unity gain, phase and gain margin (Middlebrook probe) at the five MOS corners, the op-amp alone at tt, the verdict of the block figure loop.phase_margin |
-| `make sizing` | the reference loop's sizing, every step printed: the string's range and step, the op-amp's devices by gm/ID |
-| `make netlist BLOCK=refloop`, `make netlist BLOCK=dac` | the reference loop's and the DAC top's netlists |
+| `make sizing` | the reference loop's sizing, every step printed: the string's range and step, the op-amp's devices by gm/ID; then the switch driver's output stages from the kit's drive currents and the loads |
+| `python3 -m cells.driver.sizing char --run DIR` | measures the driver's drive and load table (`cells/driver/char/drive.csv`) again and writes it |
+| `make driver` | the switch driver (schematic) driving one unit cell at the five MOS corners: every gate edge's 10-90 % time, the handovers' crossing, the cell's settling from the clock edge, the delays and the supply currents; the table of the block's figures and the verdict (docs/driver.md) |
+| `make netlist BLOCK=refloop`, `make netlist BLOCK=dac`, `make netlist BLOCK=driver` | the reference loop's, the DAC top's and the switch driver's netlists |
 | `make unmet` | the one list of unmet items, one id a line |
 
 Run outputs go under `build/` and are never committed.
@@ -79,6 +81,10 @@ their benches) -> `inscram.cosim` (the co-simulation and the HD2 study, which dr
 - `cells/refloop/`: the trimmed reference loop: `gen.py` (Hdl21: the op-amp, the trim string, the loop),
   `inscram_refloop.spice`, `sizing.py` (the string's range and step, the op-amp by gm/ID), `char/` (the
   gm/ID tables and the full-scale gain table it reads), `bench.py` (the loop-gain probe); docs/refloop.md.
+- `cells/driver/`: the switch driver, one cell an element: `design.py` (its ports, logic, timing and
+  targets), `sizing.py` (the output stages from the kit's drive currents, `char/drive.csv`), `gen.py`
+  (Hdl21), `inscram_drv.spice`, `bench.py` (`make driver`); docs/driver.md. Not yet in the array or the
+  DAC top.
 - `cells/dac/`: the DAC's schematic top (`gen.py`, `inscram_dac.spice`: the loop and the array),
   `bench.py` (its state-sequence benches and the independent transient) and `fs.py` (`make fs`).
 - `inscram/cosim/`: the co-simulation, `inscram.cosim.run(codes, encoder=..., die=...)` (`runner.py`): the
@@ -110,6 +116,8 @@ their benches) -> `inscram.cosim` (the co-simulation and the HD2 study, which dr
   faults, the benchmark.
 - `docs/refloop.md`: the reference loop and the DAC top: the sizing of the string and the op-amp, the
   stability, the full-scale row's table, the planted fault, the benchmark.
+- `docs/driver.md`: the switch driver: its structure and why, the sizing, the figures and their limits,
+  the bench's table at the five MOS corners, what is not built yet.
 
 ## Packages
 Hdl21 and sky130-hdl21 7.0.0 are served and used as named, in their own venv (`build/venv-hdl21`).

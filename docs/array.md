@@ -31,7 +31,7 @@ ga1 gb1 ga2 gb2 gao gbo swp nswp (144 gate ports; `cells/array/design.py` holds 
 | outp, outn | differential outputs, each loaded inside the block by one res_high_po_1p41 to vdda |
 | vdda, vss | 1.2 V analog supply and ground |
 | iref | reference current input, 4.8 uA into the pin; the pin is the top of the bias stack and the cascode gate line vcas. An input until the bias loop exists |
-| `<gate>_<element>` | the element's quad-switch gates (0 / 1.2 V) and swap gates (0 / 1.8 V), as in docs/unitcell.md. Until the switch drivers exist their levels come from the bench |
+| `<gate>_<element>` | the element's quad-switch gates (0 / 1.2 V) and swap gates (0 / 1.8 V), as in docs/unitcell.md. Until the switch drivers (cells/driver) sit in the array their levels come from the bench |
 
 ## Circuit
 - **Elements**: each element is its weight's count of unit sources and one switch cell: b0 1, b1 2,
@@ -113,7 +113,7 @@ the design margin is printed beside it, not judged.
 ## Benches
 `cells/array/bench.py`. Each deck runs in its own folder by `flow.ngspice_run` (HOME set to it, one
 ngspice thread, a hang guard whose expiry is a failure); the kit's combined library at 27 C; Vdda 1.2 V;
-an ideal 4.8 uA reference into iref; ideal gate sources (bench elements until the switch drivers exist).
+an ideal 4.8 uA reference into iref; ideal gate sources (bench elements until the switch drivers (cells/driver) sit in the array).
 Gate levels at a code, DEM off, ISI scrambling off: the first half of a clock (phase a): a selected
 element has ga1 high (to node x, then outp), an unselected one ga2 high (node y, then outn), aux gao high
 (offline, its current to vdda); nswp high, swp low everywhere.

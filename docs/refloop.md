@@ -24,7 +24,7 @@ array's 144 gate ports (`cells/dac/design.py`).
 | vdda, vss | 1.2 V analog supply and ground |
 | vref | the external 0.6 V reference: a port; in the benches an ideal source |
 | t0..t31 | the trim decoder's 32 one-hot lines (rtl/inscram_trim.v, `tap`), 0 / 1.8 V |
-| `<gate>_<element>` | the array's switch and swap gates; until the switch drivers exist their levels are the bench's |
+| `<gate>_<element>` | the array's switch and swap gates; until the switch drivers (cells/driver) sit in the array their levels are the bench's |
 | iref (loop only) | the loop's output: the copy of the string current, into the array's iref pin |
 
 The 1.8 V supply vddd is not a port of the analog top yet. No device in it draws from vddd: the tap lines
@@ -322,8 +322,9 @@ corner's search read a curve and the chosen code was measured again.
 
 ## Still unmet, and why
 
-- **row.supply_current** is measured but stays unmet. The switch drivers are not built, so their current
-  is not in the figure.
+- **row.supply_current** is measured but stays unmet. The switch drivers are not in the DAC top, so their
+  current is not in the figure (one driver's own bench gives 3.33 to 3.46 uA from vdda: the switch driver
+  page).
 - **No layout** of the op-amp, string, pass devices or top: no DRC, LVS or extraction.
 - **Drift:** the kit's res_xhigh_po model as ngspice runs it holds its value within 0.1 % from -40 to
   125 C. ngspice-45 does not apply the model's temperature coefficient (tc1 = -2.47e-3 /K in the model
@@ -331,6 +332,7 @@ corner's search read a curve and the chosen code was measured again.
   understates the silicon's.
 - **The tail's input common-mode margin at sf** is 13 mV beyond the 50 mV design margin: thin. The pair
   sits in weak inversion (W 83.65 um).
-- **The switch drivers** are still bench elements.
+- **The switch drivers** are a schematic block of their own (the switch driver page); in the DAC top the
+  gate levels are still bench elements.
 - **The array's and the loop's** co-simulation with the RTL (api.python_drive) does not drive the DAC top
   yet.
