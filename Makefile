@@ -4,6 +4,8 @@
 #   make signoff BLOCK=unitcell
 #   make signoff BLOCK=array   the array: layout, layout check, DRC, LVS, extraction, row.dnl and row.inl on
 #                              both views (40 seeds at tt, ss, ff), the 31 -> 32 step and the drain wires
+#   make signoff BLOCK=driver  the switch driver: layout, layout check, DRC, LVS, extraction, its three
+#                              figures at the five MOS corners on both views
 #   make lvs BLOCK=unitcell [SCH=netlist]     make drc BLOCK=unitcell [GDS=file]
 #   make netlist BLOCK=unitcell               the generator's netlist (Hdl21 venv)
 #   make unmet                 the one list of unmet items

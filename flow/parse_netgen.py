@@ -102,6 +102,8 @@ _LINES = [
     ("resolving", re.compile(r"^Resolving symmetries by (property value|pin name|net name)\.$")),
     ("match_unique", re.compile(r"^Netlists match uniquely\.$")),
     ("match_unique_prop", re.compile(r"^Netlists match uniquely with property errors\.$")),
+    ("match_unique_port", re.compile(r"^Netlists match uniquely with port errors\.$")),
+    ("disconnected_node", re.compile(r"^Cell (\S+) \(\d\) disconnected node: (\S+)$")),
     ("match_sym", re.compile(r"^Netlists match with (\d+) symmetr(?:y|ies)\.$")),
     ("match_sym_prop", re.compile(r"^Netlists match with (\d+) symmetr(?:y|ies) with property errors\.$")),
     ("no_match", re.compile(r"^Netlists do not match\.$")),
@@ -134,6 +136,7 @@ class Report:
     property_cells: list[str] = field(default_factory=list)
     property_errors_found: bool = False
     failed_pin_matching: bool = False
+    disconnected: list[str] = field(default_factory=list)           # "cell: node" of each disconnected node
     mismatch_rows: list[str] = field(default_factory=list)
     mismatch_tables: list[str] = field(default_factory=list)
     not_equivalent: list[str] = field(default_factory=list)
@@ -234,8 +237,12 @@ def parse_report(text: str) -> Report:
             rep.blackboxes.update([m.group(1), m.group(2)])
         elif kind in ("blackbox_one", "blackbox_side"):
             rep.blackboxes.add(m.group(1))
-        elif kind in ("match_unique", "match_sym", "no_match", "match_unique_prop", "match_sym_prop"):
+        elif kind in ("match_unique", "match_sym", "no_match", "match_unique_prop", "match_sym_prop",
+                      "match_unique_port"):
             rep.outcomes.append((current_cell or "?", line))
+        elif kind == "disconnected_node":
+            if f"{m.group(1)}: {m.group(2)}" not in rep.disconnected:
+                rep.disconnected.append(f"{m.group(1)}: {m.group(2)}")
         elif kind == "classes_not_equivalent":
             rep.not_equivalent.append(line)
         elif kind == "final":
@@ -477,10 +484,12 @@ def evaluate(report: str, json_path: str, log: str, layout: str, schematic: str,
     if rep.property_lines:
         reasons.append("property mismatches: " + "; ".join(rep.property_lines[:6]))
     for cell, outcome in rep.outcomes:
-        if outcome == "Netlists do not match." or "property errors" in outcome:
+        if outcome == "Netlists do not match." or "property errors" in outcome or "port errors" in outcome:
             reasons.append(f"{cell}: {outcome}")
     if rep.failed_pin_matching:
         reasons.append("failed pin matching")
+    if rep.disconnected:
+        reasons.append("disconnected nodes (a net that reaches no device): " + ", ".join(rep.disconnected))
     if rep.mismatch_tables:
         reasons.append("mismatch listings: " + ", ".join(rep.mismatch_tables))
     if rep.mismatch_rows:

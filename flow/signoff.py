@@ -60,24 +60,26 @@ def say(text: str) -> None:
         sys.stdout.flush()
 
 
-def step_layout(run: Path, block: str, top: str, gds: str | None):
+def step_layout(run: Path, block: str, top: str, gds: str | None, ring: bool = True):
     if gds:
         g = Path(gds).resolve()
         if not g.is_file():
             raise StepError(f"no GDS {g}")
-        return g, f"given {g}; " + outline(g, top)
+        return g, f"given {g}; " + outline(g, top, ring)
     out = run / "layout"
     sh([SIGNOFF / "build_layout.sh", out, block], run / "logs" / "layout.log")
     g = out / f"{top}.gds"
     if not g.is_file():
         raise StepError(f"layout build wrote no {g}")
-    return g, f"{g}; " + outline(g, top)
+    return g, f"{g}; " + outline(g, top, ring)
 
 
-def outline(gds: Path, top: str) -> str:
+def outline(gds: Path, top: str, ring: bool = True) -> str:
     """The block's area: the outline of its guard ring (the outer edge of the largest metal1 polygon with
     a hole, the ring's band with the rails that join it) and the top cell's bounding box (which takes in
-    the implant layers' overhang), from the GDS."""
+    the implant layers' overhang), from the GDS. A block drawn without a ring of its own (`guard_ring:
+    false` in the specification: the switch driver, drawn to sit inside a ring around it and the array)
+    gives its cell box."""
     import klayout.db as db
     ly = db.Layout()
     ly.read(str(gds))
@@ -87,6 +89,8 @@ def outline(gds: Path, top: str) -> str:
     b = cell.dbbox()
     if b.empty():
         raise StepError(f"{gds}: cell {top} is empty")
+    if not ring:
+        return f"cell box {b.width():.3f} x {b.height():.3f} um, area {b.width() * b.height() / 1e6:.6f} mm2"
     li = ly.find_layer(68, 20)
     rings = [] if li is None else [q for q in db.Region(cell.begin_shapes_rec(li)).merged().each() if q.holes()]
     if not rings:
@@ -98,6 +102,13 @@ def outline(gds: Path, top: str) -> str:
 
 
 def step_layout_check(run: Path, gds: Path, top: str, check: str):
+    """The block's `layout_check`: a function of flow.layoutcheck, or a module of the block's own (a dotted
+    name, such as cells.driver.layoutcheck) run as `python3 -m MODULE --gds GDS --top TOP`, as the benches
+    are: exit 0 passes, and its lines are the step's detail."""
+    if "." in check:
+        log = run / "logs" / "layout_check.log"
+        sh([sys.executable, "-m", check, "--gds", gds, "--top", top], log)
+        return "; ".join(ln for ln in log.read_text(errors="replace").splitlines() if ln.strip())
     from flow import layoutcheck
     fn = getattr(layoutcheck, check, None)
     if fn is None:
@@ -217,7 +228,7 @@ def main(argv=None) -> int:
             steps[name]["seconds"] = round(time.time() - t0, 1)
             say(f"step {name} {'PASS' if steps[name]['pass'] else 'FAIL'} in {steps[name]['seconds']:.1f} s")
 
-    laid = do("layout", step_layout, run, a.block, top, a.gds)
+    laid = do("layout", step_layout, run, a.block, top, a.gds, blk.get("guard_ring", True))
     gds = laid[0] if laid else None
     if laid:
         steps["layout"]["detail"] = laid[1]

@@ -42,6 +42,20 @@ def lines_of(path, prefix: str | None = None):
     return count
 
 
+def size_of(path):
+    """A progress count: the size in bytes of the file `path` (0 while it does not exist). An ngspice
+    transient writes a `Reference value` line for each stretch of time it has solved, so its log grows
+    while the run moves on, even where it writes no line of its own."""
+    path = Path(path)
+
+    def count() -> int:
+        try:
+            return path.stat().st_size
+        except FileNotFoundError:
+            return 0
+    return count
+
+
 def run_watched(cmd, *, log, stall_s: float, progress=None, on_progress=None, cwd=None, env=None,
                 label: str | None = None, poll_s: float = POLL_S) -> int:
     if not stall_s > 0:

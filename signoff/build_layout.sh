@@ -5,6 +5,7 @@
 #         OUTDIR/unitcell_tile.mag and OUTDIR/unitcell_tile.gds
 #   BLOCK array: cells/array/layout.py; writes OUTDIR/inscram_usrc.mag, OUTDIR/inscram_udummy.mag,
 #         OUTDIR/inscram_sw.mag, OUTDIR/inscram_array.mag and OUTDIR/inscram_array.gds
+#   BLOCK driver: cells/driver/layout.py; writes OUTDIR/inscram_drv.mag and OUTDIR/inscram_drv.gds
 # and OUTDIR/build_layout.log.
 # Exits non-zero on any error or missing output.
 set -euo pipefail
@@ -24,8 +25,11 @@ case "$block" in
     array)
         gen="$repo/cells/array/layout.py"; script=array_layout.tcl; mark=ARRAY-LAYOUT
         outputs="inscram_usrc.mag inscram_udummy.mag inscram_sw.mag inscram_array.mag inscram_array.gds" ;;
+    driver)
+        gen="$repo/cells/driver/layout.py"; script=driver_layout.tcl; mark=DRIVER-LAYOUT
+        outputs="inscram_drv.mag inscram_drv.gds" ;;
     *)
-        echo "error: no layout generator for block '$block' (unitcell, array)" >&2
+        echo "error: no layout generator for block '$block' (unitcell, array, driver)" >&2
         exit 2 ;;
 esac
 mkdir -p "$outdir"

@@ -127,7 +127,7 @@ blocks:
     corners: [tt, ss, ff, sf, fs]
     resistor: nominal
     temp_c: 27
-    views: [schematic]
+    views: [schematic, extracted]
     figures:                      # derived in docs/driver.md, "Figures and limits"
       drv.edge:
         what: "worst 10-90 % time of any edge of the eight gate lines, the driver loading one weight-1 unit cell and the wire estimate on each line, at the clock (50 MS/s, 100 ps logic edges)"
@@ -143,7 +143,10 @@ blocks:
         unit: "ns"
         min: 0.0
         max: 5.0
-    signoff: []                   # not laid out yet: the unmet list names its layout steps
+    signoff: [layout_check, magic_drc, klayout_drc, lvs, pex, resim]
+    layout_check: cells.driver.layoutcheck   # its own module: the cell tiles under the array's switch row
+    guard_ring: false             # drawn to sit in a row under the array's switch row, inside one ring around both (not built yet): no ring of its own
+    klayout_groups: [feol, beol, offgrid, floating_met, sram_included]   # see signoff/klayout_drc.sh
     bench: cells.driver.bench
 
 # What exists for each id of the brief's item list. Every id here is printed by `make unmet`; the
@@ -152,10 +155,10 @@ status:
   row.dnl: "met: worst |DNL| 0.2532 LSB (code 36, seed 19, ff) on the array's schematic and 0.2577 LSB (code 8, seed 2, ff) on its extracted layout, each over the 40 seeds at tt, ss and ff with the kit's mismatch (make signoff BLOCK=array, the clean-clone CI run at ddd8804; docs/array.md); gates CI on both views"
   row.inl: "met: worst |INL| 0.3476 LSB endpoint, DEM off (code 36, seed 19, ff) on the schematic and 0.2592 LSB (code 15, seed 12, ff) on the extracted layout, over the same samples (make signoff BLOCK=array, the clean-clone CI run at ddd8804; docs/array.md); gates CI on both views"
   row.full_scale_error: "met: worst +0.464 % (ff_high) after the trim search at the nine corners tt, ss, ff x low, nominal, high resistors, 27 C, on the DAC's schematic top (reference loop and array; make fs in the shared run of tests/test_dac_fs.py on 4828f11, the same in the clean-clone CI run of 3edf7af; the reference loop's page, section 'The full-scale row'); gates CI. Over 40 Monte Carlo dice at tt the worst is -0.756 % (seed 34), no die out of codes (printed). Not laid out, so not extracted"
-  row.settling: "unmet: the array is laid out and extracted, and its 31 -> 32 step settles to 0.5 LSB in 0.565 ns at tt with ideal 100 ps gate edges (nominal devices; make signoff BLOCK=array, the clean-clone CI run at ddd8804, docs/array.md), but the switch drivers are not in the array and the row asks for all fifteen corners of the extracted DAC; the switch driver exists as a schematic block (make driver: its driven cell settles in at most 3.915 ns from the clock edge over the five MOS corners, drv.cell_settle) but is not laid out nor in the array"
+  row.settling: "unmet: the array is laid out and extracted, and its 31 -> 32 step settles to 0.5 LSB in 0.565 ns at tt with ideal 100 ps gate edges (nominal devices; make signoff BLOCK=array, the clean-clone CI run at ddd8804, docs/array.md), but the switch drivers are not in the array and the row asks for all fifteen corners of the extracted DAC; the switch driver is a signed-off block of its own (make signoff BLOCK=driver: its driven cell settles in at most 3.915 ns from the clock edge on the schematic and 4.125 ns on its extracted layout over the five MOS corners, drv.cell_settle) but is not yet placed under the array"
   row.supply_current: "unmet: measured on the DAC top at its trimmed code, all 64 codes, 15 corners: 107.10 uA at most (fs_low, code 28; the same run of make fs), but the switch drivers are not in the DAC top and their current is not in it; the switch driver alone (schematic, one driver with its cell, make driver) draws 3.33 to 3.46 uA from vdda at 50 MS/s over the five MOS corners, about 62 uA for 18, an estimate until the drivers sit in the DAC top"
-  row.area: "unmet: the array is laid out (guard ring outline 125.20 x 84.51 um, 0.010581 mm2, printed by make signoff BLOCK=array) and so is the unit cell tile; the reference loop, the switch drivers and the DAC top are not"
-  stretch.hd2_isi: "measured: on the transistors (make hd2, the RTL in d_cosim driving the DAC's schematic top, 10 Monte Carlo dice at tt, a -1 dBFS sine at bin 23, a coherent 256-point FFT of Ip - In averaged over each clock; docs/cosim.md, the run with the code of commit 5577750): median HD2 -59.7 dBc with DEM off (-78.1 .. -50.0 over the dice), -75.4 with DEM on (-97.3 .. -64.5), -71.3 with ISI scrambling at N_delay 16 (-82.3 .. -62.0) and -73.0 at N_delay 256 (-99.0 .. -62.8); the dynamic (ISI) part alone -73.6, -80.6, -77.4, -77.9 dBc; the reference model with each die's measured element currents and fitted time constants within 3 dB in 28 of the 40 figures. Printed, gating nothing"
+  row.area: "unmet: the array is laid out (guard ring outline 125.20 x 84.51 um, 0.010581 mm2, printed by make signoff BLOCK=array) and so is the unit cell tile; the switch driver is laid out as one cell of 6.600 x 45.345 um (0.000299 mm2; 18 of them 0.005387 mm2); the reference loop and the DAC top are not"
+  stretch.hd2_isi: "measured: on the transistors (make hd2, the RTL in d_cosim driving the DAC's schematic top, 10 Monte Carlo dice at tt, a -1 dBFS sine at bin 23, a coherent 256-point FFT of Ip - In averaged over each clock; docs/cosim.md, the run with the code of commit 5577750): median HD2 -59.7 dBc with DEM off (-78.1 .. -50.0 over the dice), -75.4 with DEM on (-97.3 .. -64.5), -71.3 with ISI scrambling at N_delay 16 (-82.3 .. -62.0) and -73.0 at N_delay 256 (-99.0 .. -62.8); the dynamic (ISI) part alone -73.6, -80.6, -77.4, -77.9 dBc; the reference model with each die's measured element currents and fitted time constants within 3 dB in 28 of the 40 figures. Those element currents were read at the end of each state's sixth clock, unsettled and not the elements' currents; the element bench now reads period averages at 16 clocks (within 0.377 mLSB of an operating point of die 9): die 9 again gives static -73.2 and dynamic -73.7 dBc with DEM off (-68.1 and -68.7 in the table), the model within 1.1 dB of the transistors (docs/cosim.md, 'The split with settled element currents'); the other nine dice not yet run again. Printed, gating nothing"
   stretch.sfdr: "measured: on the transistors with stretch.hd2_isi (make hd2, docs/cosim.md): median SFDR 47.0 dB with DEM off (46.9 .. 47.2), 46.8 with DEM on (45.7 .. 47.8), 46.9 with ISI scrambling at N_delay 16 and 256; at -1 dBFS and 256 points the 6-bit quantisation sets it (HD3 about -52 dBc, SNDR about 36.4 dB). Printed, gating nothing"
   stretch.opamp_loop: "measured: loop gain 61.2..69.9 dB, unity gain 5.0..6.7 MHz, phase margin 63.5..66.4 deg, gain margin 11.2..13.9 dB over tt, ss, ff, sf, fs (Middlebrook double injection in the DAC top, make loop, docs/refloop.md); the op-amp alone (LC break, tt): 53.4 dB, unity gain 1.20 MHz. The project's block figure loop.phase_margin (>= 45 deg) gates"
   stretch.fs_drift: "measured: at tt, trimmed at 27 C, the full scale moves -0.22 % at -40 C and +0.80 % at 125 C (make fs in the shared run of tests/test_dac_fs.py on 4828f11); the kit's res_xhigh_po model as ngspice-45 runs it holds its value within 0.1 % from -40 to 125 C (its temperature coefficient does not take effect on the model's expression-valued body resistor), so this is the drift of the MOS devices only and understates the silicon's"
@@ -174,7 +177,7 @@ status:
   rtl.icarus_vs_model: "built: every output bit on every clock against the model in Icarus, DEM and scrambling off/on, three seeds, five sequences, a trim sweep (tests/test_rtl.py, make rtl)"
   rtl.dcosim: "built: the RTL built by vlnggen in one d_cosim instance drives the DAC's schematic top (the reference loop, its trim string and the array) in ngspice, on nominal devices or a Monte Carlo die, with an Icarus-vector fallback (make cosim, docs/cosim.md)"
   gen.unit_cell: "partly built: Hdl21 generator of the weight-k cell (k unit source and cascode devices) and its ringed tile (cells/unitcell/gen.py); signed off at weight 1 only; the weight 2 and 4 views are the generator's, used by the sizing's checks, not laid out (the array is built of weight-1 unit sources)"
-  gen.array: "partly built: Hdl21 generator cells/array/gen.py (18 elements in the model's order, each its weight's count of unit sources and one switch cell; a self-biased cascode reference from one current input with its replica units in the array; the floor plan's dummies; two res_high_po_1p41 loads), its plain-SPICE view, and its layout (cells/array/layout.py), signed off by make signoff BLOCK=array; no ideal element inside it. Still bench elements: the 144 switch and swap gate levels (ideal sources in the array's and the DAC top's benches, dac_bridge levels in the co-simulation, until the switch drivers, a schematic block of their own today (cells/driver), sit in the array) and, in the array's own benches, the reference current into iref (in the DAC top and the co-simulation it comes from the reference loop, whose external 0.6 V reference and 1.2 V supply are the bench's)"
+  gen.array: "partly built: Hdl21 generator cells/array/gen.py (18 elements in the model's order, each its weight's count of unit sources and one switch cell; a self-biased cascode reference from one current input with its replica units in the array; the floor plan's dummies; two res_high_po_1p41 loads), its plain-SPICE view, and its layout (cells/array/layout.py), signed off by make signoff BLOCK=array; no ideal element inside it. Still bench elements: the 144 switch and swap gate levels (ideal sources in the array's and the DAC top's benches, dac_bridge levels in the co-simulation, until the switch drivers, a signed-off block of their own today (cells/driver, make signoff BLOCK=driver), sit in the array) and, in the array's own benches, the reference current into iref (in the DAC top and the co-simulation it comes from the reference loop, whose external 0.6 V reference and 1.2 V supply are the bench's)"
   gen.opamp_bias_loop: "built: Hdl21 generator cells/refloop/gen.py: the two-stage Miller op-amp (pfet_01v8_lvt pair at L = 0.5 um, cap_mim_m3_1 compensation with a res_xhigh_po nulling resistor, a resistor-set bias), the pass and copy devices and the loop forcing the external 0.6 V across the selected tap; the DAC's schematic top cells/dac/gen.py joins it to the array; both plain-SPICE views committed and held equal; no ideal element inside (docs/refloop.md). Not laid out"
   gen.trim_string: "built: the res_xhigh_po_1p41 string with 32 force/sense (Kelvin) taps and their nfet_01v8 switches on the decoder's one-hot lines, in cells/refloop/gen.py; its range and step sized from code (cells/refloop/sizing.py) from the resistor corners, the MOS corners and the Monte Carlo spread, 2 codes spare at each end (docs/refloop.md). Not laid out"
   gen.gmid_sizing: "partly built: by gm/ID from code: the unit cell's current source (cells/unitcell/sizing.py) and the reference loop's op-amp and pass devices (cells/refloop/sizing.py, tables of the kit's lvt devices at the five MOS corners); the unit cell's cascode, switches and swap devices are still fixed parameters; the switch driver's output stages are sized from the kit's drive currents and the loads (cells/driver/sizing.py), not by gm/ID"
@@ -182,12 +185,12 @@ status:
   layout.common_centroid: "built: the array's unit sources in common centroid (cells/array/floorplan.py, cells/array/layout.py): every weight-4 element and the bias replica on a quad symmetric about the centre, b1 on a pair, b0 at the centre; the layout check finds each centroid from the drawn geometry within 0.01 um; the gradient study measures it (make gradient, docs/array.md)"
   layout.dummy_ring: "built: a ring of 40 dummy units around the array's 9 x 9 core (and 10 inner dummies), and the 8 dummies of the unit cell tile; the layout check reads both from the drawn geometry"
   layout.guard_ring: "built: a closed p-tap guard ring around the array and its switches, loads and bias (and around the unit cell tile), joined to every vss rail"
-  layout.check: "built: flow/layoutcheck.py checks both rings and, on the array, every element's centroid from the drawn geometry (connectivity traced in metal); planted cases fail it (tests/test_array_layout.py, tests/test_layout_drc.py)"
-  signoff.magic_drc: "partly built: runs on the unit cell tile and the array (0 errors, full style); not on the DAC top, which is not laid out"
-  signoff.klayout_drc: "partly built: runs on the unit cell tile and the array (0 errors; feol, beol, offgrid, floating_met); not on the DAC top, which is not laid out"
-  signoff.lvs: "partly built: runs on the unit cell tile and the array (hierarchical: the unit source, dummy and switch cells and the top match, pins and pin order, no property errors); not on the DAC top"
-  signoff.pex: "partly built: Magic RC extraction of the unit cell tile and of the array; not of the DAC top"
-  signoff.resim: "partly built: the unit cell's three figures, and row.dnl and row.inl over the 40 seeds at tt, ss and ff, re-simulated on the extracted tile and array; the DAC top is not laid out, so row.full_scale_error is not re-simulated extracted"
+  layout.check: "built: flow/layoutcheck.py checks both rings and, on the array, every element's centroid from the drawn geometry (connectivity traced in metal); planted cases fail it (tests/test_array_layout.py, tests/test_layout_drc.py); the switch driver's own check (cells/driver/layoutcheck.py: its pitch, its outputs under the switch cell's gate pads, its inputs and rails) fails its planted cases (tests/test_driver_signoff.py)"
+  signoff.magic_drc: "partly built: runs on the unit cell tile, the array and the switch driver (0 errors, full style); not on the DAC top, which is not laid out"
+  signoff.klayout_drc: "partly built: runs on the unit cell tile, the array and the switch driver (0 errors; feol, beol, offgrid, floating_met); not on the DAC top, which is not laid out"
+  signoff.lvs: "partly built: runs on the unit cell tile, the array (hierarchical: the unit source, dummy and switch cells and the top match, pins and pin order, no property errors) and the switch driver (126 devices, pins, pin order, sizes); not on the DAC top"
+  signoff.pex: "partly built: Magic RC extraction of the unit cell tile, of the array and of the switch driver; not of the DAC top"
+  signoff.resim: "partly built: the unit cell's three figures, and row.dnl and row.inl over the 40 seeds at tt, ss and ff, re-simulated on the extracted tile and array; the switch driver's three figures at the five MOS corners on its extracted layout (make signoff BLOCK=driver, in tests/test_driver_signoff.py's shared run on the working tree that added the driver's layout; docs/driver.md): every one within its limit but drv.edge at ss, 208.1 ps against 200 ps (the swap line's rise; the schematic's 142.2 ps), a listed miss until the sizing takes the extracted loads; the DAC top is not laid out, so row.full_scale_error is not re-simulated extracted"
   view.symbol: "not built"
   view.lef: "not built"
   view.veriloga: "not built"

@@ -218,3 +218,25 @@ def array_signoff_run(tmp_path_factory):
         (run / "signoff.stdout").write_text(r.stdout + r.stderr)
         return {"returncode": r.returncode, "stdout": r.stdout, "stderr": r.stderr}
     return shared_run(tmp_path_factory, "signoff_array_full", make)
+
+
+DRIVER_SIGNOFF_HANG_GUARD = 5400
+
+
+def driver_signoff_run(tmp_path_factory):
+    """The switch driver's full sign-off (`python3 -m flow.signoff --block driver`), made once a session
+    however many test modules and xdist workers ask for it: (run folder, {"returncode", "stdout",
+    "stderr"}). Its schematic benches at the five corners (bench/schematic/<corner>/run/figures.json, what
+    cells.driver.bench's run_corner writes) are also the ones tests/test_driver.py reads, so that the same
+    simulation is not run twice. The time-out is a hang guard on the whole run only; its steps have their
+    own (flow/signoff.py)."""
+    import subprocess
+    import sys
+
+    def make(run):
+        r = subprocess.run([sys.executable, "-m", "flow.signoff", "--block", "driver", "--run", str(run),
+                            "--jobs", "5"], cwd=ROOT, capture_output=True, text=True,
+                           timeout=DRIVER_SIGNOFF_HANG_GUARD)
+        (run / "signoff.stdout").write_text(r.stdout + r.stderr)
+        return {"returncode": r.returncode, "stdout": r.stdout, "stderr": r.stderr}
+    return shared_run(tmp_path_factory, "driver_signoff_full", make)

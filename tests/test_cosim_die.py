@@ -6,16 +6,28 @@ and shared with the other tests that use die 9), 64 clocks of codes 0..63 with D
 d_cosim, and the array's static Monte Carlo bench (cells.array.bench.run_static, the bench of make mc:
 an operating point at each code, the array alone with an ideal reference current) at seeds 9 and 10.
 
+and an operating point of die 9's array at each of the element bench's 21 states (written here: the array
+alone, `setseed 9` and `mc_source` as make mc draws it, the ideal 4.8 uA reference, the states' phase-b gate
+levels held still; Idiff read from the loads' body resistors; one `op` a state).
+
 What is shown: the co-simulation's levels on die 9 are the Monte Carlo's transfer at seed 9 within
 STATIC_BAND_LSB once the two benches' gains are taken out (the DAC top's reference current comes from its
 loop, the array bench's is an ideal 4.8 uA), and they are not seed 10's (the band tells dice apart); the
 element currents of die 9 add up to the co-simulation's levels on every clock; the band of the idiff check
-on a die is derived from that die's element currents.
+on a die is derived from that die's element currents; and the element bench's currents of die 9 (period
+averages of quad-switched states, held until settled) are the operating point's within OP_BAND_MLSB an
+element once one common gain is taken out (the DAC top's reference current comes from its loop), a band
+that an error of 1 mLSB on any one element leaves.
 """
 import numpy as np
 import pytest
 
 from cells.array import bench as AB
+from cells.array.design import ARRAY_PORTS, ELEMENTS, IREF_NOMINAL, NAME as ARRAY
+from cells.unitcell.bench import VSW_HIGH, VSWAP_HIGH
+from flow.ngspice_run import fresh_run_dir, kit_lib, prepare_dut, run_ngspice
+from flow.parse_ngspice import check_log, parse_measurements
+from inscram.model.dac import GATES
 from inscram.cosim import elements as E
 from inscram.cosim import harness, runner
 from inscram.model.dac import Dac
@@ -25,6 +37,8 @@ from conftest import shared_run
 LSB = harness.LSB
 DIE = 9                         # the Monte Carlo's worst-INL sample of make mc (docs/array.md)
 STATIC_BAND_LSB = 0.05          # co-simulation on die 9 against make mc's transfer at seed 9, gains taken out
+OP_BAND_MLSB = 0.6              # element bench against the operating point, per element, gain taken out
+                                # (0.377 mLSB at most on die 9 when it was set: docs/cosim.md)
 
 
 @pytest.fixture(scope="module")
@@ -85,9 +99,6 @@ def test_element_currents_of_die_9(ramp9):
     want = [sum(ec.currents[:17][i] * (1 if s else -1) for i, s in enumerate(sel))
             for sel in ramp9.trace.select[:, :17]]
     assert np.abs(ramp9.idiff - np.array(want)).max() / LSB < 0.1
-    # die None and die 9 are different dice
-    nominal = E.measure(None, corner="tt", trim=16)
-    assert np.abs(nominal.currents - ec.currents).max() > 0.005 * 4.8e-6
 
 
 def test_run_refuses_a_bad_die():
@@ -110,3 +121,131 @@ def test_element_bench_readings_are_checked():
         E.currents_from_states(ids[:20])
     with pytest.raises(E.ElementError, match="21 finite readings"):
         E.currents_from_states(np.where(np.arange(21) == 3, np.nan, ids))
+
+
+# ------------------------------------------------------------------ the element currents against an operating point
+
+def _op_levels(sel, on) -> dict[str, float]:
+    """Phase-b gate levels of one state: a selected online element on gb1, an unselected one on gb2, an
+    offline one on gbo; no swap (nswp high)."""
+    lv = {}
+    for i, e in enumerate(ELEMENTS):
+        target = ("gb1" if sel[i] else "gb2") if on[i] else "gbo"
+        for g in GATES:
+            lv[f"{g}_{e}"] = VSW_HIGH if g == target else VSWAP_HIGH if g == "nswp" else 0.0
+    return lv
+
+
+def op_states(die: int | None, run_dir) -> np.ndarray:
+    """Idiff (A) of the array alone on die `die` (None: nominal devices) at each of the element bench's 21
+    states, one `op` each."""
+    run = fresh_run_dir(run_dir)
+    prepare_dut(AB.VIEW, run / "dut.spice", subckt=ARRAY, ports=ARRAY_PORTS)
+    parts = AB.view_parts(AB.VIEW.read_text())
+    rp, rn = (AB.load_current(parts, o) for o in ("outp", "outn"))
+    sel, on = E.state_levels()
+    levels = [_op_levels(sel[k], on[k]) for k in range(E.N_STATES)]
+    gates = ARRAY_PORTS[5:]
+    deck = [f"* die {die}: the element bench's states at an operating point",
+            f".lib {kit_lib()} {'tt' if die is None else 'tt_mm'}",
+            ".include dut.spice", ".temp 27", "Vdda vdda 0 1.2", f"Iref vdda iref {IREF_NOMINAL:.6g}",
+            f"Xdut outp outn vdda 0 iref {' '.join(gates)} {ARRAY}"]
+    deck += [f"V{p} {p} 0 {levels[0][p]:g}" for p in gates]
+    saved = " ".join(f"@r.xdut.{parts['loads'][o][1]}.x0.rbody[i]" for o in ("outp", "outn"))
+    draw = [] if die is None else [f"setseed {die}", "mc_source"]
+    ctl = [*AB.CONTROL_HEAD, *draw, f"save {saved}",
+           'echo "BEGIN inscram-bench element_op" > op.txt']
+    for k in range(E.N_STATES):
+        ctl += [f"alter v{p} dc={levels[k][p]:g}" for p in gates if k and levels[k][p] != levels[k - 1][p]]
+        ctl += ["op", f"let s{k} = {rp} - {rn}", f"print s{k} >> op.txt"]
+    ctl += ['echo "END inscram-bench element_op" >> op.txt', 'echo "ELEMENT-OP DONE"', "quit"]
+    text = "\n".join(deck) + f"\n.options {AB.STATIC_OPTIONS}\n.control\n" + "\n".join(ctl) + "\n.endc\n.end\n"
+    log = run_ngspice(text, run, timeout=3600, deck_name="op.cir", label=f"element states op, die {die}")
+    check_log(log)
+    if "ELEMENT-OP DONE" not in log.read_text(errors="replace"):
+        raise AssertionError(f"{log}: the op deck did not reach its end")
+    m = parse_measurements(run / "op.txt", "element_op", [f"s{k}" for k in range(E.N_STATES)])
+    return np.array([m[f"s{k}"] for k in range(E.N_STATES)])
+
+
+@pytest.fixture(scope="module")
+def op9(tmp_path_factory):
+    def make(run_dir):
+        return op_states(DIE, run_dir / "op").tolist()
+    _, ids = shared_run(tmp_path_factory, "cosim_die9_element_op", make)
+    return E.currents_from_states(np.array(ids))[0]
+
+
+@pytest.fixture(scope="module")
+def op_nominal(tmp_path_factory):
+    def make(run_dir):
+        return op_states(None, run_dir / "op").tolist()
+    _, ids = shared_run(tmp_path_factory, "cosim_nominal_element_op", make)
+    return E.currents_from_states(np.array(ids))[0]
+
+
+def op_residual_mlsb(bench, op) -> tuple[float, np.ndarray]:
+    """(gain, per-element residual in mLSB) of the bench's currents against g times the operating point's,
+    g by least squares (the one common factor: the loop's reference current against 4.8 uA)."""
+    bench, op = np.asarray(bench, float), np.asarray(op, float)
+    g = float(bench @ op / (op @ op))
+    return g, (bench - g * op) / LSB * 1e3
+
+
+def test_element_currents_are_the_operating_point_s(ramp9, op9):
+    ec = ramp9.elements
+    g, r = op_residual_mlsb(ec.currents, op9)
+    print(f"die 9 element bench against its operating point: gain {g:.5f}, residual "
+          f"{np.abs(r).max():.3f} mLSB at most ({NAMES[int(np.argmax(np.abs(r)))]}), rms {np.sqrt((r ** 2).mean()):.3f}; "
+          f"the bench settled to {ec.settle_lsb * 1e3:.3f} mLSB over its last {E.SETTLE_CLOCKS} clocks")
+    assert 0.97 < g < 1.03
+    assert np.abs(r).max() <= OP_BAND_MLSB, dict(zip(NAMES, r.round(3)))
+    assert ec.history is not None and ec.history.shape == (E.N_STATES, E.HOLD)
+    assert ec.settle_lsb <= E.SETTLE_BAND_LSB
+    # the reading is the last clock's period average, and the history holds it
+    assert np.array_equal(ec.states, ec.history[:, -1])
+
+
+def test_die_9_s_element_currents_are_not_nominal_ones(ramp9, op9, op_nominal):
+    """The same comparison against the nominal devices' operating point lies far outside the band: die 9's
+    element currents carry its mismatch (the band tells a die from nominal devices)."""
+    _, r9 = op_residual_mlsb(ramp9.elements.currents, op9)
+    _, rn = op_residual_mlsb(ramp9.elements.currents, op_nominal)
+    print(f"die 9 element bench: {np.abs(r9).max():.3f} mLSB from die 9's operating point, "
+          f"{np.abs(rn).max():.3f} mLSB from the nominal devices'")
+    assert np.abs(rn).max() > 10 * OP_BAND_MLSB
+
+
+@pytest.mark.parametrize("sign", [+1, -1])
+@pytest.mark.parametrize("element", ["b0", "u8", "aux"])
+def test_an_element_error_of_1_mlsb_leaves_the_op_band(ramp9, op9, element, sign):
+    cur = ramp9.elements.currents.copy()
+    cur[NAMES.index(element)] += sign * 1e-3 * LSB
+    _, r = op_residual_mlsb(cur, op9)
+    assert np.abs(r).max() > OP_BAND_MLSB
+
+
+def test_the_settling_check_of_the_element_bench():
+    h = np.tile(np.linspace(-75.6e-6, 75.6e-6, E.N_STATES)[:, None], (1, E.HOLD))
+    assert E.settled(h) == 0.0
+    for sign in (+1, -1):
+        for k in (0, 18, E.N_STATES - 1):          # one state just past the band while the others are still
+            bad = h.copy()
+            bad[k, -1] += sign * 1.01e-3 * LSB
+            with pytest.raises(E.ElementError, match=f"state {k} has not settled"):
+                E.settled(bad)
+            ok = h.copy()
+            ok[k, -1] += sign * 0.99e-3 * LSB
+            assert E.settled(ok) == pytest.approx(0.99e-3)
+    # a move before the last SETTLE_CLOCKS clocks is not judged; one at their start is
+    early = h.copy()
+    early[5, :-E.SETTLE_CLOCKS - 1] += 5e-3 * LSB
+    assert E.settled(early) == 0.0
+    start = h.copy()
+    start[5, -E.SETTLE_CLOCKS - 1] += 2e-3 * LSB
+    with pytest.raises(E.ElementError, match="state 5 has not settled"):
+        E.settled(start)
+    with pytest.raises(E.ElementError, match="finite readings"):
+        E.settled(h[:, :-1])
+    with pytest.raises(E.ElementError, match="finite readings"):
+        E.settled(np.where(np.arange(E.HOLD) == 3, np.nan, h))

@@ -2,9 +2,10 @@
 waveforms and its verdict, the bench at the five MOS corners with an independent reading of its worst
 figures, and the planted fault fault.key_device_missized.
 
-ngspice runs here: the bench at the five corners (once for the session, conftest.shared_run), one
-independent tt deck, the table's tt row measured again, and the planted fault's tt run. The rest runs on
-constructed waveforms and tables.
+ngspice runs here: the bench at the five corners on the schematic view, read from the driver's sign-off
+(conftest.driver_signoff_run: its schematic benches are cells.driver.bench's run_corner at each corner, once
+for the session, shared with tests/test_driver_signoff.py), one independent tt deck, the table's tt row
+measured again, and the planted fault's tt run. The rest runs on constructed waveforms and tables.
 """
 import copy
 import math
@@ -21,7 +22,7 @@ from cells.driver import design as D
 from cells.driver import sizing as S
 from flow.ngspice_run import kit_lib, run_measured
 from flow.spec import ROOT, load_spec
-from conftest import apply_planted_patch, shared_run
+from conftest import apply_planted_patch, driver_signoff_run, shared_run
 
 SPEC = load_spec()
 HPY = ROOT / "build" / "venv-hdl21" / "bin" / "python"
@@ -320,23 +321,27 @@ def test_limits_are_the_specifications():
 # ------------------------------------------------------------------------------------------ the bench, run
 @pytest.fixture(scope="module")
 def five(tmp_path_factory):
-    def make(d):
-        p = subprocess.run([sys.executable, "-m", "cells.driver.bench", "--jobs", "5", "--out", str(d)],
-                           cwd=ROOT, capture_output=True, text=True, timeout=7200)
-        return {"rc": p.returncode, "out": p.stdout + p.stderr}
-    d, r = shared_run(tmp_path_factory, "driver_bench", make)
-    print(r["out"])
-    return d, r
+    """The schematic view's bench at the five corners: the driver sign-off's schematic runs (each corner's
+    run_corner output in bench/schematic/<corner>/run); (folder of the corners' runs, {corner: result})."""
+    import json
+    run, _ = driver_signoff_run(tmp_path_factory)
+    d = run / "bench" / "schematic"
+    res = {}
+    for c in SPEC["blocks"]["driver"]["corners"]:
+        f = d / c / "run" / "figures.json"
+        assert f.is_file(), f"the sign-off's schematic bench at {c} wrote no {f}"
+        res[c] = json.loads(f.read_text())
+    return d, res
 
 
 def test_bench_at_five_corners_passes(five):
-    d, r = five
-    assert r["rc"] == 0, r["out"][-3000:]
-    assert "VERDICT: PASS" in r["out"]
-    import json
+    d, res = five
+    ok, lines = B.judge(res, SPEC)
+    print("\n".join(lines))
+    assert ok, lines
     for c in SPEC["blocks"]["driver"]["corners"]:
-        res = json.loads((d / c / "figures.json").read_text())
-        det = res["detail"]
+        det = res[c]["detail"]
+        assert res[c]["corner"] == c
         assert det["edges"] == 84 and det["handovers"] == 40
         for k, (lo, hi) in det["delay_ps_min_max"].items():
             assert hi - lo < 10.0, (c, k, lo, hi)          # the edges do not follow the data
@@ -347,9 +352,8 @@ def test_worst_tt_figures_against_an_independent_reading(five, tmp_path):
     the worst edge's 10-90 % time (trig/targ at the edge the bench names), the lowest handover's crossing
     (`when` the two gates are equal) and the worst settling at that half (the last sample outside the band,
     the unit cell bench's reading)."""
-    import json
-    d, r = five
-    res = json.loads((d / "tt" / "figures.json").read_text())
+    d, five_res = five
+    res = five_res["tt"]
     det = res["detail"]
     g, h = det["edge_where"].split(" half ")
     h = int(h)

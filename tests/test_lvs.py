@@ -693,3 +693,22 @@ def test_a_dangling_net_on_one_side_fails_the_clean_tile(clean_report, tmp_path,
     assert v["facts"]["dangling_nets"][side] == {TOP: ["nowhere"]}
     other = "schematic" if side == "layout" else "layout"
     assert v["facts"]["dangling_nets"][other] == {}
+
+
+@pytest.mark.parametrize("how", ["disconnected_node", "port_errors"])
+def test_parser_fails_netgen_s_open_pin_lines(clean_report, tmp_path, how):
+    """Netgen's lines for a pin that reaches no device (a net opened in the layout, as the switch driver's
+    fault.layout_net_open plants): `Cell X (n) disconnected node: NET` and `Netlists match uniquely with
+    port errors.` are read, and each alone, written into the clean report, fails the verdict."""
+    _, _, rpt, lay = clean_report
+    text = rpt.read_text()
+    if how == "disconnected_node":
+        i = text.index("Netlists match uniquely.")
+        t = text[:i] + f"Cell {TOP} (0) disconnected node: ga1\n" + text[i:]
+        want = f"disconnected nodes (a net that reaches no device): {TOP}: ga1"
+    else:
+        t = text.replace("Netlists match uniquely.", "Netlists match uniquely with port errors.", 1)
+        want = "Netlists match uniquely with port errors."
+    assert t != text
+    v = _judge(_variant(tmp_path, rpt, text=t), lay)
+    assert not v["pass"] and any(want in r for r in v["reasons"]), v["reasons"]

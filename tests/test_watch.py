@@ -14,7 +14,7 @@ import pytest
 from cells.array import bench as AB
 from flow import signoff
 from flow.ngspice_run import BenchError, run_ngspice
-from flow.watch import HangError, descendants, lines_of, run_watched
+from flow.watch import HangError, descendants, lines_of, run_watched, size_of
 
 STALL = 6.0          # the guard in these cases (s): far above a stub step even on a busy machine
 STEP = 0.5           # one stub sample (s): twelve of them fit in the guard
@@ -63,6 +63,30 @@ def test_a_count_that_only_moves_before_the_last_long_gap_fails(tmp_path):
     with pytest.raises(HangError):
         run_watched(_stub(4, STEP, then_sleep=3 * STALL), log=tmp_path / "log", stall_s=STALL,
                     progress=lines_of(tmp_path / "log"))
+
+
+def _stub_cr(steps: int, gap: float, then_sleep: float = 0.0) -> list[str]:
+    """An ngspice-like transient: `Reference value` pieces joined by carriage returns, no new line."""
+    code = (f"import sys, time\n"
+            f"for k in range({steps}):\n"
+            f"    time.sleep({gap})\n"
+            f"    sys.stdout.write(' Reference value :  %.5e\\r' % (k * 1e-9)); sys.stdout.flush()\n"
+            f"time.sleep({then_sleep})\n")
+    return [sys.executable, "-c", code]
+
+
+def test_a_transient_that_writes_no_new_line_is_guarded_on_its_log_s_growth(tmp_path):
+    """size_of: the log's size is the count (the driver's bench guards its ngspice run so): a run that
+    keeps writing passes three guards long, one that stops writing fails."""
+    n = int(3 * STALL / STEP)
+    t0 = time.monotonic()
+    assert run_watched(_stub_cr(n, STEP), log=tmp_path / "log", stall_s=STALL, progress=size_of(tmp_path / "log")) == 0
+    assert time.monotonic() - t0 > 2 * STALL
+    assert b"\n" not in (tmp_path / "log").read_bytes()    # it moved on without writing one new line
+    assert size_of(tmp_path / "log")() > 0 and size_of(tmp_path / "none")() == 0
+    with pytest.raises(HangError, match="no progress"):
+        run_watched(_stub_cr(2, STEP, then_sleep=60), log=tmp_path / "log2", stall_s=STALL,
+                    progress=size_of(tmp_path / "log2"))
 
 
 def test_a_bad_guard_and_a_missing_program_fail(tmp_path):

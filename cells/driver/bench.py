@@ -1,6 +1,7 @@
 """The switch driver's bench: one driver driving one weight-1 unit cell, at the five MOS corners.
 
     python3 -m cells.driver.bench [--dut NETLIST] [--corner tt ss ff sf fs] [--jobs N] --out DIR
+    python3 -m cells.driver.bench --dut NETLIST --view VIEW --corner C --out DIR     (the sign-off's form)
 
 The bench (one ngspice run a corner, 27 C, one thread, its own folder DIR/<corner>):
 - the driver (subckt inscram_drv of cells/driver/inscram_drv.spice, or --dut) on its own supplies Vdrva
@@ -14,7 +15,9 @@ The bench (one ngspice run a corner, 27 C, one thread, its own folder DIR/<corne
   following CLOCKS: per clock (swap, target), target 1 (d1), 2 (d2) or o (doff). Every transition of
   the target occurs at both swap states, and the swap toggles only from offline to offline, as the ISI
   scrambling protocol allows. LEAD clocks of the first state come first (the latches' power-up).
-- `tran` with a fixed maximum step TMAX; `wrdata` writes the waveforms, Python reads them.
+- `tran` with a fixed maximum step TMAX, ngspice's KLU solver (on the extracted driver at tt 227 s of CPU
+  instead of 390 s, every figure and printed value the same to its last printed digit); `wrdata` writes
+  the waveforms, Python reads them.
 
 Figures (the specification's block `driver`), each the worst over the run's edges:
 - drv.edge: the 10-90 % time of every edge of every gate line (quad lines of 1.2 V, swap lines of 1.8 V);
@@ -29,6 +32,9 @@ handover against its level before the edge, and the driver's average supply curr
 after the lead.
 
 Outputs: DIR/<corner>/figures.json, DIR/verdict.txt. Exit 1 on a miss or on any failure to measure.
+With --view (the sign-off, flow/signoff.py, runs it once a view and corner: the schematic view, and the
+extracted netlist of the driver's layout as --dut): one corner, DIR/figures.json in the sign-off's form
+(view, corner, figures, info), a `progress` line when the corner is done; the sign-off judges it.
 """
 from __future__ import annotations
 
@@ -44,6 +50,7 @@ import numpy as np
 from cells.driver import design as D
 from cells.unitcell import bench as UB
 from flow.ngspice_run import BenchError, fresh_run_dir, kit_lib, prepare_dut, run_ngspice
+from flow.watch import size_of
 from flow.parse_ngspice import NgspiceOutputError, check_log, read_wrdata
 from flow.spec import load_spec
 
@@ -56,7 +63,7 @@ T = D.PERIOD
 EDGE = 100e-12
 TMAX = 10e-12                   # the unit cell's settling bench's fixed step
 LEAD = 2
-HANG_GUARD_S = 1800
+HANG_GUARD_S = 1800              # s without the ngspice log growing (a hang); the run itself may take longer
 CLOCKS = ([(0, "2")] * LEAD
           + [(0, t) for t in ("1", "2", "1", "1", "o", "2", "2", "o", "o")]
           + [(1, t) for t in ("o", "1", "2", "1", "1", "o", "2", "2", "o")]
@@ -127,6 +134,7 @@ def deck(corner: str, lib: str, clocks=CLOCKS) -> str:
               f"Vcas vcas 0 {UB.VCAS:g}", f"Vload vload 0 {D.VDDA:g}", f"Rlp vload lp {UB.RLOAD:g}",
               f"Rln vload ln {UB.RLOAD:g}", "Vsp lp outp 0", "Vsn ln outn 0",
               "Xcell " + " ".join(CELL_PORTS) + " unitcell", "",
+              ".options klu",
               ".control", "set num_threads=1", "set noaskquit", "set numdgt=12",
               f"tran {TMAX:.6e} {stop:.6e} 0 {TMAX:.6e}",
               "set wr_singlescale", "set wr_vecnames",
@@ -234,7 +242,7 @@ def run_corner(dut: Path, corner: str, run_dir: Path, timeout: float = HANG_GUAR
     prepare_dut(dut, run / "drv.spice", subckt=D.NAME, ports=D.PORTS)
     (run / "cell.spice").write_text(CELL_VIEW.read_text())
     log = run_ngspice(deck(corner, str(kit_lib())), run, timeout=timeout, deck_name="driver.cir",
-                      label=f"driver bench {corner}")
+                      label=f"driver bench {corner}", progress=size_of(run / "ngspice.log"))
     check_log(log)
     if "INSCRAM-DRIVER DONE" not in log.read_text(errors="replace"):
         raise NgspiceOutputError(f"{log}: the control block did not reach its end")
@@ -285,6 +293,30 @@ def judge(results: dict, spec: dict) -> tuple[bool, list[str]]:
     return ok, lines
 
 
+def signoff_corner(dut: Path, view: str, corners: list[str], out: Path) -> int:
+    """One corner on one view for the sign-off: DIR/figures.json {view, corner, figures, info}."""
+    if len(corners) != 1:
+        print(f"driver bench: the sign-off's form takes one corner, got {corners}", flush=True)
+        return 1
+    (c,) = corners
+    try:
+        res = run_corner(dut, c, out / "run")
+    except (BenchError, NgspiceOutputError, DriverBenchError, OSError) as e:
+        print(f"driver bench: {view} {c} FAILED: {e}", flush=True)
+        return 1
+    d = res["detail"]
+    info = {"supplies": f"vdda {d['idd_vdda_ua']:.3f} uA, vddd {d['idd_vddd_ua']:.3f} uA (50 MS/s)",
+            "worst": f"edge at {d['edge_where']}, lowest crossing {d['crossing_where']}, "
+                     f"settle {d['settle_where']}",
+            "cm_dip": f"{d['cm_dip_mv']:+.1f} mV"}
+    (out / "figures.json").write_text(json.dumps({"view": view, "corner": c, "figures": res["figures"],
+                                                  "info": info}, indent=1) + "\n")
+    print(f"progress: driver bench {view} {c} done", flush=True)
+    for k, v in info.items():
+        print(f"{k}: {v}")
+    return 0
+
+
 def main(argv=None) -> int:
     spec = load_spec()
     corners = spec["blocks"][SPEC_BLOCK]["corners"]
@@ -293,9 +325,12 @@ def main(argv=None) -> int:
     ap.add_argument("--corner", nargs="+", default=list(corners), choices=list(corners))
     ap.add_argument("--jobs", type=int, default=5)
     ap.add_argument("--out", required=True)
+    ap.add_argument("--view", help="the sign-off's form: one corner, DIR/figures.json with this view")
     a = ap.parse_args(argv)
     out = Path(a.out)
     out.mkdir(parents=True, exist_ok=True)
+    if a.view is not None:
+        return signoff_corner(Path(a.dut), a.view, a.corner, out)
     results, errors = {}, {}
 
     def one(c):

@@ -6,7 +6,8 @@ same deck, the same die drawn by the same seed): the static bench of the study a
 
 The bench drives the DAC top's gates from d_source vectors of constructed states (no encoder: a state is a
 selection of elements, quad-switched as every clock is), each held HOLD clocks after the power-up, and
-reads Ip - In SAMPLE_BEFORE before the end of each state's last clock:
+reads each state's Ip - In as the average over its last clock's own period (the deck's `avg`, the
+quantity the co-simulation's record is):
 
     state 0        every primary element (b0, b1, u1..u15) online to outn, the auxiliary offline
     state 1 + i    the same with primary element i to outp (i = 0..16)
@@ -18,6 +19,18 @@ An element's current is half the step it makes: I_i = (Id[1 + i] - Id[0]) / 2, I
 `closure_lsb` is how far code 63 lies from the sum of the primary elements' currents, (Id[20] - sum I_i) in
 LSB, and `offset_lsb` how far state 0 lies from minus that sum: what a linear sum of element currents
 leaves out (the outputs' voltages move with the code, and the elements' output resistance with them).
+
+Why the period average, held HOLD clocks (docs/cosim.md, "The element currents of a die"): every element
+switches twice a clock whatever its data, and in the periodic steady state of a held state no charge
+accumulates inside a cell, so an element's average current over a clock is its source's current, which
+is what its operating point gives (on die 9, within 0.38 mLSB of an operating point of the same die once
+the reference current's gain is taken out); the value at the clock's end is not: the handover leaves a
+slow tail inside each cell, and the end sample differs from the average by up to 4.3 mLSB an element,
+differently for each. A state change also kicks the bias nodes, which recover by about 0.68 a clock, so
+after 6 clocks a state's reading was still up to 4 mLSB from its end. So each state is held HOLD clocks
+and its readings' history is kept: the reading of every state must have moved by at most SETTLE_BAND_LSB
+over its last SETTLE_CLOCKS clocks, or the bench fails (ElementError) rather than give an unsettled
+current.
 """
 import fcntl
 import hashlib
@@ -32,10 +45,12 @@ from inscram.model.dac import Trace
 from inscram.model.elements import AUX, N_ELEMENTS, NAMES, WEIGHTS
 from . import deck, harness
 
-HOLD = 6                  # clocks a state
+HOLD = 16                 # clocks a state
 N_STATES = 21
+SETTLE_CLOCKS = 4         # a state's reading may move by at most SETTLE_BAND_LSB over its last 4 clocks
+SETTLE_BAND_LSB = 1e-3    # 1 mLSB (on die 9 at HOLD 16: 0.70 mLSB at most; at 6 clocks, 11.7)
 CACHE_DIR = harness.ROOT / "build" / "cosim" / "elements"
-VERSION = 1               # of the bench's states and readings (part of the cache key)
+VERSION = 2               # of the bench's states and readings (part of the cache key): 2, period averages
 U15 = NAMES.index("u15")
 
 
@@ -49,9 +64,11 @@ class ElementCurrents:
     corner: str
     trim: int
     currents: np.ndarray           # (18,) A
-    states: np.ndarray             # Ip - In of each state (21,) A
+    states: np.ndarray             # Ip - In of each state (21,) A, its last clock's period average
     closure_lsb: float
     offset_lsb: float
+    history: np.ndarray | None = None   # (21, HOLD) A: each state's period average in each of its clocks
+    settle_lsb: float = float("nan")    # the largest move of a state's reading over its last SETTLE_CLOCKS
     run_dir: str = ""
     seconds: float = 0.0
 
@@ -59,12 +76,14 @@ class ElementCurrents:
         unit = self.currents / (WEIGHTS * harness.LSB / 2) - 1
         return (f"die {self.die}, {self.corner}, trim {self.trim}: each element's current a unit "
                 f"{unit.min():+.3%} .. {unit.max():+.3%} from 1.2 uA; closure {self.closure_lsb:+.4f} LSB, "
-                f"offset {self.offset_lsb:+.4f} LSB")
+                f"offset {self.offset_lsb:+.4f} LSB; settled to {self.settle_lsb * 1e3:.3f} mLSB over the "
+                f"last {SETTLE_CLOCKS} of {HOLD} clocks")
 
     def to_json(self) -> dict:
         d = asdict(self)
         d["currents"] = self.currents.tolist()
         d["states"] = self.states.tolist()
+        d["history"] = None if self.history is None else self.history.tolist()
         return d
 
     @classmethod
@@ -72,6 +91,8 @@ class ElementCurrents:
         d = dict(d)
         d["currents"] = np.array(d["currents"], dtype=float)
         d["states"] = np.array(d["states"], dtype=float)
+        if d.get("history") is not None:
+            d["history"] = np.array(d["history"], dtype=float)
         return cls(**d)
 
 
@@ -113,6 +134,22 @@ def currents_from_states(ids) -> tuple[np.ndarray, float, float]:
         raise ElementError(f"element {NAMES[i]} measured {cur[i] * 1e6:.4f} uA: an element that does not steer")
     s = cur[:AUX].sum()
     return cur, float((ids[20] - s) / harness.LSB), float((ids[0] + s) / harness.LSB)
+
+
+def settled(history) -> float:
+    """The largest move of a state's reading over its last SETTLE_CLOCKS clocks, in LSB, from the
+    (N_STATES, HOLD) history of period averages; ElementError when it exceeds SETTLE_BAND_LSB (a state
+    not settled), or the history is not finite or not of that shape."""
+    h = np.asarray(history, dtype=float)
+    if h.shape != (N_STATES, HOLD) or not np.isfinite(h).all():
+        raise ElementError(f"the element bench's history must be {N_STATES} x {HOLD} finite readings, "
+                           f"got shape {h.shape}")
+    move = np.abs(h[:, -1] - h[:, -1 - SETTLE_CLOCKS]) / harness.LSB
+    k = int(np.argmax(move))
+    if not move[k] <= SETTLE_BAND_LSB:
+        raise ElementError(f"state {k} has not settled: its reading moved by {move[k] * 1e3:.3f} mLSB over its "
+                           f"last {SETTLE_CLOCKS} clocks, the band is {SETTLE_BAND_LSB * 1e3:g} mLSB")
+    return float(move[k])
 
 
 def key(die, corner: str, trim: int, dut=None) -> str:
@@ -164,7 +201,10 @@ def _measure(die, corner, trim, dut, run_dir: Path, timeout) -> ElementCurrents:
     bad = harness.check_power_up({q: s[q] for q in deck.POWER_UP})
     if bad:
         raise ElementError(f"element bench in {run_dir}: {bad}")
-    ids = s["id"][0][HOLD - 1::HOLD]
+    history = np.asarray(s["avg"], dtype=float).reshape(N_STATES, HOLD)
+    move = settled(history)
+    ids = history[:, -1]
     cur, closure, offset = currents_from_states(ids)
     return ElementCurrents(die=die, corner=corner, trim=trim, currents=cur, states=ids, closure_lsb=closure,
-                           offset_lsb=offset, run_dir=str(run_dir), seconds=seconds)
+                           offset_lsb=offset, history=history, settle_lsb=move, run_dir=str(run_dir),
+                           seconds=seconds)

@@ -301,7 +301,8 @@ def run_study(dice, points: int, names, out: Path, jobs: int, dut=None, lead: in
                 d, ec = r
                 data["elements"][str(d)] = ec.currents.tolist()
                 data["element_info"][str(d)] = {"closure_lsb": ec.closure_lsb, "offset_lsb": ec.offset_lsb,
-                                                "seconds": ec.seconds, "run_dir": ec.run_dir}
+                                                "settle_lsb": ec.settle_lsb, "seconds": ec.seconds,
+                                                "run_dir": ec.run_dir}
                 tick(f"die {d} element currents")
                 pending |= {pool.submit(cosim, d, s, ec) for s in names}
             else:

@@ -28,6 +28,7 @@ for the tools, then runs `make test`. HOME must name an existing folder (Magic c
 |---|---|
 | `make signoff BLOCK=unitcell` | every sign-off step, one summary table, non-zero exit on any miss |
 | `make signoff BLOCK=array` | the array's: layout, layout check (rings, every element's centroid), Magic and KLayout DRC, LVS, RC extraction, row.dnl and row.inl over 40 seeds at tt, ss, ff on the schematic and the extracted view side by side, the 31 -> 32 step and the drain wires (printed), the area |
+| `make signoff BLOCK=driver` | the switch driver's: layout (one cell of the switch row's pitch), layout check (its outputs under the switch cell's gate pads, inputs on the lower edge, rails across), Magic and KLayout DRC, LVS, RC extraction, and its bench's three figures at the five MOS corners on the schematic and the extracted view side by side (docs/driver.md) |
 | `make gradient` | the array's gradient study: a linear Vth gradient on the drawn common-centroid placement and on a row-by-row one; worst DNL and INL and each element's error |
 | `make lvs BLOCK=unitcell [SCH=netlist]` | Magic extraction and Netgen LVS of the built layout against the given (default: generated) netlist |
 | `make drc BLOCK=unitcell [GDS=file]` | Magic (full style) and KLayout DRC of the built layout or of the given GDS |
@@ -83,8 +84,9 @@ their benches) -> `inscram.cosim` (the co-simulation and the HD2 study, which dr
   gm/ID tables and the full-scale gain table it reads), `bench.py` (the loop-gain probe); docs/refloop.md.
 - `cells/driver/`: the switch driver, one cell an element: `design.py` (its ports, logic, timing and
   targets), `sizing.py` (the output stages from the kit's drive currents, `char/drive.csv`), `gen.py`
-  (Hdl21), `inscram_drv.spice`, `bench.py` (`make driver`); docs/driver.md. Not yet in the array or the
-  DAC top.
+  (Hdl21), `inscram_drv.spice`, `bench.py` (`make driver`, and the sign-off's bench), `layout.py` (its
+  layout, Magic Tcl) and `layoutcheck.py` (the sign-off's layout check of it); docs/driver.md. Not yet in
+  the array or the DAC top.
 - `cells/dac/`: the DAC's schematic top (`gen.py`, `inscram_dac.spice`: the loop and the array),
   `bench.py` (its state-sequence benches and the independent transient) and `fs.py` (`make fs`).
 - `inscram/cosim/`: the co-simulation, `inscram.cosim.run(codes, encoder=..., die=...)` (`runner.py`): the

@@ -102,12 +102,52 @@ expected current from die 9's element currents within 0.029 LSB on every clock.
 
 ## The element currents of a die (inscram/cosim/elements.py)
 A die's 18 element currents are measured on the same bench (the same netlist copy, deck, power-up and
-die) with gate vectors of constructed states, each held 6 clocks: every primary element to outn; each
-primary element alone to outp; u15 offline with the auxiliary online in its place, to outn and then to
-outp; every primary element to outp. An element's current is half the step it makes. `closure_lsb` (code
-63 against the sum of the primary elements) and `offset_lsb` (all-to-outn against minus that sum) say how
-far a linear sum of element currents is from the circuit; on die 9, -0.0014 and -0.0007 LSB. The readings
-are kept under `build/cosim/elements/` by a digest of the netlist, die, corner, trim code and bench.
+die) with gate vectors of constructed states, each held HOLD = 16 clocks: every primary element to outn;
+each primary element alone to outp; u15 offline with the auxiliary online in its place, to outn and then
+to outp; every primary element to outp. A state's reading is Ip - In averaged over its last clock's own
+period (the quantity the co-simulation's record is), and an element's current is half the step it makes.
+Every state's reading must have moved by at most 1 mLSB over its last 4 clocks (`SETTLE_BAND_LSB`), or the
+bench fails; the readings' history (each state's average in each of its clocks) is kept with the currents.
+`closure_lsb` (code 63 against the sum of the primary elements) and `offset_lsb` (all-to-outn against minus
+that sum) say how far a linear sum of element currents is from the circuit. The readings are kept under
+`build/cosim/elements/` by a digest of the netlist, die, corner, trim code and bench.
+
+**Why the period average, held 16 clocks.** Until this change the bench held each state 6 clocks and read
+Ip - In 0.5 ns before the last clock's end. Two things were wrong with that reading, both measured on die
+9 (tt, trim code 16) with scratch runs of the working tree that made this change:
+- *It had not settled.* The bench with 16 clocks a state (the same deck, every clock's readings kept;
+  2966 s of ngspice beside a clean-clone CI run) shows each state's reading still moving after 6 clocks,
+  shrinking by about 0.68 a clock: the state that takes u15 offline and the auxiliary online moved by
+  -11.7, -6.9, -4.7, -3.2, -2.2, -1.5 mLSB in its clocks 2 to 7 and by 0.05 mLSB in its last. The bias
+  nodes, kicked by the state change, recover slowly. Element currents read at clock 6 differ from those
+  read at clock 16 by up to 4.15 mLSB (the auxiliary), 0.88 mLSB at most for the others.
+- *The end of a clock is not the element's current.* An operating point of the same die (the array alone,
+  `setseed 9` and `mc_source` as make mc draws it, the ideal 4.8 uA reference, each state's gate levels
+  held still, one `op` a state; Idiff from the loads' body resistors) differs from the settled end-of-clock
+  readings by up to 4.27 mLSB an element (rms 2.29) once one common gain is taken out (1.0131: the loop's
+  reference current against 4.8 uA), differently for each element. The operating point is sound: phase-a
+  and phase-b gate levels give the same currents within 0.28 mLSB, and a transient of the array alone with
+  its gates held still (200 ns a state) the operating point's within 0.28 mLSB (0.66 for the auxiliary,
+  whose state was the last and least settled). The difference comes from the switching: the array alone,
+  with the ideal reference and its gates quad-switched as the co-simulation drives them (12 clocks a
+  state), gave -2.49, -3.59 and +4.17 mLSB against the operating point for u1, u9 and u11, where the DAC
+  top gave -3.24, -4.22 and +3.32. Each handover leaves a slow tail inside the cell, and the value at the
+  end of a clock holds a different part of it for each element.
+- *The period average is.* Every element switches twice a clock whatever its data, and in the periodic
+  steady state of a held state no charge accumulates inside a cell: an element's average current over a
+  clock is its source's. On the same 16-clock run the period averages of the last clock agree with the
+  operating point within 0.377 mLSB an element (rms 0.152; gain 1.0128); at clock 6 the auxiliary was
+  still 4.47 mLSB off, at clock 12 0.373. Their readings' largest move over the last 4 clocks was 0.70
+  mLSB (4.2 at clock 10, 0.93 at clock 14), so the band of 1 mLSB over 4 clocks passes at 16 clocks and
+  fails an unsettled bench. The readings of the period average still scatter by a few tenths of a mLSB
+  from clock to clock (the handovers' glitches inside the averaging window at the 0.2 ns step); what the
+  element currents keep of that is inside the 0.377 mLSB above.
+
+So the element currents are now the period averages at 16 clocks, and tests/test_cosim_die.py compares
+die 9's with that operating point in every CI run: within 0.6 mLSB an element after the common gain
+(`OP_BAND_MLSB`), which an error of 1 mLSB on any one element (b0, u8 or the auxiliary, either sign) leaves.
+The bench costs 396 clocks instead of 186. What this does to the HD2 study's split into static and
+dynamic parts is in "The HD2 study", after its tables.
 
 ## Checks on every clock
 Each is made on every clock of every run, on what ngspice recorded:
@@ -289,6 +329,34 @@ Median (least .. greatest) over the 10 dice, dBc and dB. Per die and state:
   co-simulation") and 333.0 s at the study's 0.1 ns with its 16 lead clocks. The whole study took 3315 s
   wall on 6 of the 8 cores (40 co-simulations and 10 element benches, one ngspice thread each, six at a
   time); with the cores shared, each co-simulation took 399 to 486 s against 333 s alone.
+
+**The split with settled element currents.** The tables above were made with the element bench as it
+then was: Ip - In at the end of each state's sixth clock. Those readings had not settled and were not the
+elements' currents ("The element currents of a die"); the static path, and with it the split into static
+and dynamic parts, carried their error. Die 9 again with the element bench's period averages at 16
+clocks (`python3 -m inscram.cosim.study run --dice 9 --states dem-off dem-on --points 256 --lead 16 --jobs
+2` on the working tree that made the change, its element currents from the bench's store, measured by the
+same code in tests/test_cosim_die.py's run; 957 s wall, each co-simulation 953 to 956 s of ngspice with
+the machine shared):
+
+| die 9 | HD2 | model HD2 | transistors - model | static HD2 | dynamic HD2 |
+|---|---|---|---|---|---|
+| dem-off, readings at the end of clock 6 (the table above) | -78.1 | -71.7 | -6.4 | -68.1 | -68.7 |
+| dem-off, period averages at clock 16 | -78.1 | -79.2 | +1.1 | -73.2 | -73.7 |
+| dem-on, readings at the end of clock 6 (the table above) | -71.3 | -71.7 | +0.4 | -73.8 | -82.6 |
+| dem-on, period averages at clock 16 | -71.3 | -71.4 | +0.1 | -73.2 | -84.4 |
+
+The records are the same to the printed digit (the same die, codes and LFSR seed); only the element
+currents, and so the model, the static path and the dynamic part, changed. With DEM off the static and
+dynamic parts of die 9 are each about 5 dB lower than the table gave (-73.2 and -73.7 dBc, where an
+independent reading with operating points and an FFT of its own had found -72.7 and -73.3), they still
+partly cancel in the record (-78.1), and the model with the die's settled currents and fitted time
+constants now lies within 1.1 dB of the transistors instead of 6.4. The model's static path with the
+other readings of the same 16-clock run gives for die 9 with DEM off -68.0 dBc (end of clock 6), -68.3
+(end of clock 16) and -72.4 (the operating point's currents times the common gain): the end of the clock
+is what moved the static part, the settling less so. The other nine dice have not been run again: their
+rows in the tables above, and the medians, are those of the earlier readings, and `make hd2` makes them
+all again with the settled bench (about an hour on six of the eight cores).
 
 **Planted element error** (tests/cases/cosim/unary_w_plus20_dac.patch: u8's four unit sources 20 % wider
 in a copy of the DAC netlist; `python3 -m inscram.cosim.study run --dice 9 --states dem-off dem-on --dut

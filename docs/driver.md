@@ -2,9 +2,10 @@
 
 One driver an element, the same cell for all 18: from the controller's 1.8 V logic lines to the unit
 cell's eight gates. Files: `cells/driver/design.py` (ports, logic, timing, targets), `sizing.py` (the
-output stages), `gen.py` (Hdl21) and its view `inscram_drv.spice`, `bench.py` (`make driver`). The driver
-exists as a schematic block with its own bench; it is not yet in the array, the DAC top or the
-co-simulation (see "Not built yet").
+output stages), `gen.py` (Hdl21) and its view `inscram_drv.spice`, `bench.py` (`make driver`), `layout.py`
+(its layout) and `layoutcheck.py` (its layout check). The driver is a signed-off block of its own (`make
+signoff BLOCK=driver`: layout, DRC, LVS, extraction and its bench on both views); it is not yet placed
+under the array, nor in the DAC top or the co-simulation (see "Not built yet").
 
 ## Ports
 | port | level | what |
@@ -101,7 +102,9 @@ the data lines are ideal 1.8 V sources with 100 ps edges; the data change at the
 clock-to-output delay: the worst case for the latches). 22 clocks: 2 lead clocks, then every transition of
 the target (x, y, offline) at both swap states, the swap toggling only from offline to offline; 40
 handovers and 84 edges judged. One ngspice run a corner, fixed 10 ps step (the unit cell's settling
-bench's), the waveforms read by Python.
+bench's), the waveforms read by Python. The deck runs ngspice's KLU solver: on the extracted driver at tt
+227 s of CPU instead of 390 s, and the figures the same to the last printed digit on that view and on the
+schematic at tt and ss (scratch runs of the working tree that made the driver's layout).
 
 `make driver` on the working tree that became the commit adding the driver (5 jobs, beside a clean-clone
 CI run), 115 s wall, 219 s of CPU:
@@ -124,11 +127,99 @@ Printed beside them (same run):
   107.10 uA (make fs) about 169 uA against row.supply_current's 260 uA. This is an estimate from one driver's
   bench, not the row's measurement, which needs the drivers in the DAC top (below).
 
+## Layout (`cells/driver/layout.py`, `make signoff BLOCK=driver`)
+One cell, 6.600 x 45.345 um: exactly the array's switch-row pitch wide (cells.array.layout.SWX), so that
+18 copies abut side by side under the switch row, each under its element's switch cell. Drawn in Magic
+layers by the Python generator (no standard cell or kit macro layout), with the schematic's W and L.
+
+Floor plan, bottom to top: the vss rail; the clock row (the six clock inverters, three mirrored pairs);
+the enable row (ena's NAND with two fingers a device, enb's NOR and its inverter with two fingers); the four
+latch rows (d1, d2, doff, dsw: a master and a slave latch in two strips each); two NAND rows (the six
+output NANDs, unfolded: n 1.96 in series, p 2.96; the second row also holds the two swap inverters on
+vddd); the output stage, three pairs of vdda inverters side by side, the pull-downs (nfet_01v8 W 0.69) over
+the vss rail and the pull-ups (pfet_01v8_lvt W 6.36, L 0.35, one finger each) above them in their own
+nwell on vdda, 4.46 um from the nearest vddd nwell; the vdda rail on top, 0.16 um below the edge. Rows
+share their rails; the five vss rails and the four vddd rails are joined by metal2 straps at the right
+side; each vddd rail has an n-tap row, each vss rail a p-tap row, the vdda nwell an n-tap row and column.
+Wiring: li inside a row, metal1 along it, metal2 for short hops, metal3 for jogs and pins, and ten metal4
+tracks for the lines that cross rows (lc, lcb, e, l, ena, enb, the latches' outputs, the NAND outputs, the
+swap lines). Pins: the eight outputs are metal3 lines on the top edge, each 0.34 um wide and centred under
+the switch cell's pad of that gate (cells.array.layout.switch_pads: ga1 2.170, gb1 2.810, ga2 3.450, gb2
+4.190, gao 4.830, gbo 5.470, swp 0.890, nswp 0.250 um); the inputs on the lower edge (d2, doff, dsw, clk
+on metal2, d1 on metal3); vss, vddd and vdda on metal1 rails across the whole width. The cell has no
+guard ring of its own (`guard_ring: false` in the specification): the row of drivers is meant to sit
+inside one ring around it and the array, which is not built yet.
+
+**Layout check** (`cells/driver/layoutcheck.py`, the block's `layout_check`): from the GDS alone, the cell
+is exactly the pitch wide from the origin; each output is labelled once on metal3 whose shape reaches the
+top edge, 0.34 um wide there and centred on its switch pad within 0.005 um; each input labelled once on
+metal2 or metal3 reaching the lower edge; each supply labelled on a metal1 rail across the whole width.
+
+**Sign-off** (`python3 -m flow.signoff --block driver --run DIR --jobs 5` on the working tree that made
+this change, beside a clean-clone CI run and other runs; the machine's load average 20 to 35):
+layout 35.5 s; layout check pass; Magic DRC (full style) 0 errors; KLayout DRC 0 errors (feol, beol,
+offgrid, floating_met, sram_included); LVS match with pins, pin order and sizes, no property errors (126
+devices on both sides: netgen adds the fingers of ena's NAND and enb's inverter); RC extraction; the
+bench on both views:
+
+| figure | view | tt | ss | ff | sf | fs | worst | limit |
+|---|---|---|---|---|---|---|---|---|
+| drv.edge (ps) | schematic | 121.9 | 142.2 | 111.3 | 130.2 | 131.6 | 142.2 (ss) | <= 200 |
+| drv.edge (ps) | extracted | 187.9 | **208.1** | 174.9 | 199.7 | 183.3 | **208.1 (ss, swp rising): miss** | <= 200 |
+| drv.crossing (%) | schematic | 95.36 | 95.56 | 95.39 | 91.68 | 97.19 | 91.68 (sf) | >= 50 |
+| drv.crossing (%) | extracted | 96.42 | 97.23 | 95.62 | 92.70 | 98.36 | 92.70 (sf) | >= 50 |
+| drv.cell_settle (ns) | schematic | 2.815 | 3.855 | 1.325 | 1.235 | 3.915 | 3.915 (fs) | <= 5 |
+| drv.cell_settle (ns) | extracted | 3.035 | 4.095 | 1.545 | 1.825 | 4.125 | 4.125 (fs) | <= 5 |
+
+The table is the sign-off's run in tests/test_driver_signoff.py's shared run on the same working tree
+(1144 s wall, about 4230 s of CPU with the machine shared; the five extracted benches 760 to 820 s wall
+each, the schematic ones about 250 s). A first run of the command above gave the same figures at tt, ff,
+sf and fs on both views; its extracted ss bench was stopped by the bench's hang guard, then on the whole
+run's time (1800 s) with the machine's load at 30: the guard is now on the growth of ngspice's log (its
+`Reference value` lines), so that a slow run that moves on is not taken for a hung one.
+
+**A listed miss: drv.edge on the extracted view at ss, 208.1 ps against 200 ps.** The worst edge on the
+extracted view is the swap line swp's rise at every corner but fs, where the schematic's worst is a quad
+line's fall.
+
+The extracted driver is slower: every gate edge by 35 to 50 % (at tt the quad lines' falls from 120 to
+168 ps, the swap lines' rises from 120 to 188 ps), and its 1.8 V supply draws 22.4 to 23.2 uA instead of
+15.1 to 15.9 uA. The extraction's output wires are small (2.8 to 3.2 fF and 750 to 800 ohm a quad line,
+5.0 to 5.3 fF and about 520 ohm a swap line, from the extracted netlist); what the schematic lacks is the
+diffusions' junction capacitance (the extracted devices carry their drawn source and drain areas and
+perimeters, the schematic's none) and the internal wires (the clock and enable lines cross every row on
+metal4): about 80 fF more switched at 1.8 V at 50 MS/s, from the supply current. The sizing took its
+loads from the schematic's devices; it does not yet take the extracted ones. The miss stays on the list
+(the specification's status of signoff.resim; tests/test_driver_signoff.py holds it as a listed miss that
+fails the run the day it is met) until the sizing takes the extracted loads: the output stages' and the
+NANDs' own diffusions and the cell's wires, in a second pass from the extraction, and the layout follows
+the new widths. The design is not changed here.
+
 ## Planted fault: fault.key_device_missized
 tests/cases/driver/quad_pullup_missized.patch sets ga1's pull-up (the width the sizing gives for the quad
 gates' rising edge) to the kit's minimum, 0.42 um instead of 6.36 um, in a copy of the view. The bench at tt
 on that copy (tests/test_driver.py): drv.edge 1310 ps (limit 200) and drv.crossing 29.18 % (limit 50) fail;
 drv.cell_settle 3.885 ns still passes.
+
+## Planted damage on the layout (tests/test_driver_signoff.py)
+Each a patch of tests/cases/driver_faults/ applied to a copy, each caught by the sign-off's own step
+functions (the messages from the run of that module on the working tree that made this change):
+
+| case | what it plants | step | what the step says |
+|---|---|---|---|
+| fault.layout_net_open | ga1's via2 to its metal3 pin not drawn | LVS | fails: top cell failed pin matching (ga1 against no pin), netgen's `disconnected node: ga1` and `Netlists match uniquely with port errors.` |
+| fault.layout_net_short | a metal2 piece joining d2's and doff's input lines | LVS | fails: one net fewer, failed pin matching, doff missing from the layout's ports |
+| fault.spacing_cut | doff's metal2 line one grid step towards dsw's (0.135 um, met2 needs 0.14) | Magic DRC, KLayout DRC | met2.2; m2.2 (LVS still passes) |
+| damage.lvs_wl_tolerance | ga1's pull-up (W 6.36 um) drawn 6.425 / 6.295 um (1.0168 % / 1.0273 %) | LVS | fails on a property error |
+| | the same at 6.420 / 6.300 um (0.9390 % / 0.9479 %) | LVS | passes |
+| damage.lvs_ports_swapped | ga1 and gb1 swapped in `.SUBCKT inscram_drv` (a copy of the view) | LVS | fails on the top-level port order alone (netgen matches pins by name) |
+| layout check | gb2's output one grid step (and two) off its pad; the cell one step wider | layout check | exit 1, naming gb2 alone; the pitch |
+| layout check | a missing, truncated or overwritten GDS; a cell name it lacks | layout check | exit 2 |
+
+netgen's two lines for a pin that reaches no device were unknown to flow/parse_netgen.py when the case
+was first run: the report was refused as unreadable (a failure, but not a verdict). The parser now reads
+both, and each fails the verdict (tests/test_lvs.py writes each into the clean tile's report). The layout
+check first took an output up to one grid step off its pad; it now wants each exact on the grid.
 
 ## Checks of the checks (tests/test_driver.py)
 - The generator's output equals the committed view; the view's ports and order, 126 kit MOS devices and
@@ -152,8 +243,10 @@ drv.cell_settle 3.885 ns still passes.
 - The RTL still emits the clk-gated gate lines; the driver needs its to1, to2, not online and swap lines
   as outputs (today the probes carry sel, swap and online), and the half clock of latency in the
   co-simulation's checks and sampling.
-- No layout: the drivers beside the array's switch row, their DRC, LVS and extraction, the gate wires'
-  extracted R and C replacing the 20 fF estimate, row.dnl and row.inl on that block.
+- The sizing from the extracted loads, and with it drv.edge on the extracted view at ss (208.1 ps, a
+  listed miss, above).
+- The row of 18 drivers under the array's switch row in one block with the array, its guard ring around
+  both, its sign-off, the gate wires' extracted R and C replacing the 20 fF estimate, row.dnl and row.inl
+  on that block.
 - row.settling at fifteen corners extracted and row.supply_current on the DAC top with the drivers; the
-  co-simulation and the HD2 study through the drivers; the element currents of a die (their convergence)
-  named in the issue that asked for the drivers.
+  co-simulation and the HD2 study through the drivers.
